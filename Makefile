@@ -1,0 +1,22 @@
+PYTHON ?= python3
+
+.PHONY: all install build test signoff clean
+
+all: install build
+
+install:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --editable .
+
+# the tile's schematic is typed out from its contents on every build
+build:
+	$(PYTHON) cells/rom_bittile.py
+	$(PYTHON) -m goarom.build
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/rom256x8.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+The architecture was reviewed before any design work, and fifteen faults were found in its first version. Each is listed here with the change made for it and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so, and the part's issue fills the row in. The items that are still open stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
+     - high
+     - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
+     - Not built yet. The ``read`` and ``access`` benches (block switch at the setup edge) and the ``margin`` bench (column from 0 V) come with the macro and the critical path.
+   * - 2
+     - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
+     - high
+     - Master-slave output register: the master follows the sense inverter while ``CLK`` is high, the slave passes it on the falling edge, and the master stays closed when ``EN`` was low at the rising edge.
+     - Not built yet. Comes with ``rom_sense`` (latch benches), ``access`` and the co-simulation, which compares ``Q`` only after the falling edge.
+   * - 3
+     - A precharge sized by the optimiser could fall under the 0.42 um minimum once cut to a tenth, so the planted fault crashed ngspice instead of being caught, and no bench shortened the precharge.
+     - high
+     - The precharge is at least ten equal fingers of at least 0.42 um, and the fault keeps one. ``access`` and ``margin`` run at the minimum low time.
+     - Not built yet. Comes with ``rom_precharge`` and the faults ``precharge_tenth_access`` and ``precharge_tenth_margin``.
+   * - 4
+     - The CI budget was planned on too small a netlist and came to about 134 CPU minutes, over the hour on 2 cores.
+     - high
+     - Decoder check on a decoder-only cell, Liberty comparison at three corners in CI, ``cut_spacing`` judged on one cell, and a re-based budget of 97 CPU minutes.
+     - ``.ci/run`` prints the wall time of every step. The budget is re-based on the first run of the extracted macro, which is not built yet.
+   * - 5
+     - The optimiser simulated one active block while the re-simulation runs the whole macro, so trial energies read about 20% low.
+     - high
+     - Printed optimiser figures come from the full schematic macro. A cheaper screening deck may prune, with its figures marked.
+     - Not built yet. Comes with the optimiser's 5% re-simulation and the hand calculation of switched capacitance.
+   * - 6
+     - Taking the sense trip point from a second instance adds that instance's own mismatch, up to 66 mV, to the printed margin.
+     - medium
+     - The threshold is swept on the deciding inverter itself, in the same run, through ``SENSE_TP``.
+     - Not built yet. Comes with the ``margin`` bench and a test that a known offset on the sense nfet moves the margin by that offset.
+   * - 7
+     - The trimmed critical path lost the load of the shared control nets, so its evaluation started about 1 ns early at ss, 85 C.
+     - medium
+     - ``rom256x8_path`` trims only the bit array and keeps the whole drawn load of every shared net.
+     - Not built yet. Comes with the comparison of clock-to-wordline and clock-to-precharge-off delays against the extracted macro at tt and ss.
+   * - 8
+     - A stored 1 leaks away while ``CLK`` is high, reaching the mux's conduction point after some microseconds at sf, 85 C.
+     - medium
+     - The datasheet gives a maximum high time measured on the worst column, and a weak keeper is added if it falls below 1 us.
+     - Not built yet. Comes with a bench case that holds the clock high for the stated maximum.
+   * - 9
+     - Off lvt pfets leak 2.4 nA/um at tt 27 C and 280 nA/um at ff 85 C, so the wordline-driver pull-ups alone could take 15 to 30 uA at ff 85 C. Disabled bitlines float up at most corners, not down.
+     - medium
+     - Pfets that are off in standby and on no timing path are drawn at L of 0.5 um to 1 um. The optimiser bounds standby current.
+     - Not built yet. Comes with the ``standby`` bench at tt 27 C and ff 85 C and the optimiser's table.
+   * - 10
+     - With ``EN`` low nothing held the sense nodes, which could float near the inverter threshold and draw current.
+     - medium
+     - The sense nodes are held at ``VDD`` while ``EN`` is low, and no node that drives a gate floats in standby.
+     - Not built yet. Comes with ``rom_sense`` and the ``standby`` bench.
+   * - 11
+     - A full read of 256 words exceeds the 30-minute run limit at each corner.
+     - medium
+     - The full form of ``read`` sets a 120-minute limit and runs only at release.
+     - Not built yet. Comes with the ``read`` bench.
+   * - 12
+     - A decoder check requiring one address per wordline fails a correct macro with ``M`` = 2, and dropping that clause lets tied mux selects through.
+     - medium
+     - Each address maps to a (block, wordline, mux path) triple, and all 256 triples must be distinct.
+     - Not built yet. Comes with the decoder check, its unit tests and the ``tied_predecoder`` fault.
+   * - 13
+     - A NAND row decoder followed by a two-inverter driver gives an active-low wordline.
+     - medium
+     - The wordline is active high, with an even number of inversions from the decoded AND to the wordline.
+     - Not built yet. Comes with ``rom_rowdec``, ``rom_wldrv``, the decoder check and the ``pattern`` bench.
+   * - 14
+     - A guard-ring check that only looks at rings it finds cannot fail on a deleted ring.
+     - medium
+     - Generators record every ring they intend, and the check fails on one that is missing, open or short of its enclosure.
+     - Not built yet. Comes with the guard-ring enclosure check and the ``deleted_ring`` fault.
+   * - 15
+     - The read bench could pass while reading no word, and a mismatch row with no corner ran at tt −40 C.
+     - medium
+     - A bench counts every word of its list that it did not read as an error, and the mismatch row names ``tt_27``.
+     - The locked limits name ``tt_27`` for ``bitline_margin_mc``. The bench test that deletes one read comes with the ``read`` bench.

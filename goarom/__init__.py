@@ -1,0 +1,1 @@
+"""SKY130 layout primitives and low-power NOR ROM macros."""

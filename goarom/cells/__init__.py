@@ -1,0 +1,1 @@
+"""Leaf cell generators."""

@@ -1,0 +1,1 @@
+"""Layout and netlist checks of the project."""

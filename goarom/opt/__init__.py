@@ -1,0 +1,1 @@
+"""Optimiser of the macro geometry and its deck templates."""

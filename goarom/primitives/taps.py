@@ -1,0 +1,61 @@
+import klayout.db as kdb
+
+from goarom import tech
+from goarom.primitives.draw import Sketch, subckt
+from goarom.primitives.mos import CONTACT, CONTACT_PITCH
+
+R = tech.RULES
+TAP_HEIGHT = CONTACT + 2 * R["licon.5c"]
+RAIL = TAP_HEIGHT
+
+
+def strip_height(kind):
+    if kind == "ptap":
+        return TAP_HEIGHT + 2 * R["m1.2"]
+    return max(R["nwell.1"], TAP_HEIGHT + 2 * R["difftap.10"])
+
+
+def tap_strip(layout, kind, length, rail="met1", name=None, kit=tech.KIT):
+    """A row of substrate (ptap) or n-well (ntap) taps, as long as a cell row.
+
+    The implant, and for an ntap the n-well, fill the frame, so that strips stack on
+    cell rows drawn the same way. With rail "met1" the taps join a metal 1 rail over the
+    strip; with "li" only local interconnect joins them, leaving metal 1 free for bitlines.
+    """
+    tech.check_kit(kit)
+    if kind not in ("ptap", "ntap"):
+        raise tech.TechError(f"unknown tap kind {kind!r}: use ptap or ntap")
+    if rail not in ("met1", "li"):
+        raise tech.TechError(f"unknown tap rail {rail!r}: use met1 or li")
+    length = tech.nm(length) if isinstance(length, float) else length
+    margin = R["difftap.10"] if kind == "ntap" else R["difftap.3"] // 2
+    room = length - 2 * margin - 2 * R["licon.7"] - CONTACT
+    if room < 0:
+        raise tech.TechError(f"a tap strip of {length / 1000} um is too short for one contact")
+    name = name or f"tap_{kind}_{length}_{rail}"
+    height = strip_height(kind)
+    bottom = (height - TAP_HEIGHT) // 2 // tech.GRID * tech.GRID
+    sketch = Sketch()
+
+    sketch.rect("tap", margin, bottom, length - margin, bottom + TAP_HEIGHT)
+    sketch.rect("psdm" if kind == "ptap" else "nsdm", 0, 0, length, height)
+    if kind == "ntap":
+        sketch.rect("nwell", 0, 0, length, height)
+
+    count = room // CONTACT_PITCH + 1
+    span = CONTACT + (count - 1) * CONTACT_PITCH
+    first = (length - span) // 2 // tech.GRID * tech.GRID
+    y = bottom + TAP_HEIGHT // 2
+    for n in range(count):
+        x = first + n * CONTACT_PITCH + CONTACT // 2
+        sketch.centred("licon", x, y, CONTACT)
+        if rail == "met1":
+            sketch.centred("mcon", x, y, CONTACT)
+    li = sketch.rect("li", first - R["li.5"], y - CONTACT // 2, first + span + R["li.5"], y + CONTACT // 2)
+    if rail == "met1":
+        sketch.port("TAP", "met1", sketch.rect("met1", 0, bottom, length, bottom + RAIL))
+    else:
+        sketch.port("TAP", "li", li)
+
+    frame = kdb.Box(0, 0, length, height)
+    return sketch.realise(layout, name, frame, subckt(name, ["TAP"], []))

@@ -1,0 +1,1 @@
+"""Contents reader, netlister and macro tiler."""

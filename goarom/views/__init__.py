@@ -1,0 +1,1 @@
+"""LEF, Liberty, Verilog and datasheet writers."""

@@ -1,0 +1,39 @@
+# goarom
+
+goarom is a Python library that draws SKY130 layout primitives with `klayout.db` and compiles low-power NOR ROM macros from them. The first macro is `rom256x8`, a 256-word by 8-bit synchronous ROM at 1.2 V. Every layout is drawn from source, every netlist is written apart from the layout, and every block is judged by the `signoff` command.
+
+## Design
+
+The bit cell is one `nfet_01v8_lvt` of W = 0.42 um and L = 0.15 um. A stored 0 has its drain contacted to the metal 1 bitline and a stored 1 has none. Two cells mirrored about a shared source contact form a pair, and the source lines of a row run in local interconnect to metal 1 ground straps. Wordlines run in poly and are brought up to metal 1 by staggered poly contacts at the array edge. The cell measures 0.69 um by 0.69 um (0.476 um2).
+
+The primitives are functions that return a `klayout.db` cell together with the SPICE that the cell must match.
+
+| primitive | module | signed-off sample |
+|---|---|---|
+| multi-finger lvt MOS with shared diffusion and `lvtn` over the gates | `goarom/primitives/mos.py` | `prim_nfet`, `prim_pfet` |
+| substrate and n-well tap strips at the pitch of a cell row | `goarom/primitives/taps.py` | `prim_taps` |
+| tiler that abuts cells on their pitch with mirrored rows or columns | `goarom/primitives/tiler.py` | `prim_tiled` |
+
+Layer numbers and the design rules are kept in `goarom/tech.py` under the rule names of the SKY130 rule manual. Every shape lies on a 5 nm grid.
+
+| cell | schematic | notes |
+|---|---|---|
+| `rom_bit0`, `rom_bit1` | `cells/rom_bit0.spice`, `cells/rom_bit1.spice` (hand-written) | signed off inside `rom_bittile` |
+| `rom_bittile` | `cells/rom_bittile.spice`, typed out by `cells/rom_bittile.py` from `cells/rom_bittile.bits` | 4 by 4 bits with mixed contents, ground strap, wordline contacts and a substrate tap strip |
+
+The plan of the whole macro, the cells still to come and the open items are listed in `signoff/pending`.
+
+## Use
+
+    make          # install the package and build every layout and netlist into build/
+    make test     # run the unit tests
+
+`.ci/run` does both, then runs the sign-off and prints the pending list.
+
+## Sign-off
+
+The project needs the `signoff` command, which must be on the PATH; it is installed on the design machine and is not part of this repository. `make signoff` runs `signoff run signoff/rom256x8.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is covered by a row of `signoff/pending`, and nothing under such a row is signed off.
+
+## Requirements
+
+Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, optuna, pymoo, klayout, jinja2, spicelib, pytest), all taken from PyPI. Magic, Netgen, ngspice and KLayout, and the SKY130 kit under `$PDK_ROOT`.
