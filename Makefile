@@ -1,6 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: all install build test signoff clean
+.PHONY: all install build test checks signoff clean
+
+RING_CELLS = prim_ring_n prim_ring_p
 
 all: install build
 
@@ -14,6 +16,9 @@ build:
 
 test:
 	$(PYTHON) -m pytest -q
+
+checks:
+	$(PYTHON) -m goarom.checks.rings $(RING_CELLS)
 
 signoff:
 	signoff run signoff/rom256x8.toml

@@ -81,7 +81,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A guard-ring check that only looks at rings it finds cannot fail on a deleted ring.
      - medium
      - Generators record every ring they intend, and the check fails on one that is missing, open or short of its enclosure.
-     - Not built yet. Comes with the guard-ring enclosure check and the ``deleted_ring`` fault.
+     - ``goarom/checks/rings.py`` runs in CI (``make checks``) on every cell that records a ring, and its unit tests cover a missing, open, wrong-kind and short ring. The ``deleted_ring`` fault removes the ring of the ringed primitive samples and leaves the intent, and signoff requires the check to print "ring missing".
    * - 15
      - The read bench could pass while reading no word, and a mismatch row with no corner ran at tt −40 C.
      - medium

@@ -1,8 +1,11 @@
 """Draws every signed-off cell into build/gds and writes the generated schematics into build/spice."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
+
+import klayout.db as kdb
 
 from goarom.cells.bitcell import CELLS, bit_tile, read_bits
 from goarom.primitives.draw import new_layout
@@ -22,9 +25,15 @@ def build(names, out):
     for name in names:
         layout = new_layout()
         drawn = BUILDERS[name](layout)
-        layout.write(str(out / "gds" / f"{name}.gds"))
+        options = kdb.SaveLayoutOptions()
+        options.select_cell(drawn.cell.cell_index())
+        layout.write(str(out / "gds" / f"{name}.gds"), options)
         if drawn.spice:
             (out / "spice" / f"{name}.spice").write_text(drawn.spice)
+        rings = getattr(drawn, "rings", None)
+        if rings is not None:
+            record = {"cell": name, "rings": [ring.record() for ring in rings]}
+            (out / "gds" / f"{name}.rings.json").write_text(json.dumps(record, indent=1) + "\n")
         print(f"{name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um")
 
 

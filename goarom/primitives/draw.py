@@ -36,7 +36,8 @@ def new_layout():
 class Sketch:
     """Shapes, ports and child cells of one cell, gathered before the cell is made."""
 
-    def __init__(self):
+    def __init__(self, layout=None):
+        self.layout = layout
         self.shapes = []
         self.ports = {}
         self.children = []

@@ -11,6 +11,11 @@ CONTACT = R["licon.1"]
 CONTACT_PITCH = CONTACT + max(R["licon.2"], R["ct.2"])
 STRAP = CONTACT + 2 * R["m1.4"]
 BUS = STRAP
+# a lone metal 1 pad over one contact, tall enough for the minimum area
+PAD_HEIGHT = 10 * -(-R["m1.6"] // (10 * STRAP))
+GATE_PAD_X = CONTACT + 2 * R["licon.8"]
+GATE_PAD_Y = CONTACT + 2 * R["licon.8a"]
+LI_EXTENSION = R["li.5"] + tech.GRID
 
 
 @dataclasses.dataclass(frozen=True)
@@ -37,6 +42,9 @@ class Mos:
     def end(self):
         return max(R["licon.11"] + CONTACT + R["licon.5a"], R["poly.7"])
 
+    def spice(self, name, d, g, s, b):
+        return f"{name} {d} {g} {s} {b} {self.model} w={self.width / 1000:g} l={self.length / 1000:g}"
+
 
 def check(kind, width, length, fingers, kit=tech.KIT):
     tech.check_kit(kit)
@@ -53,16 +61,63 @@ def check(kind, width, length, fingers, kit=tech.KIT):
 
 
 def contact_rows(width):
-    """How many contacts fit across a finger, and the offset of the first."""
+    """How many contacts fit across a finger, the offset of the first and the top of the last."""
     room = width - 2 * R["licon.5c"] - CONTACT
     count = max(0, room) // CONTACT_PITCH + 1
     stack = CONTACT + (count - 1) * CONTACT_PITCH
-    return count, (width - stack) // 2 // tech.GRID * tech.GRID
+    first = (width - stack) // 2 // tech.GRID * tech.GRID
+    return count, first, first + stack
+
+
+def contacts(sketch, x, width):
+    """A column of stacked licon and mcon across a diffusion region, with local interconnect over it."""
+    count, first, top = contact_rows(width)
+    for row in range(count):
+        y = first + row * CONTACT_PITCH + CONTACT // 2
+        sketch.centred("licon", x, y, CONTACT)
+        sketch.centred("mcon", x, y, CONTACT)
+    sketch.rect("li", x - CONTACT // 2, first - LI_EXTENSION, x + CONTACT // 2, top + LI_EXTENSION)
+    return first, top
+
+
+def gate_pad(sketch, x, bottom):
+    """A poly contact brought to a metal 1 pad whose bottom edge is given; npc is left to the caller."""
+    y = bottom + PAD_HEIGHT // 2
+    sketch.centred("poly", x, y, GATE_PAD_X, GATE_PAD_Y)
+    sketch.centred("licon", x, y, CONTACT)
+    sketch.centred("mcon", x, y, CONTACT)
+    sketch.centred("li", x, y, CONTACT, CONTACT + 2 * LI_EXTENSION)
+    metal = sketch.centred("met1", x, y, STRAP, PAD_HEIGHT)
+    return metal, (x, y)
+
+
+def npc_over(sketch, centres):
+    """One npc shape over a group of poly contacts, so that no two npc shapes come closer than npc.2."""
+    grow = CONTACT // 2 + R["licon.15"]
+    xs, ys = [x for x, _ in centres], [y for _, y in centres]
+    sketch.rect("npc", min(xs) - grow, min(ys) - grow, max(xs) + grow, max(ys) + grow)
+
+
+def body(sketch, device, left, bottom, right, top):
+    sketch.rect("nsdm" if device.kind == "nfet" else "psdm", left, bottom, right, top)
+    sketch.rect("lvtn", left, bottom, right, top)
+    if device.kind == "pfet":
+        sketch.rect("nwell", left, bottom, right, top)
+
+
+def frame_top(*limits):
+    return tech.snap_up(max(limits))
+
+
+def finish(sketch, name, right, bottom, top, spice):
+    """Moves the sketch so that its frame starts at the origin, then makes the cell."""
+    bottom = -tech.snap_up(-bottom)
+    sketch.shift(0, -bottom)
+    return sketch.realise(sketch.layout, name, kdb.Box(0, 0, right, top - bottom), spice)
 
 
 def fingers_spice(device, d, g, s, b):
-    return [f"XM{n} {d} {g} {s} {b} {device.model} w={device.width / 1000:g} l={device.length / 1000:g}"
-            for n in range(device.fingers)]
+    return [device.spice(f"XM{n}", d, g, s, b) for n in range(device.fingers)]
 
 
 def mos(layout, kind, width, length, fingers=1, name=None, frame_width=None, kit=tech.KIT):
@@ -77,19 +132,17 @@ def mos(layout, kind, width, length, fingers=1, name=None, frame_width=None, kit
     """
     device = check(kind, width, length, fingers, kit)
     name = name or f"mos_{kind}_w{device.width}_l{device.length}_f{device.fingers}" + (f"_p{frame_width}" if frame_width else "")
-    sketch = Sketch()
+    sketch = Sketch(layout)
     w, l, nf = device.width, device.length, device.fingers
     xm, pitch, end = device.margin, device.gate_pitch, device.end
 
     diff_right = xm + 2 * end + nf * l + (nf - 1) * (pitch - l)
-    frame_right = diff_right + xm
+    right = diff_right + xm
     if frame_width is not None:
-        if frame_width < frame_right:
-            raise tech.TechError(f"frame width {frame_width} nm is under the device's own {frame_right} nm")
-        frame_right = frame_width
-    count, first = contact_rows(w)
-    stack = CONTACT + (count - 1) * CONTACT_PITCH
-    top_contact = first + stack
+        if frame_width < right:
+            raise tech.TechError(f"frame width {frame_width} nm is under the device's own {right} nm")
+        right = frame_width
+    _, first, top_contact = contact_rows(w)
 
     # buses below and above the diffusion
     source_top = first - R["m1.5"] - R["m1.2"]
@@ -101,30 +154,16 @@ def mos(layout, kind, width, length, fingers=1, name=None, frame_width=None, kit
     gate_contact = gate_bottom + R["m1.4"]
     bar_bottom = gate_contact - R["licon.8"]
     bar_top = gate_contact + CONTACT + R["licon.8"]
-    npc_bottom = gate_contact - R["licon.15"]
     npc_top = gate_contact + CONTACT + R["licon.15"]
-    frame_bottom = source_bottom - R["m1.2"] // 2
-    frame_top = max(gate_top + R["m1.2"] // 2, npc_top + R["npc.2"] // 2, bar_top + R["poly.2"] // 2)
-    frame_top = tech.snap_up(frame_top)
-    frame_bottom = -tech.snap_up(-frame_bottom)
+    bottom = source_bottom - R["m1.2"] // 2
+    top = frame_top(gate_top + R["m1.2"] // 2, npc_top + R["npc.2"] // 2, bar_top + R["poly.2"] // 2)
 
-    diff = "diff"
-    implant = "nsdm" if kind == "nfet" else "psdm"
-    sketch.rect(diff, xm, 0, diff_right, w)
-    sketch.rect(implant, 0, frame_bottom, frame_right, frame_top)
-    sketch.rect("lvtn", 0, frame_bottom, frame_right, frame_top)
-    if kind == "pfet":
-        sketch.rect("nwell", 0, frame_bottom, frame_right, frame_top)
+    sketch.rect("diff", xm, 0, diff_right, w)
+    body(sketch, device, 0, bottom, right, top)
 
-    # source and drain contacts
     for region in range(nf + 1):
         x = xm + R["licon.5a"] + CONTACT // 2 + region * pitch
-        for row in range(count):
-            y = first + row * CONTACT_PITCH + CONTACT // 2
-            sketch.centred("licon", x, y, CONTACT)
-            sketch.centred("mcon", x, y, CONTACT)
-        li_extension = R["li.5"] + tech.GRID
-        sketch.rect("li", x - CONTACT // 2, first - li_extension, x + CONTACT // 2, top_contact + li_extension)
+        contacts(sketch, x, w)
         if region % 2 == 0:
             sketch.rect("met1", x - STRAP // 2, source_bottom, x + STRAP // 2, top_contact + R["m1.5"])
         else:
@@ -136,25 +175,20 @@ def mos(layout, kind, width, length, fingers=1, name=None, frame_width=None, kit
         x0 = xm + end + finger * pitch
         sketch.rect("poly", x0, -R["poly.8"], x0 + l, bar_top)
         gates.append(x0 + l // 2)
-    sketch.rect("poly", 0, bar_bottom, frame_right, bar_top)
+    sketch.rect("poly", 0, bar_bottom, right, bar_top)
     for x in gates:
         sketch.centred("licon", x, gate_contact + CONTACT // 2, CONTACT)
         sketch.centred("mcon", x, gate_contact + CONTACT // 2, CONTACT)
     sketch.rect("li", gates[0] - CONTACT // 2 - R["li.5"], gate_contact, gates[-1] + CONTACT // 2 + R["li.5"],
                 gate_contact + CONTACT)
-    sketch.rect("npc", gates[0] - CONTACT // 2 - R["licon.15"], npc_bottom, gates[-1] + CONTACT // 2 + R["licon.15"],
-                npc_top)
+    sketch.rect("npc", gates[0] - CONTACT // 2 - R["licon.15"], gate_contact - R["licon.15"],
+                gates[-1] + CONTACT // 2 + R["licon.15"], npc_top)
 
-    source = sketch.rect("met1", 0, source_bottom, frame_right, source_top)
-    drain = sketch.rect("met1", 0, drain_bottom, frame_right, drain_top)
-    gate = sketch.rect("met1", 0, gate_bottom, frame_right, gate_top)
-    sketch.port("S", "met1", source)
-    sketch.port("D", "met1", drain)
-    sketch.port("G", "met1", gate)
+    sketch.port("S", "met1", sketch.rect("met1", 0, source_bottom, right, source_top))
+    sketch.port("D", "met1", sketch.rect("met1", 0, drain_bottom, right, drain_top))
+    sketch.port("G", "met1", sketch.rect("met1", 0, gate_bottom, right, gate_top))
 
-    sketch.shift(0, -frame_bottom)
-    frame = kdb.Box(0, 0, frame_right, frame_top - frame_bottom)
     spice = subckt(name, ["D", "G", "S", "B"], fingers_spice(device, "D", "G", "S", "B"))
-    drawn = sketch.realise(layout, name, frame, spice)
+    drawn = finish(sketch, name, right, bottom, top, spice)
     drawn.device = device
     return drawn

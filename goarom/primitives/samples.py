@@ -2,6 +2,8 @@ import klayout.db as kdb
 
 from goarom.primitives.draw import Sketch, new_layout, subckt
 from goarom.primitives.mos import fingers_spice, mos
+from goarom.primitives.rings import CLEARANCE, Ring, box_list, ring_around
+from goarom.primitives.stack import pair, stack
 from goarom.primitives.taps import tap_strip
 from goarom.primitives.tiler import tile
 
@@ -77,9 +79,57 @@ def prim_tiled(layout, columns=3, rows=2):
     return sketch.realise(layout, "prim_tiled", frame, subckt("prim_tiled", ports, lines), labels=True)
 
 
+def prim_stack(layout):
+    """A three-high nfet stack, the pull-down of a NAND3, above its substrate taps."""
+    device = stack(layout, "nfet", 0.84, 0.15, devices=3)
+    taps = tap_strip(layout, "ptap", device.width)
+    ports = {id(device): {"D": "D", "G0": "G0", "G1": "G1", "G2": "G2", "S": "S"}, id(taps): {"TAP": "B"}}
+    lines = device.spice.splitlines()[1:-1]
+    return _stack(layout, "prim_stack", [taps, device], ports, lines, ["D", "G0", "G1", "G2", "S", "B"])
+
+
+def prim_pair(layout):
+    """Two mirrored nfets on a shared source, above their substrate taps."""
+    device = pair(layout, "nfet", 1.0, 0.15)
+    taps = tap_strip(layout, "ptap", device.width)
+    ports = {id(device): {port: port for port in ("D1", "D2", "G1", "G2", "S")}, id(taps): {"TAP": "B"}}
+    lines = device.spice.splitlines()[1:-1]
+    return _stack(layout, "prim_pair", [taps, device], ports, lines, ["D1", "D2", "G1", "G2", "S", "B"])
+
+
+def _ringed(layout, name, kind, device, body):
+    """A device centred in a guard ring that ties its body."""
+    ring = ring_around(layout, kind, (device.width, device.height))
+    sketch = Sketch()
+    at = kdb.Trans(ring.inner.left + CLEARANCE, ring.inner.bottom + CLEARANCE)
+    sketch.place(device, at)
+    sketch.place(ring, kdb.Trans(0, 0))
+    intended = [Ring("ring", kind, name, box_list(ring.tap_box), [device.name])]
+    for port in ("D", "G", "S"):
+        metal, box = device.ports[port][0]
+        sketch.port(port, metal, box.transformed(at))
+    sketch.port(body, *ring.ports["RING"][0])
+    lines = fingers_spice(device.device, "D", "G", "S", body)
+    drawn = sketch.realise(layout, name, ring.frame, subckt(name, ["D", "G", "S", body], lines), labels=True)
+    drawn.rings = intended
+    return drawn
+
+
+def prim_ring_p(layout):
+    return _ringed(layout, "prim_ring_p", "ptap", mos(layout, "nfet", 0.84, 0.15, fingers=2), "B")
+
+
+def prim_ring_n(layout):
+    return _ringed(layout, "prim_ring_n", "ntap", mos(layout, "pfet", 0.84, 0.35, fingers=2), "B")
+
+
 SAMPLES = {
     "prim_nfet": prim_nfet,
     "prim_pfet": prim_pfet,
+    "prim_stack": prim_stack,
+    "prim_pair": prim_pair,
+    "prim_ring_n": prim_ring_n,
+    "prim_ring_p": prim_ring_p,
     "prim_taps": prim_taps,
     "prim_tiled": prim_tiled,
 }

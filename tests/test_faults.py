@@ -1,0 +1,48 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from goarom import tech
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def copy_of_project(folder):
+    for part in ("goarom", "cells"):
+        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_says_it_is_deliberate_and_applies(tmp_path, patch):
+    assert "deliberate test bug" in patch.read_text().split("\n", 1)[0]
+    copy_of_project(tmp_path)
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def licons(gds, cell):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    shapes = layout.cell(cell).begin_shapes_rec(layout.layer(*tech.LAYERS["licon"]))
+    return kdb.Region([item.shape().polygon.transformed(item.trans()) for item in shapes.each()])
+
+
+def test_cut_spacing_moves_contacts_of_prim_nfet(tmp_path):
+    """Stands in while signoff cannot credit this fault: the planted bug must reach prim_nfet's contacts."""
+    clean, planted = copy_of_project(tmp_path / "clean"), copy_of_project(tmp_path / "planted")
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "cut_spacing.patch")],
+                   cwd=planted, check=True, capture_output=True)
+    for folder in (clean, planted):
+        subprocess.run([sys.executable, "-m", "goarom.build", "prim_nfet", "--out", "out"], cwd=folder, check=True,
+                       capture_output=True)
+    before = licons(clean / "out" / "gds" / "prim_nfet.gds", "prim_nfet")
+    after = licons(planted / "out" / "gds" / "prim_nfet.gds", "prim_nfet")
+    assert before.count() == after.count()
+    assert not (before ^ after).is_empty()

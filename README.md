@@ -21,6 +21,8 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_bit0`, `rom_bit1` | `cells/rom_bit0.spice`, `cells/rom_bit1.spice` (hand-written) | signed off inside `rom_bittile` |
 | `rom_bittile` | `cells/rom_bittile.spice`, typed out by `cells/rom_bittile.py` from `cells/rom_bittile.bits` | 4 by 4 bits with mixed contents, ground strap, wordline contacts and a substrate tap strip |
 
+Every generator that draws a guard ring also records the ring it intends: its kind, its cell, its outline and the child cells it must enclose. The build writes the record as `build/gds/CELL.rings.json` beside the layout. The guard-ring enclosure check, `python3 -m goarom.checks.rings CELL...` (`make checks`), reads the records and the layouts and fails, naming the cell and ring, when an intended ring is missing, open, of the wrong tap kind or short of the diffusion it must enclose.
+
 The plan of the whole macro, the cells still to come and the open items are listed in `signoff/pending`.
 
 ## Use
@@ -28,7 +30,7 @@ The plan of the whole macro, the cells still to come and the open items are list
     make          # install the package and build every layout and netlist into build/
     make test     # run the unit tests
 
-`.ci/run` does both, then runs the sign-off and prints the pending list.
+`.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
 
 ## Sign-off
 
