@@ -1,10 +1,12 @@
 PYTHON ?= python3
 
-.PHONY: all install build test checks signoff clean
+.PHONY: all install build cell-benches test checks signoff clean
 
 RING_CELLS = prim_ring_n prim_ring_p
 
-all: install build
+BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile
+
+all: install build cell-benches
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --editable .
@@ -13,6 +15,11 @@ install:
 build:
 	$(PYTHON) cells/rom_bittile.py
 	$(PYTHON) -m goarom.build
+
+# cell benches run on the netlists that signoff extracts
+cell-benches:
+	signoff extract signoff/rom256x8.toml $(BENCH_CELLS)
+	$(PYTHON) -m goarom.characterise
 
 test:
 	$(PYTHON) -m pytest -q

@@ -16,7 +16,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
      - high
      - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
-     - Not built yet. The ``read`` and ``access`` benches (block switch at the setup edge) and the ``margin`` bench (column from 0 V) come with the macro and the critical path.
+     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation (``reports/cell_benches.md``). The ``read`` and ``access`` benches with a block switch at the setup edge, and the ``margin`` case of a column from 0 V, come with the macro and the critical path.
    * - 2
      - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
      - high
@@ -26,7 +26,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A precharge sized by the optimiser could fall under the 0.42 um minimum once cut to a tenth, so the planted fault crashed ngspice instead of being caught, and no bench shortened the precharge.
      - high
      - The precharge is at least ten equal fingers of at least 0.42 um, and the fault keeps one. ``access`` and ``margin`` run at the minimum low time.
-     - Not built yet. Comes with ``rom_precharge`` and the faults ``precharge_tenth_access`` and ``precharge_tenth_margin``.
+     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The faults ``precharge_tenth_access`` and ``precharge_tenth_margin`` come with the macro's benches.
    * - 4
      - The CI budget was planned on too small a netlist and came to about 134 CPU minutes, over the hour on 2 cores.
      - high
@@ -56,7 +56,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - Off lvt pfets leak 2.4 nA/um at tt 27 C and 280 nA/um at ff 85 C, so the wordline-driver pull-ups alone could take 15 to 30 uA at ff 85 C. Disabled bitlines float up at most corners, not down.
      - medium
      - Pfets that are off in standby and on no timing path are drawn at L of 0.5 um to 1 um. The optimiser bounds standby current.
-     - Not built yet. Comes with the ``standby`` bench at tt 27 C and ff 85 C and the optimiser's table.
+     - The wordline driver's pull-up on X, off in standby and on no timing path, is 0.5 um long. The cell benches print each decode and precharge cell's leakage at tt 27 C and ff 85 C. The ``standby`` bench and the optimiser's table come with the macro.
    * - 10
      - With ``EN`` low nothing held the sense nodes, which could float near the inverter threshold and draw current.
      - medium
@@ -76,7 +76,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A NAND row decoder followed by a two-inverter driver gives an active-low wordline.
      - medium
      - The wordline is active high, with an even number of inversions from the decoded AND to the wordline.
-     - Not built yet. Comes with ``rom_rowdec``, ``rom_wldrv``, the decoder check and the ``pattern`` bench.
+     - ``rom_rowdec`` is a NAND and an inverter and ``rom_wldrv`` a NAND with the block clock and an inverter, so two inversions lie between the decoded AND and the wordline. ``tests/test_decoder_logic.py`` drives all sixteen input states of the extracted pair and requires WL high exactly when the AND and the clock are. The decoder check and the ``pattern`` bench come with the macro.
    * - 14
      - A guard-ring check that only looks at rings it finds cannot fail on a deleted ring.
      - medium

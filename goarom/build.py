@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from goarom.cells import decoder
+from goarom.cells.precharge import precharge
 from goarom.cells.bitcell import CELLS, bit_tile, read_bits
 from goarom.primitives.draw import new_layout
 from goarom.primitives.samples import SAMPLES
@@ -16,7 +18,8 @@ def rom_bittile(layout):
     return bit_tile(layout, read_bits(CELLS / "rom_bittile.bits"))
 
 
-BUILDERS = dict(SAMPLES, rom_bittile=rom_bittile)
+BUILDERS = dict(SAMPLES, rom_bittile=rom_bittile, rom_predec=decoder.predec, rom_rowdec=decoder.rowdec,
+                rom_wldrv=decoder.wldrv, rom_precharge=precharge)
 
 
 def build(names, out):

@@ -90,6 +90,14 @@ RULES = {
     "m2.4": 55,          # enclosure of via
     "m2.5": 85,          # enclosure of via, one direction
     "m2.6": 67600,       # area
+    "via2.1a": 200,      # size
+    "via2.2": 200,       # spacing
+    "via2.4": 40,        # met2 enclosure
+    "via2.5": 85,        # met3 enclosure, one direction
+    "m3.1": 300,
+    "m3.2": 300,
+    "m3.4": 65,          # enclosure of via2
+    "m3.6": 240000,      # area
     "nsd.1": 380,        # nsdm width
     "nsd.2": 380,        # nsdm spacing
     "nsd.5a": 125,       # enclosure of diff

@@ -15,12 +15,13 @@ def strip_height(kind):
     return max(R["nwell.1"], TAP_HEIGHT + 2 * R["difftap.10"])
 
 
-def tap_strip(layout, kind, length, rail="met1", name=None, kit=tech.KIT):
+def tap_strip(layout, kind, length, rail="met1", name=None, height=None, kit=tech.KIT):
     """A row of substrate (ptap) or n-well (ntap) taps, as long as a cell row.
 
     The implant, and for an ntap the n-well, fill the frame, so that strips stack on
     cell rows drawn the same way. With rail "met1" the taps join a metal 1 rail over the
     strip; with "li" only local interconnect joins them, leaving metal 1 free for bitlines.
+    A smaller height than the strip's own suits a rail that a cell's n-well overlaps.
     """
     tech.check_kit(kit)
     if kind not in ("ptap", "ntap"):
@@ -32,8 +33,11 @@ def tap_strip(layout, kind, length, rail="met1", name=None, kit=tech.KIT):
     room = length - 2 * margin - 2 * R["licon.7"] - CONTACT
     if room < 0:
         raise tech.TechError(f"a tap strip of {length / 1000} um is too short for one contact")
-    name = name or f"tap_{kind}_{length}_{rail}"
-    height = strip_height(kind)
+    least = TAP_HEIGHT + 2 * R["psd.5a"]
+    if height is not None and (height < least or height % (2 * tech.GRID)):
+        raise tech.TechError(f"a tap strip must be at least {least} nm high, in steps of {2 * tech.GRID} nm")
+    name = name or f"tap_{kind}_{length}_{rail}" + (f"_h{height}" if height else "")
+    height = height or strip_height(kind)
     bottom = (height - TAP_HEIGHT) // 2 // tech.GRID * tech.GRID
     sketch = Sketch()
 
@@ -51,7 +55,8 @@ def tap_strip(layout, kind, length, rail="met1", name=None, kit=tech.KIT):
         sketch.centred("licon", x, y, CONTACT)
         if rail == "met1":
             sketch.centred("mcon", x, y, CONTACT)
-    li = sketch.rect("li", first - R["li.5"], y - CONTACT // 2, first + span + R["li.5"], y + CONTACT // 2)
+    # the rail spans the strip, so that local interconnect from a cell above joins it whole
+    li = sketch.rect("li", margin, y - CONTACT // 2, length - margin, y + CONTACT // 2)
     if rail == "met1":
         sketch.port("TAP", "met1", sketch.rect("met1", 0, bottom, length, bottom + RAIL))
     else:

@@ -1,0 +1,13 @@
+* row decoder: X is the AND of one line from each of three predecode groups
+.subckt rom_rowdec A B C X VDD VSS
+* nand3, series pull-down from ground
+XN1 N1 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN2 N2 B N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN3 XB C N2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP1 XB A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP2 XB B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP3 XB C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+* output inverter
+XN4 X XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP4 X XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+.ends rom_rowdec

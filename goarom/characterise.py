@@ -1,0 +1,186 @@
+"""Runs the cell benches of benches/cells on the extracted netlists, corner by corner, and tabulates their figures."""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "rom256x8.limits.toml"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+CELLS_LINE = re.compile(r"^\*\s*cells:\s*(.*)$", re.M)
+
+# bench, figures it must print, and the (corner, supply) pairs it runs at; None keeps the corner's supply
+PLAN = [
+    ("predec", ["delay_ps", "delay_rise_ps", "delay_fall_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("rowdec", ["delay_ps", "delay_rise_ps", "delay_fall_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("wldrv", ["delay_rise_ps", "delay_fall_ps", "stage_rise_ps", "stage_fall_ps", "slew_rise_ps", "slew_fall_ps"],
+     [("tt_27", None), ("ss_85", 1.14)]),
+    ("precharge", ["charge_ps", "fastest_ps"], [("ss_m40", 1.14), ("ss_85", 1.14), ("tt_27", None)]),
+    ("leakage", ["predec_na", "rowdec_na", "wldrv_na", "precharge_na"], [("tt_27", None), ("ff_85", None)]),
+]
+
+
+REPORT_HEAD = """# Cell benches
+
+Figures of the decks in benches/cells, run by `make cell-benches` on the netlists that
+`signoff extract` writes for the layouts of this tree. The run column names each run's
+folder under build/benches/cells. Delays are taken at 50% of the supply, slews from 10% to
+90%, the precharge time from the clock's 50% to 90% of the supply on a bitline that starts
+at 0 V, and leakage is the static supply current of each cell in its standby state.
+
+| bench | cell | load and state |
+|---|---|---|
+| predec | rom_predec | A0 toggles with A1 low; each line drives sixteen rom_rowdec inputs |
+| rowdec | rom_rowdec | C toggles with A and B high; X drives one rom_wldrv |
+| wldrv | rom_wldrv | CLK toggles with X high; WL drives a row of 64 bit cells (sixteen rom_bittile, poly resistance not extracted) |
+| precharge | rom_precharge | four bitlines of 64 cells (sixteen rom_bittile), 32, 48, 16 and 32 of them contacted, from 0 V |
+| leakage | all four | inputs low, clock low, precharge off with its bitlines held at 0 V |
+
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def corners(path=LIMITS):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the corners of {path}: {error}") from None
+    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the models cannot be found")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise BenchError(f"no model library {library}")
+    return library
+
+
+def parse(text, expected):
+    """Figures printed as 'name = number'; fails on a missing, repeated or non-finite one."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{name} is printed as {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is {value}")
+        if name in figures:
+            raise BenchError(f"{name} is printed twice")
+        figures[name] = number
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise BenchError(f"the bench printed no {', '.join(missing)}")
+    return figures
+
+
+def run_deck(deck, corner, vdd, folder, netlists, expected=(), library=None):
+    """Runs one deck in its own folder at one corner and returns its figures."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"no deck {deck}")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    library = library or model_library()
+    (folder / "corner.inc").write_text(f'.lib "{library}" {corner["process"]}\n.temp {corner["temp"]}\n.param vdd={vdd}\n')
+    lines = []
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise BenchError(f"no netlist {netlist}: run signoff extract first")
+        lines.append(f'.include "{Path(netlist).resolve()}"')
+    (folder / "netlists.inc").write_text("\n".join(lines) + "\n")
+    shutil.copy(deck, folder / deck.name)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck.name}; see {folder / 'run.log'}")
+    trouble = [line for line in (done.stdout + done.stderr).splitlines()
+               if re.search(r"\berror\b|failed|could not find|warning|ignored", line, re.I)]
+    if trouble:
+        raise BenchError(f"{deck.name}: {trouble[0].strip()}; see {folder / 'run.log'}")
+    return parse(done.stdout, expected)
+
+
+def cells_of(deck):
+    match = CELLS_LINE.search(Path(deck).read_text())
+    if not match:
+        raise BenchError(f"{deck} names no cells in a '* cells:' line")
+    return match.group(1).split()
+
+
+def run_plan(plan, out, extracted, workers=2):
+    table = corners()
+    jobs = []
+    for bench, expected, points in plan:
+        deck = ROOT / "benches" / "cells" / f"{bench}.sp"
+        netlists = [Path(extracted) / f"{cell}.spice" for cell in cells_of(deck)]
+        for name, vdd in points:
+            if name not in table:
+                raise BenchError(f"bench {bench} runs at unknown corner {name}")
+            supply = vdd if vdd is not None else table[name]["vdd"]
+            run = f"{bench}_{name}_{supply:g}V"
+            jobs.append((bench, name, supply, run, deck, table[name], netlists, expected))
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_deck, deck, corner, supply, Path(out) / run, netlists, expected)
+                   for bench, name, supply, run, deck, corner, netlists, expected in jobs]
+        for job, future in zip(jobs, futures):
+            bench, name, supply, run = job[:4]
+            results.append({"bench": bench, "corner": name, "vdd": supply, "run": run, "figures": future.result()})
+    return results
+
+
+def table_text(results):
+    lines = ["| bench | corner | supply | figure | value | run |", "|---|---|---|---|---|---|"]
+    for result in results:
+        for figure, value in result["figures"].items():
+            lines.append(f"| {result['bench']} | {result['corner']} | {result['vdd']:g} V | {figure} | {value:.4g} | "
+                         f"{result['run']} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=ROOT / "build" / "benches" / "cells", type=Path)
+    parser.add_argument("--extracted", default=ROOT / "build" / "extracted", type=Path)
+    parser.add_argument("--workers", default=2, type=int)
+    parser.add_argument("--report", default=ROOT / "reports" / "cell_benches.md", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        results = run_plan(PLAN, args.out, args.extracted, args.workers)
+    except BenchError as error:
+        print(f"FAIL {error}")
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    text = table_text(results)
+    (args.out / "results.md").write_text(text)
+    args.report.parent.mkdir(parents=True, exist_ok=True)
+    args.report.write_text(REPORT_HEAD + text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

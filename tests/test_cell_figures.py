@@ -1,0 +1,176 @@
+"""Each kind of cell bench figure against a hand calculation or a second simulation.
+
+The charge time integrates C dV / I(V) over the swing, with I(V) from a DC sweep of the
+driving fingers alone and C from charging the same load with a constant current. Wordline
+delay and slew, which depend on the driver's own first stage, come from the hand-written
+driver into a lumped capacitor. Leakage is the sum of single off fingers. The bench
+figures come from make cell-benches, which must have run first.
+"""
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from goarom import characterise
+
+ROOT = Path(__file__).resolve().parents[1]
+RESULTS = ROOT / "build" / "benches" / "cells" / "results.json"
+EXTRACTED = ROOT / "build" / "extracted"
+# a hand calculation ignores input slew and the driver's own output capacitance
+LOW, HIGH = 0.65, 1.5
+# thin gate oxide of the 1.8 V devices, 4.23 nm in the kit's models
+COX = 3.9 * 8.854e-12 / 4.23e-9
+
+
+def figure(bench, corner, name):
+    if not RESULTS.is_file():
+        pytest.fail(f"no {RESULTS}: run make cell-benches first")
+    for result in json.loads(RESULTS.read_text()):
+        if result["bench"] == bench and result["corner"] == corner:
+            return result["figures"][name]
+    pytest.fail(f"{RESULTS} has no {bench} run at {corner}")
+
+
+def run(tmp_path, name, text, corner="tt_27", cells=(), vdd=None):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    point = characterise.corners()[corner]
+    netlists = [EXTRACTED / f"{cell}.spice" for cell in cells]
+    return characterise.run_deck(deck, point, vdd or point["vdd"], tmp_path / name, netlists)
+
+
+def sweep(tmp_path, name, devices, corner="tt_27", vdd=None):
+    """Current that devices, gate fully on, drive into a node swept from 0 V to VDD: (volts, amps)."""
+    text = f"""current of {name} against its output voltage
+.include corner.inc
+Vdd vdd 0 {{vdd}}
+Vout out 0 0
+{devices}
+.control
+set num_threads=1
+dc Vout 0 1.3 0.005
+wrdata curve.txt i(Vout)
+.endc
+.end
+"""
+    run(tmp_path, name, text, corner, vdd=vdd)
+    data = np.loadtxt(tmp_path / name / "curve.txt")
+    return data[:, 0], np.abs(data[:, 1])
+
+
+def charge_capacitance(tmp_path, name, load, nodes, cells, corner="tt_27", vdd=None):
+    """Average capacitance of each node charged from 0 V to 90% of VDD by 50 uA, in farads."""
+    sources = "\n".join(f"Iin{n} 0 {node} dc 50u" for n, node in enumerate(nodes))
+    initial = " ".join(f"v({node})=0" for node in nodes)
+    measures = "\n".join(f"meas tran t{n} when v({node})=$&high rise=1\nlet c{n}_ff = 50e-6 * t{n} / high * 1e15\n"
+                         f'echo "c{n}_ff = $&c{n}_ff"' for n, node in enumerate(nodes))
+    text = f"""capacitance of {' '.join(nodes)}
+* cells: {' '.join(cells)}
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{sources}
+{load}
+.ic {initial}
+.control
+set num_threads=1
+tran 1p 20n uic
+let high = v(vdd)[0] * 0.9
+{measures}
+.endc
+.end
+"""
+    figures = run(tmp_path, name, text, corner, cells, vdd)
+    return [figures[f"c{n}_ff"] * 1e-15 for n in range(len(nodes))]
+
+
+def integrate(volts, amps, start, stop, capacitance):
+    inside = (volts >= start) & (volts <= stop)
+    return np.trapezoid(capacitance / amps[inside], volts[inside])
+
+
+def row_load(node):
+    return "\n".join(f"Xt{n} vdd vdd vdd vdd {node} vss vss vss vss rom_bittile" for n in range(16))
+
+
+def column_load():
+    lines = ["Xpre bl0 bl1 bl2 bl3 vdd vdd rom_precharge"]
+    lines += [f"Xt{n} bl0 bl1 bl2 bl3 vss vss vss vss vss rom_bittile" for n in range(16)]
+    return "\n".join(lines)
+
+
+def test_wordline_delay_and_slew_against_second_simulation(tmp_path):
+    """The hand-written driver into a lumped capacitor equal to the measured row; both edges of each figure."""
+    load = charge_capacitance(tmp_path, "wl", row_load("wl"), ["wl"], ["rom_bittile"])[0]
+    text = f"""hand-written wordline driver into a lumped row
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vx x 0 {{vdd}}
+Vclk clk 0 pulse(0 {{vdd}} 0.2n 30p 30p 2n 4n)
+Xdrv x clk wl vdd vss rom_wldrv
+Cwl wl 0 {load:.4g}
+.control
+set num_threads=1
+tran 2p 4.4n
+let half = v(vdd)[0] / 2
+let low = v(vdd)[0] * 0.1
+let high = v(vdd)[0] * 0.9
+meas tran rise trig v(clk) val=$&half rise=1 targ v(wl) val=$&half rise=1
+meas tran fall trig v(clk) val=$&half fall=1 targ v(wl) val=$&half fall=1
+meas tran slew_rise trig v(wl) val=$&low rise=1 targ v(wl) val=$&high rise=1
+meas tran slew_fall trig v(wl) val=$&high fall=1 targ v(wl) val=$&low fall=1
+let delay_rise_ps = rise * 1e12
+let delay_fall_ps = fall * 1e12
+let slew_rise_ps = slew_rise * 1e12
+let slew_fall_ps = slew_fall * 1e12
+echo "delay_rise_ps = $&delay_rise_ps"
+echo "delay_fall_ps = $&delay_fall_ps"
+echo "slew_rise_ps = $&slew_rise_ps"
+echo "slew_fall_ps = $&slew_fall_ps"
+.endc
+.end
+"""
+    deck = tmp_path / "lumped.sp"
+    deck.write_text(text)
+    point = characterise.corners()["tt_27"]
+    second = characterise.run_deck(deck, point, point["vdd"], tmp_path / "lumped", [ROOT / "cells" / "rom_wldrv.spice"])
+    for name, value in second.items():
+        bench = figure("wldrv", "tt_27", name)
+        assert LOW < bench / value < HIGH, f"{name}: bench {bench:.0f} ps, second simulation {value:.0f} ps"
+
+
+def test_precharge_time_against_hand_calculation(tmp_path):
+    vdd = 1.14
+    fingers = "\n".join(f"XP{n} out 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35" for n in range(10))
+    volts, amps = sweep(tmp_path, "precharge", fingers, "ss_85", vdd)
+    cells = ["rom_precharge", "rom_bittile"]
+    loads = charge_capacitance(tmp_path, "bitlines", column_load(), ["bl0", "bl1", "bl2", "bl3"], cells, "ss_85", vdd)
+    # while on, each finger adds about half its gate capacitance to the bitline
+    channel = 10 * 0.5 * COX * 0.42e-6 * 0.35e-6
+    hand = integrate(volts, amps, 0, 0.9 * vdd, max(loads) + channel) * 1e12
+    bench = figure("precharge", "ss_85", "charge_ps")
+    assert LOW < bench / hand < HIGH, f"bench {bench:.0f} ps, hand {hand:.0f} ps"
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ff_85"])
+def test_precharge_leakage_against_single_fingers(tmp_path, corner):
+    text = """one precharge finger off with its drain at 0 V
+.include corner.inc
+Vdd vdd 0 {vdd}
+XP 0 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+.control
+set num_threads=1
+op
+let finger_na = -i(vdd) * 1e9
+echo "finger_na = $&finger_na"
+.endc
+.end
+"""
+    hand = 40 * run(tmp_path, "finger", text, corner)["finger_na"]
+    bench = figure("leakage", corner, "precharge_na")
+    assert LOW < bench / hand < HIGH, f"bench {bench:.3g} nA, hand {hand:.3g} nA"

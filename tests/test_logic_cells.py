@@ -1,0 +1,82 @@
+import pytest
+
+from goarom import tech
+from goarom.cells import decoder, logic, precharge
+from goarom.cells.bitcell import PITCH_X, PITCH_Y
+
+
+def devices(spice):
+    return [line.split() for line in spice.splitlines() if line.startswith("X")]
+
+
+def test_gate_rows_are_four_bit_rows_high(layout):
+    for build in (decoder.rowdec, decoder.wldrv, decoder.predec):
+        assert build(layout).height == 4 * PITCH_Y
+
+
+def test_rowdec_spice_is_a_nand3_and_inverter(layout):
+    lines = devices(decoder.rowdec(layout).spice)
+    nfets = [line for line in lines if "nfet" in line[5]]
+    pfets = [line for line in lines if "pfet" in line[5]]
+    assert len(nfets) == 4 and len(pfets) == 4
+    assert {line[2] for line in nfets} == {"A", "B", "C", "XB"}
+    assert all(line[6:] == ["w=0.42", "l=0.15"] for line in nfets)
+    assert all(line[6:] == ["w=0.48", "l=0.35"] for line in pfets)
+
+
+def test_rowdec_of_two_inputs(layout):
+    drawn = decoder.rowdec(layout, inputs=2, name="rowdec2")
+    assert drawn.spice.splitlines()[0] == ".subckt rowdec2 A B X VDD VSS"
+
+
+def test_wldrv_sizes(layout):
+    lines = devices(decoder.wldrv(layout, fingers=6, name="wldrv6").spice)
+    pull_ups = [line for line in lines if line[2] == "X" and "pfet" in line[5]]
+    assert [line[7] for line in pull_ups] == ["l=0.5"]
+    assert len([line for line in lines if line[2] == "WLB"]) == 12
+
+
+def test_nand_of_four_fails():
+    with pytest.raises(tech.TechError, match="2 or 3 inputs"):
+        logic.nand("n", ["A", "B", "C", "D"], "Y")
+
+
+def test_stage_with_wrong_region_count_fails(layout):
+    stage = logic.Stage("s", [logic.Gate("A", "left")], ["VSS"], ["VDD", "Y"], "Y")
+    with pytest.raises(tech.TechError, match="need 2 regions"):
+        logic.gate_row(layout, "bad", [stage], ["A", "Y", "VDD", "VSS"])
+
+
+def test_short_pfet_in_a_stage_fails(layout):
+    stage = logic.inverter("i", "A", "Y", p_length=300)
+    with pytest.raises(tech.TechError, match="under the 0.35 um minimum"):
+        logic.gate_row(layout, "bad", [stage], ["A", "Y", "VDD", "VSS"])
+
+
+def test_pad_over_a_finger_beside_the_output_fails(layout):
+    gates = [logic.Gate("A", "left"), logic.Gate("B", "on")]
+    stage = logic.Stage("s", gates, ["VSS", None, "Y"], ["VDD", "Y", "VDD"], "Y")
+    with pytest.raises(tech.TechError, match="meets the output"):
+        logic.gate_row(layout, "bad", [stage], ["A", "B", "Y", "VDD", "VSS"])
+
+
+def test_unknown_port_fails(layout):
+    with pytest.raises(tech.TechError, match="neither a pad nor an output"):
+        logic.gate_row(layout, "bad", [logic.inverter("i", "A", "Y")], ["A", "Q", "VDD", "VSS"])
+
+
+def test_precharge_keeps_ten_fingers_a_column(layout):
+    drawn = precharge.precharge(layout, columns=3, fingers=12, name="pc")
+    lines = devices(drawn.spice)
+    assert len(lines) == 36
+    assert {tuple(line[1:4]) for line in lines} == {(f"BL{n}", "PCB", "VDD") for n in range(3)}
+    assert {tuple(line[6:]) for line in lines} == {("w=0.42", "l=0.35")}
+
+
+def test_precharge_of_nine_fingers_fails(layout):
+    with pytest.raises(tech.TechError, match="at least ten fingers"):
+        precharge.precharge(layout, fingers=9)
+
+
+def test_precharge_column_is_on_the_bit_pitch(layout):
+    assert precharge.column(layout).width == PITCH_X

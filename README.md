@@ -20,6 +20,12 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 |---|---|---|
 | `rom_bit0`, `rom_bit1` | `cells/rom_bit0.spice`, `cells/rom_bit1.spice` (hand-written) | signed off inside `rom_bittile` |
 | `rom_bittile` | `cells/rom_bittile.spice`, typed out by `cells/rom_bittile.py` from `cells/rom_bittile.bits` | 4 by 4 bits with mixed contents, ground strap, wordline contacts and a substrate tap strip |
+| `rom_predec` | `cells/rom_predec.spice` (hand-written) | 2-to-4 predecoder; true and inverted inputs reach the NAND gates on metal 3 |
+| `rom_rowdec` | `cells/rom_rowdec.spice` (hand-written) | NAND3 and inverter, the AND of one line from each predecode group |
+| `rom_wldrv` | `cells/rom_wldrv.spice` (hand-written) | small NAND2 of X and the block clock, then a four-finger inverter; WL is active high |
+| `rom_precharge` | `cells/rom_precharge.spice` (hand-written) | four columns of ten 0.42 um by 0.35 um pfet fingers stacked along each bitline, over an n-well tap strip |
+
+The predecoder, row decoder and wordline driver are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
 Every generator that draws a guard ring also records the ring it intends: its kind, its cell, its outline and the child cells it must enclose. The build writes the record as `build/gds/CELL.rings.json` beside the layout. The guard-ring enclosure check, `python3 -m goarom.checks.rings CELL...` (`make checks`), reads the records and the layouts and fails, naming the cell and ring, when an intended ring is missing, open, of the wrong tap kind or short of the diffusion it must enclose.
 
@@ -27,10 +33,10 @@ The plan of the whole macro, the cells still to come and the open items are list
 
 ## Use
 
-    make          # install the package and build every layout and netlist into build/
+    make          # install the package, build every layout and netlist into build/ and run the cell benches
     make test     # run the unit tests
 
-`.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
+The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
 
 ## Sign-off
 
