@@ -3,6 +3,7 @@ PYTHON ?= python3
 .PHONY: all install build cell-benches test checks signoff clean
 
 RING_CELLS = prim_ring_n prim_ring_p
+MUX_CELLS = rom_colmux rom_colmux8
 
 BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile
 
@@ -26,6 +27,7 @@ test:
 
 checks:
 	$(PYTHON) -m goarom.checks.rings $(RING_CELLS)
+	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 
 signoff:
 	signoff run signoff/rom256x8.toml

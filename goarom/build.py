@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from goarom.cells import decoder
+from goarom.cells import control, decoder
+from goarom.cells.colmux import colmux
 from goarom.cells.precharge import precharge
 from goarom.cells.bitcell import CELLS, bit_tile, read_bits
 from goarom.primitives.draw import new_layout
@@ -19,7 +20,9 @@ def rom_bittile(layout):
 
 
 BUILDERS = dict(SAMPLES, rom_bittile=rom_bittile, rom_predec=decoder.predec, rom_rowdec=decoder.rowdec,
-                rom_wldrv=decoder.wldrv, rom_precharge=precharge)
+                rom_wldrv=decoder.wldrv, rom_precharge=precharge, rom_ctrl=control.ctrl, rom_blocken=control.blocken,
+                rom_sense=control.sense, rom_colmux=lambda layout: colmux(layout, 2, "rom_colmux"),
+                rom_colmux8=lambda layout: colmux(layout, 3, "rom_colmux8"))
 
 
 def build(names, out):

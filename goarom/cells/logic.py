@@ -1,4 +1,4 @@
-"""Static CMOS gates in rows four bit rows high, with substrate and n-well taps in their rails."""
+"""Static CMOS gates in rows a whole number of bit rows high, with substrate and n-well taps in their rails."""
 
 import dataclasses
 
@@ -7,59 +7,113 @@ import klayout.db as kdb
 from goarom import tech
 from goarom.cells.bitcell import PITCH_Y
 from goarom.primitives.draw import Sketch, subckt
-from goarom.primitives.mos import CONTACT, check, contact_rows
+from goarom.primitives.mos import CONTACT, CONTACT_PITCH, check, contact_rows
 from goarom.primitives.taps import strip_height, tap_strip
 
 R = tech.RULES
-ROWS = 4
-HEIGHT = ROWS * PITCH_Y
-N_WIDTH = 420
-P_WIDTH = 480
 N_LENGTH = 150
 P_LENGTH = 350
-
-# heights, from the ground rail up: n diffusion, low pad level, track level, p diffusion
-TAP_HALF = CONTACT // 2 + R["licon.5c"]
-N_BOTTOM = TAP_HALF + R["difftap.3"]
-N_TOP = N_BOTTOM + N_WIDTH
-LOW = N_TOP + R["licon.14"] + CONTACT // 2
 PAD_X = CONTACT + 2 * R["licon.8a"]
 PAD_Y = CONTACT + 2 * R["licon.8"]
-TRACK = LOW + PAD_Y + R["poly.2"]
-P_BOTTOM = TRACK + R["licon.14"] + CONTACT // 2
-P_TOP = P_BOTTOM + P_WIDTH
-assert P_TOP <= HEIGHT - N_BOTTOM, "the gate row does not fit four bit rows"
-
+TAP_HALF = CONTACT // 2 + R["licon.5c"]
 GROUND_HALF = strip_height("ptap") // 2
-# the supply rail's implant stops where the p diffusion's must start
-SUPPLY_HALF = HEIGHT - P_TOP - R["psd.5a"]
-WELL_TOP = HEIGHT + TAP_HALF + R["difftap.10"]
 M1_PAD = 320
 TRACK_WIDTH = CONTACT + 2 * R["m1.4"]
 # pads beside the diffusion keep licon.14 to it and m1.2 to the track over the end region
 PAD_OFFSET = 300
 END = R["licon.11"] + CONTACT + R["licon.5a"]
 SIDE = PAD_OFFSET + PAD_X // 2 + R["poly.2"] // 2 + tech.GRID
-LEVELS = {"low": LOW, "track": TRACK}
+# metal 2 stubs and metal 3 tracks that join pads across a row
+STUB = R["via2.1a"] + 2 * R["via2.4"]
+STUB_END = R["via2.1a"] // 2 + R["via2.5"]
+M3_TRACK = R["via2.1a"] + 2 * R["via2.5"]
+M3_PITCH = M3_TRACK + R["m3.2"]
+
+
+@dataclasses.dataclass(frozen=True)
+class RowStyle:
+    """Heights of a gate row, from its supply rail down: p diffusion, track level, low pad level, n diffusion.
+
+    Any height beyond what the diffusions need is left below the n diffusion.
+    """
+
+    rows: int = 4
+    n_width: int = 420
+    p_width: int = 480
+
+    @property
+    def height(self):
+        return self.rows * PITCH_Y
+
+    @property
+    def p_top(self):
+        return self.height - TAP_HALF - R["difftap.3"]
+
+    @property
+    def p_bottom(self):
+        return self.p_top - self.p_width
+
+    @property
+    def track(self):
+        return self.p_bottom - R["licon.14"] - CONTACT // 2
+
+    @property
+    def low(self):
+        return self.track - PAD_Y - R["poly.2"]
+
+    @property
+    def n_top(self):
+        return self.low - R["licon.14"] - CONTACT // 2
+
+    @property
+    def n_bottom(self):
+        return self.n_top - self.n_width
+
+    @property
+    def supply_half(self):
+        # the supply rail's implant stops where the p diffusion's must start
+        return self.height - self.p_top - R["psd.5a"]
+
+    @property
+    def well_top(self):
+        return self.height + TAP_HALF + R["difftap.10"]
+
+    def levels(self):
+        return {"low": self.low, "track": self.track}
+
+    def tracks(self):
+        """Centres of the metal 3 tracks that fit over the row."""
+        count = (self.height - M3_TRACK) // M3_PITCH + 1
+        return [M3_TRACK // 2 + n * M3_PITCH for n in range(count)]
+
+    def check(self):
+        if self.n_bottom < TAP_HALF + R["difftap.3"]:
+            raise tech.TechError(f"a gate row of {self.rows} bit rows cannot hold diffusions of "
+                                 f"{self.n_width} and {self.p_width} nm")
+
+
+DECODE = RowStyle()
 
 
 @dataclasses.dataclass
 class Gate:
-    """One input finger: its net, its p length and where its contact goes."""
+    """One input finger: its net, its lengths and where its contact goes."""
 
     net: str
     pad: str = "none"       # left, right, on (over the finger) or none (joined by the poly bar)
     level: str = "low"
     p_length: int = P_LENGTH
+    n_length: int = N_LENGTH
 
 
 @dataclasses.dataclass
 class Stage:
     """A static CMOS gate on one n and one p diffusion, fingers left to right.
 
-    n and p give the net of each diffusion region, None for an uncontacted series node.
-    Regions of the output net are joined on a metal 1 track at the track level. A bar
-    joins the poly of fingers whose pad is "none" to the nearest finger with a pad.
+    n and p give the net of each diffusion region, None for an uncontacted series node;
+    n itself may be None for a stage of pfets alone. Regions of the output net are joined
+    on a metal 1 track at the track level. A bar joins the poly of fingers whose pad is
+    "none" to the one padded finger at the track level.
     """
 
     name: str
@@ -69,13 +123,15 @@ class Stage:
     output: str
 
     def check(self):
-        if len(self.n) != len(self.gates) + 1 or len(self.p) != len(self.gates) + 1:
+        sides = [self.p] + ([self.n] if self.n is not None else [])
+        if any(len(nets) != len(self.gates) + 1 for nets in sides):
             raise tech.TechError(f"stage {self.name}: {len(self.gates)} fingers need {len(self.gates) + 1} regions a side")
         for gate in self.gates:
-            check("pfet", P_WIDTH / 1000, gate.p_length / 1000, 1)
-            if gate.pad not in ("left", "right", "on", "none") or gate.level not in LEVELS:
+            check("pfet", 0.42, gate.p_length / 1000, 1)
+            check("nfet", 0.42, gate.n_length / 1000, 1)
+            if gate.pad not in ("left", "right", "on", "none") or gate.level not in ("low", "track"):
                 raise tech.TechError(f"stage {self.name}: bad pad {gate.pad!r} at level {gate.level!r}")
-        for nets in (self.n, self.p):
+        for nets in sides:
             if set(nets) - {None, "VSS", "VDD", self.output}:
                 raise tech.TechError(f"stage {self.name}: a region may only hold a rail or the output")
 
@@ -89,8 +145,11 @@ class Placed:
     diff_right: int
     gates: list
     regions: list
+    outputs: list
     pads: dict
     track: kdb.Box
+    chained: bool = False
+    feeds: tuple = None
 
 
 def _fingers(stage):
@@ -105,136 +164,202 @@ def _fingers(stage):
     return centres
 
 
-def draw_stage(sketch, stage, origin):
+def _coords(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def draw_stage(sketch, stage, origin, style):
     """Draws one stage with its left frame edge at origin; returns where everything went."""
     stage.check()
     left_pad = any(gate.pad == "left" for gate in stage.gates)
     right_pad = any(gate.pad == "right" for gate in stage.gates)
     diff_left = origin + (SIDE if left_pad else R["difftap.8"])
     fingers = [diff_left + x for x in _fingers(stage)]
-    last = stage.gates[-1]
-    diff_right = fingers[-1] + last.p_length // 2 + END
+    diff_right = fingers[-1] + stage.gates[-1].p_length // 2 + END
     right = diff_right + (SIDE if right_pad else R["difftap.8"])
     regions = [diff_left + R["licon.5a"] + CONTACT // 2]
     regions += [x + gate.p_length // 2 + R["licon.11"] + CONTACT // 2 for x, gate in zip(fingers, stage.gates[:-1])]
     regions += [diff_right - R["licon.5a"] - CONTACT // 2]
+    height, track_y = style.height, style.track
 
-    sketch.rect("diff", diff_left, N_BOTTOM, diff_right, N_TOP)
-    sketch.rect("diff", diff_left, P_BOTTOM, diff_right, P_TOP)
-    top = HEIGHT - SUPPLY_HALF
-    sketch.rect("nsdm", origin, GROUND_HALF, right, TRACK)
-    sketch.rect("psdm", origin, TRACK, right, top)
-    sketch.rect("nwell", origin, TRACK, right, WELL_TOP)
+    if stage.n is not None:
+        sketch.rect("diff", diff_left, style.n_bottom, diff_right, style.n_top)
+    sketch.rect("diff", diff_left, style.p_bottom, diff_right, style.p_top)
+    top = height - style.supply_half
+    sketch.rect("nsdm", origin, GROUND_HALF, right, track_y)
+    sketch.rect("psdm", origin, track_y, right, top)
+    sketch.rect("nwell", origin, track_y, right, style.well_top)
     sketch.rect("lvtn", origin, GROUND_HALF, right, top)
 
     # regions: rails run outwards, the output meets the track
-    for x, n_net, p_net in zip(regions, stage.n, stage.p):
-        for net, diff_bottom, width, side in ((n_net, N_BOTTOM, N_WIDTH, "n"), (p_net, P_BOTTOM, P_WIDTH, "p")):
+    sides = [("p", stage.p, style.p_bottom, style.p_width)]
+    if stage.n is not None:
+        sides.append(("n", stage.n, style.n_bottom, style.n_width))
+    for side, nets, diff_bottom, width in sides:
+        for x, net in zip(regions, nets):
             if net is None:
                 continue
-            _, first, last_top = contact_rows(width)
+            count, first, last_top = contact_rows(width)
             y0, y1 = diff_bottom + first, diff_bottom + last_top
-            sketch.centred("licon", x, (y0 + y1) // 2, CONTACT)
+            for row in range(count):
+                sketch.centred("licon", x, y0 + CONTACT // 2 + row * CONTACT_PITCH, CONTACT)
+            reach = R["li.5"] + tech.GRID
             if net == "VSS":
-                sketch.rect("li", x - CONTACT // 2, 0, x + CONTACT // 2, y1 + R["li.5"] + tech.GRID)
+                sketch.rect("li", x - CONTACT // 2, 0, x + CONTACT // 2, y1 + reach)
             elif net == "VDD":
-                sketch.rect("li", x - CONTACT // 2, y0 - R["li.5"] - tech.GRID, x + CONTACT // 2, HEIGHT)
+                sketch.rect("li", x - CONTACT // 2, y0 - reach, x + CONTACT // 2, height)
             elif side == "n":
-                sketch.rect("li", x - CONTACT // 2, y0 - R["li.5"] - tech.GRID, x + CONTACT // 2, TRACK + CONTACT // 2)
+                sketch.rect("li", x - CONTACT // 2, y0 - reach, x + CONTACT // 2, track_y + CONTACT // 2)
             else:
-                sketch.rect("li", x - CONTACT // 2, TRACK - CONTACT // 2, x + CONTACT // 2, y1 + R["li.5"] + tech.GRID)
-    outputs = [x for x, n_net, p_net in zip(regions, stage.n, stage.p) if stage.output in (n_net, p_net)]
+                sketch.rect("li", x - CONTACT // 2, track_y - CONTACT // 2, x + CONTACT // 2, y1 + reach)
+    outputs = [x for n, x in enumerate(regions)
+               if stage.output in (stage.p[n], stage.n[n] if stage.n is not None else None)]
     if not outputs:
         raise tech.TechError(f"stage {stage.name}: no region drives its output {stage.output}")
     for x in outputs:
-        sketch.centred("mcon", x, TRACK, CONTACT)
-    track = kdb.Box(outputs[0] - CONTACT // 2 - R["m1.5"], TRACK - TRACK_WIDTH // 2, right, TRACK + TRACK_WIDTH // 2)
+        sketch.centred("mcon", x, track_y, CONTACT)
+    track = kdb.Box(outputs[0] - CONTACT // 2 - R["m1.5"], track_y - TRACK_WIDTH // 2, right, track_y + TRACK_WIDTH // 2)
     npc = CONTACT // 2 + R["licon.15"]
-    sketch.rect("npc", origin, LOW - npc, right, TRACK + npc)
+    sketch.rect("npc", origin, style.low - npc, right, track_y + npc)
 
-    # fingers, narrow over the n diffusion and long over the p diffusion
+    # fingers: the n length over the n diffusion, the p length from the track level up
     for x, gate in zip(fingers, stage.gates):
-        sketch.rect("poly", x - N_LENGTH // 2, N_BOTTOM - R["poly.8"], x + N_LENGTH // 2, TRACK)
-        sketch.rect("poly", x - gate.p_length // 2, TRACK, x + gate.p_length // 2, P_TOP + R["poly.8"])
+        if stage.n is not None:
+            sketch.rect("poly", x - gate.n_length // 2, style.n_bottom - R["poly.8"], x + gate.n_length // 2, track_y)
+        else:
+            sketch.rect("poly", x - gate.n_length // 2, style.low - R["poly.1a"] // 2, x + gate.n_length // 2, track_y)
+        sketch.rect("poly", x - gate.p_length // 2, track_y, x + gate.p_length // 2, style.p_top + R["poly.8"])
 
     pads = {}
     for n, (x, gate) in enumerate(zip(fingers, stage.gates)):
         if gate.pad == "none":
             continue
-        y = LEVELS[gate.level]
+        y = style.levels()[gate.level]
         at = {"left": diff_left - PAD_OFFSET, "right": diff_right + PAD_OFFSET, "on": x}[gate.pad]
-        if gate.pad == "on":
-            for side in (n, n + 1):
-                if stage.n[side] == stage.output and gate.level == "low":
-                    raise tech.TechError(f"stage {stage.name}: pad on finger {n} meets the output's local interconnect")
-        sketch.rect("poly", min(at, x), y - R["poly.1a"] // 2, max(at, x), y + R["poly.1a"] // 2)
+        if gate.pad == "on" and gate.level == "low" and stage.n is not None:
+            if stage.output in (stage.n[n], stage.n[n + 1]):
+                raise tech.TechError(f"stage {stage.name}: pad on finger {n} meets the output's local interconnect")
+        reach = gate.n_length // 2
+        sketch.rect("poly", min(at, x - reach), y - R["poly.1a"] // 2, max(at, x + reach), y + R["poly.1a"] // 2)
         sketch.centred("poly", at, y, PAD_X, PAD_Y)
         sketch.centred("licon", at, y, CONTACT)
         sketch.centred("li", at, y, PAD_X, CONTACT)
         sketch.centred("mcon", at, y, CONTACT)
-        pads.setdefault(gate.net, []).append(kdb.Box(at - M1_PAD // 2, y - M1_PAD // 2, at + M1_PAD // 2, y + M1_PAD // 2))
-        sketch.rect("met1", *_coords(pads[gate.net][-1]))
-    # fingers without a pad share the nearest padded finger's net through a bar at the track level
+        pad = sketch.centred("met1", at, y, M1_PAD)
+        pads.setdefault(gate.net, []).append(pad)
     bare = [x for x, gate in zip(fingers, stage.gates) if gate.pad == "none"]
     if bare:
         padded = [(x, gate) for x, gate in zip(fingers, stage.gates) if gate.pad != "none"]
         if len(padded) != 1 or padded[0][1].level != "track":
             raise tech.TechError(f"stage {stage.name}: fingers without a pad need one padded finger at the track level")
         span = [min(bare + [padded[0][0]]), max(bare + [padded[0][0]])]
-        sketch.rect("poly", span[0], TRACK - R["poly.1a"] // 2, span[1], TRACK + R["poly.1a"] // 2)
-    return Placed(stage, origin, right, diff_left, diff_right, fingers, regions, pads, track)
+        sketch.rect("poly", span[0], track_y - R["poly.1a"] // 2, span[1], track_y + R["poly.1a"] // 2)
+    return Placed(stage, origin, right, diff_left, diff_right, fingers, regions, outputs, pads, track)
 
 
-def _coords(box):
-    return box.left, box.bottom, box.right, box.top
-
-
-def device_lines(stage, prefix):
+def device_lines(stage, style):
     """SPICE of a stage, one line per finger, its series nodes named after the stage."""
     lines = []
-    for side, nets, model, width in (("n", stage.n, tech.DEVICES["nfet"], N_WIDTH),
-                                     ("p", stage.p, tech.DEVICES["pfet"], P_WIDTH)):
-        names = [net if net else f"{prefix}{stage.name}_{side}{n}" for n, net in enumerate(nets)]
-        body = "VSS" if side == "n" else "VDD"
+    sides = [("p", stage.p, tech.DEVICES["pfet"], style.p_width, "VDD")]
+    if stage.n is not None:
+        sides.insert(0, ("n", stage.n, tech.DEVICES["nfet"], style.n_width, "VSS"))
+    for side, nets, model, width, body in sides:
+        names = [net if net else f"{stage.name}_{side}{n}" for n, net in enumerate(nets)]
         for n, gate in enumerate(stage.gates):
-            length = N_LENGTH if side == "n" else gate.p_length
-            lines.append(f"X{side}{prefix}{stage.name}{n} {names[n + 1]} {gate.net} {names[n]} {body} {model} "
+            length = gate.n_length if side == "n" else gate.p_length
+            lines.append(f"X{side}{stage.name}{n} {names[n + 1]} {gate.net} {names[n]} {body} {model} "
                          f"w={width / 1000:g} l={length / 1000:g}")
     return lines
 
 
-def gate_row(layout, name, stages, ports, labels=True):
+def _route(sketch, placed, style, name, ports):
+    """Joins each net that chaining does not on a metal 3 track, through metal 2 stubs over its pads."""
+    terminals = {}
+    for n, done in enumerate(placed):
+        for net, pads in done.pads.items():
+            for pad in pads:
+                if n and placed[n - 1].feeds == (net, pad):
+                    continue
+                terminals.setdefault(net, []).append((pad.center().x, pad.center().y, None))
+    for done in placed:
+        net = done.stage.output
+        if net in terminals:
+            others = [x for terms in terminals.values() for x, _, _ in terms]
+            x = max(done.outputs, key=lambda column: min([abs(column - other) for other in others] or [0]))
+            terminals[net].append((x, style.track, done))
+    routed = {net: terms for net, terms in terminals.items() if len(terms) > 1}
+    if not routed:
+        return {}
+
+    # metal 3 tracks by left-edge packing of each net's span
+    spans = sorted((min(x for x, _, _ in terms) - M3_TRACK // 2, max(x for x, _, _ in terms) + M3_TRACK // 2, net)
+                   for net, terms in routed.items())
+    tracks, ends = {}, [None] * len(style.tracks())
+    for left, right, net in spans:
+        free = [n for n, end in enumerate(ends) if end is None or end + R["m3.2"] <= left]
+        if not free:
+            raise tech.TechError(f"{name}: more nets cross than the {len(ends)} metal 3 tracks over the row")
+        tracks[net] = (free[0], left, right)
+        ends[free[0]] = right
+
+    stubs = []
+    for net, terms in routed.items():
+        y_track = style.tracks()[tracks[net][0]]
+        for x, y, driver in terms:
+            if driver is not None:
+                sketch.centred("met1", x, y, M1_PAD)
+            sketch.centred("via", x, y, R["via.1a"])
+            low, high = min(y, y_track), max(y, y_track)
+            stubs.append((x, low, high, net))
+            sketch.rect("met2", x - STUB // 2, low - STUB_END, x + STUB // 2, high + STUB_END)
+            sketch.centred("via2", x, y_track, R["via2.1a"])
+    for n, (x, low, high, net) in enumerate(stubs):
+        for other_x, other_low, other_high, other in stubs[n + 1:]:
+            near = abs(x - other_x) < STUB + R["m2.2"]
+            overlap = low - STUB_END < other_high + STUB_END + R["m2.2"] and other_low - STUB_END < high + STUB_END + R["m2.2"]
+            if near and overlap and net != other:
+                raise tech.TechError(f"{name}: metal 2 stubs of {net} and {other} collide near x = {x} nm")
+    boxes = {}
+    for net, (index, left, right) in tracks.items():
+        y = style.tracks()[index]
+        boxes[net] = sketch.rect("met3", left, y - M3_TRACK // 2, right, y + M3_TRACK // 2)
+    return boxes
+
+
+def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
     """Stages abutted left to right between a ground rail with substrate taps and a supply rail with n-well taps.
 
     A stage whose left pad sits at the track level takes the previous stage's output on
-    the extended track. ports lists the cell's ports in order; each must be a rail, a pad
-    net or a stage output.
+    the extended track. Every other net with more than one terminal, and every port that
+    is a pad net, is joined on a metal 3 track. ports lists the cell's ports in order.
     """
+    style.check()
     sketch = Sketch(layout)
     placed, x = [], 0
     for stage in stages:
-        placed.append(draw_stage(sketch, stage, x))
+        placed.append(draw_stage(sketch, stage, x, style))
         x = placed[-1].right
     width = x
 
     for before, after in zip(placed, placed[1:]):
         chained = [pad for pad in after.pads.get(before.stage.output, [])
-                   if pad.center().y == TRACK and pad.center().x < after.diff_left]
+                   if pad.center().y == style.track and pad.center().x < after.diff_left]
         if chained:
             pad = chained[0]
             track = before.track
-            sketch.rect("met1", track.left, track.bottom, pad.center().x, track.top)
             before.track = kdb.Box(track.left, track.bottom, pad.center().x, track.top)
             before.chained = True
+            before.feeds = (before.stage.output, pad)
     for done in placed:
-        if not getattr(done, "chained", False):
+        if not done.chained:
             box = done.track
             done.track = kdb.Box(box.left, box.bottom, done.right - R["m1.2"] // 2 - tech.GRID, box.top)
-            sketch.rect("met1", *_coords(done.track))
+        sketch.rect("met1", *_coords(done.track))
+    tracks = _route(sketch, placed, style, name, ports)
 
     ground = tap_strip(layout, "ptap", width)
-    supply = tap_strip(layout, "ntap", width, height=2 * SUPPLY_HALF)
-    for strip, y, port in ((ground, -GROUND_HALF, "VSS"), (supply, HEIGHT - SUPPLY_HALF, "VDD")):
+    supply = tap_strip(layout, "ntap", width, height=2 * style.supply_half)
+    for strip, y, port in ((ground, -GROUND_HALF, "VSS"), (supply, style.height - style.supply_half, "VDD")):
         sketch.place(strip, kdb.Trans(0, y))
         metal, box = strip.ports["TAP"][0]
         sketch.port(port, metal, box.moved(0, y))
@@ -243,25 +368,26 @@ def gate_row(layout, name, stages, ports, labels=True):
     for port in ports:
         if port in ("VDD", "VSS"):
             continue
-        if port in driven:
+        if port in tracks:
+            sketch.port(port, "met3", tracks[port])
+        elif port in driven:
             sketch.port(port, "met1", driven[port].track)
-            continue
-        pads = [pad for done in placed for pad in done.pads.get(port, [])]
-        if not pads:
-            raise tech.TechError(f"{name}: port {port} is neither a pad nor an output")
-        for pad in pads:
-            sketch.port(port, "met1", pad)
+        else:
+            pads = [pad for done in placed for pad in done.pads.get(port, [])]
+            if not pads:
+                raise tech.TechError(f"{name}: port {port} is neither a pad nor an output")
+            sketch.port(port, "met1", pads[0])
 
-    lines = [line for done in placed for line in device_lines(done.stage, "")]
-    frame = kdb.Box(0, 0, width, HEIGHT)
+    lines = [line for done in placed for line in device_lines(done.stage, style)]
+    frame = kdb.Box(0, 0, width, style.height)
     drawn = sketch.realise(layout, name, frame, subckt(name, ports, lines), labels=labels)
     drawn.placed = placed
     return drawn
 
 
-def inverter(name, net, output, fingers=1, pad="left", level="track", p_length=P_LENGTH):
+def inverter(name, net, output, fingers=1, pad="left", level="track", p_length=P_LENGTH, n_length=N_LENGTH):
     """An inverter of several fingers, outputs between rail regions, its fingers joined by a bar."""
-    gates = [Gate(net, pad if n == 0 else "none", level, p_length) for n in range(fingers)]
+    gates = [Gate(net, pad if n == 0 else "none", level, p_length, n_length) for n in range(fingers)]
     n_nets = ["VSS" if n % 2 == 0 else output for n in range(fingers + 1)]
     p_nets = ["VDD" if n % 2 == 0 else output for n in range(fingers + 1)]
     return Stage(name, gates, n_nets, p_nets, output)
@@ -283,3 +409,8 @@ def nand(name, nets, output, level="low", p_lengths=None):
     n_nets = ["VSS"] + [None] * (count - 1) + [output]
     p_nets = ["VDD" if n % 2 == count % 2 else output for n in range(count + 1)]
     return Stage(name, gates, n_nets, p_nets, output)
+
+
+def pull_up(name, net, output, p_length=P_LENGTH, pad="left", level="low"):
+    """A lone pfet from the supply to output, gated by net."""
+    return Stage(name, [Gate(net, pad, level, p_length)], None, ["VDD", output], output)

@@ -1,0 +1,64 @@
+"""Clock and enable control, block enable and the sense cell with its output register."""
+
+from goarom import tech
+from goarom.cells.logic import gate_row, inverter, nand, pull_up
+
+
+def ctrl(layout, name="rom_ctrl"):
+    """EN is latched while CLK is low and held while it is high, so EN may change in the high phase.
+
+    ENL is the latched enable, CLKB the inverted clock, and MEN = CLK and ENL opens the
+    master latches of the sense cells.
+    """
+    stages = [inverter("inv_clk", "CLK", "CLKB"),
+              inverter("inv_en", "EN", "ENB"),
+              nand("nand_r", ["ENB", "CLKB"], "RB", level=["track", "low"]),
+              nand("nand_s", ["EN", "CLKB"], "SB"),
+              nand("nand_q", ["SB", "ENLB"], "ENL", level=["track", "low"]),
+              nand("nand_qb", ["ENL", "RB"], "ENLB", level=["track", "low"]),
+              nand("nand_men", ["CLK", "ENL"], "MENB"),
+              inverter("inv_men", "MENB", "MEN", fingers=2)]
+    return gate_row(layout, name, stages, ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"])
+
+
+def blocken(layout, lines=2, clock_fingers=4, precharge_fingers=8, name="rom_blocken"):
+    """Block enable: SEL is the AND of the block's address lines and ENL.
+
+    The selected block's wordline drivers get BCLK = CLK and SEL, high in the high phase.
+    Its precharge gets PCB = not (CLKB and SEL), low in the low phase. A block that is not
+    selected keeps BCLK low, so its wordlines stay low, and PCB high, so its precharge is off.
+    """
+    if lines not in (1, 2):
+        raise tech.TechError(f"a block enable decodes one or two address lines, not {lines}")
+    address = ["BA", "BB"][:lines]
+    stages = [nand("nand_sel", address + ["ENL"], "SELB"),
+              inverter("inv_sel", "SELB", "SEL"),
+              nand("nand_clk", ["SEL", "CLK"], "BCLKB", level=["track", "low"]),
+              inverter("drv_clk", "BCLKB", "BCLK", fingers=clock_fingers),
+              nand("nand_pre", ["SEL", "CLKB"], "PC"),
+              inverter("inv_pre", "PC", "PCX", fingers=2),
+              inverter("drv_pre", "PCX", "PCB", fingers=precharge_fingers)]
+    return gate_row(layout, name, stages, address + ["ENL", "CLK", "CLKB", "BCLK", "PCB", "VDD", "VSS"])
+
+
+def sense(layout, name="rom_sense"):
+    """Sense inverter, sense-node precharge and hold, and a master-slave output register.
+
+    SN is held at VDD by one pfet whenever MEN is low: in every low phase, and throughout
+    standby, because MEN stays low while the latched enable is low. The master latch
+    follows the inverted sense node while MEN is high; the slave passes it on while CLKB
+    is high, so Q changes once, after the falling edge. Q equals SN's logic level: a
+    discharged bitline reads as 0.
+    """
+    stages = [pull_up("pre", "MEN", "SN"),
+              inverter("inv_sense", "SN", "SO"),
+              nand("nand_s", ["SO", "MEN"], "SM", level=["track", "low"]),
+              nand("nand_r", ["SM", "MEN"], "RM", level=["track", "low"]),
+              nand("nand_qb", ["RM", "MQ"], "MQB", level=["track", "low"]),
+              nand("nand_q", ["MQB", "SM"], "MQ", level=["track", "low"]),
+              nand("nand_ss", ["MQ", "CLKB"], "SS", level=["track", "low"]),
+              nand("nand_sr", ["SS", "CLKB"], "SR", level=["track", "low"]),
+              nand("nand_sqb", ["SR", "SQ"], "SQB", level=["track", "low"]),
+              nand("nand_sq", ["SQB", "SS"], "SQ", level=["track", "low"]),
+              inverter("inv_q", "SQ", "Q", fingers=2)]
+    return gate_row(layout, name, stages, ["SN", "MEN", "CLKB", "Q", "VDD", "VSS"])
