@@ -5,7 +5,8 @@ PYTHON ?= python3
 RING_CELLS = prim_ring_n prim_ring_p
 MUX_CELLS = rom_colmux rom_colmux8
 
-BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile
+BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile rom_ctrl rom_blocken rom_sense rom_colmux \
+	rom_colmux8
 
 all: install build cell-benches
 

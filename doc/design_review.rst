@@ -16,12 +16,12 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
      - high
      - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
-     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation (``reports/cell_benches.md``). The ``read`` and ``access`` benches with a block switch at the setup edge, and the ``margin`` case of a column from 0 V, come with the macro and the critical path.
+     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` and ``access`` benches with a block switch at the setup edge, and the ``margin`` case of a column from 0 V, come with the macro and the critical path.
    * - 2
      - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
      - high
      - Master-slave output register: the master follows the sense inverter while ``CLK`` is high, the slave passes it on the falling edge, and the master stays closed when ``EN`` was low at the rising edge.
-     - Not built yet. Comes with ``rom_sense`` (latch benches), ``access`` and the co-simulation, which compares ``Q`` only after the falling edge.
+     - ``rom_sense`` holds a NAND master latch opened by MEN (CLK and the latched enable) and a NAND slave latch opened by CLKB. The cell bench prints clock-to-Q from the falling edge at tt, ss 1.14 V 85 C and ff −40 C, and the signoff row ``enable_change_errors`` checks at every corner that ``Q`` holds when ``EN`` was low at the rising edge. ``access`` and the co-simulation come with the macro.
    * - 3
      - A precharge sized by the optimiser could fall under the 0.42 um minimum once cut to a tenth, so the planted fault crashed ngspice instead of being caught, and no bench shortened the precharge.
      - high
@@ -61,7 +61,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - With ``EN`` low nothing held the sense nodes, which could float near the inverter threshold and draw current.
      - medium
      - The sense nodes are held at ``VDD`` while ``EN`` is low, and no node that drives a gate floats in standby.
-     - Not built yet. Comes with ``rom_sense`` and the ``standby`` bench.
+     - One pfet in ``rom_sense`` pulls the sense node to ``VDD`` whenever MEN is low, which covers every low phase and all of standby, because MEN stays low while the latched enable is low. Every node of the cell is driven by static gates. The ``standby`` bench comes with the macro.
    * - 11
      - A full read of 256 words exceeds the 30-minute run limit at each corner.
      - medium
@@ -87,3 +87,29 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - medium
      - A bench counts every word of its list that it did not read as an error, and the mismatch row names ``tt_27``.
      - The locked limits name ``tt_27`` for ``bitline_margin_mc``. The bench test that deletes one read comes with the ``read`` bench.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases, none of them simulated. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - failing case
+     - change
+     - covered by
+   * - 1
+     - ``EN`` had no hold time. Dropping it while ``CLK`` is high closes the wordline early, and raising it while ``CLK`` is high evaluates bitlines that were never precharged, because no cell stored ``EN`` at the rising edge.
+     - ``rom_ctrl`` latches ``EN`` while ``CLK`` is low and holds it through the high phase. The block enables and the master latches of the sense cells use the latched enable, so ``EN`` needs setup and hold only about the rising edge. The views must state that window.
+     - The signoff row ``enable_change_errors`` (bench ``enable``) drops ``EN`` during one high phase and raises it during another, at every corner, and counts the reads and wordline clocks that go wrong.
+   * - 2
+     - Every listed margin case is a read of 1, so the margin of a 0, limited by the minimum high time, is never held to the limit.
+     - The margin bench must also read a 0 from a fully precharged column at the minimum high time on the fully loaded row, and print the least margin of all cases in the corner and mismatch runs.
+     - Not built yet. The rule stands in the pending rows of ``bitline_margin`` and ``bitline_margin_mc``.
+   * - 3
+     - A stored 1 decays fastest with fast nfets and slow pfets, at fs 85 C, a corner the maximum high time did not include.
+     - The maximum high time is measured on the worst column at fs, ff and sf, 85 C, and the shortest result sets the datasheet value and the keeper decision.
+     - Not built yet. The rule stands in the pending row of the datasheet.

@@ -25,6 +25,10 @@ PLAN = [
      [("tt_27", None), ("ss_85", 1.14)]),
     ("precharge", ["charge_ps", "fastest_ps"], [("ss_m40", 1.14), ("ss_85", 1.14), ("tt_27", None)]),
     ("leakage", ["predec_na", "rowdec_na", "wldrv_na", "precharge_na"], [("tt_27", None), ("ff_85", None)]),
+    ("sense", ["vtrip_mv", "clk_q_rise_ps", "clk_q_fall_ps", "clk_q_ps"],
+     [("tt_27", None), ("ss_85", 1.14), ("ff_m40", None)]),
+    ("colmux", ["mux_ps", "mux_best_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("blocken", ["enter_ps", "bclk_ps", "pcb_off_ps", "pcb_ps"], [("tt_27", None), ("ss_85", 1.14)]),
 ]
 
 

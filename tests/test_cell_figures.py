@@ -174,3 +174,163 @@ echo "finger_na = $&finger_na"
     hand = 40 * run(tmp_path, "finger", text, corner)["finger_na"]
     bench = figure("leakage", corner, "precharge_na")
     assert LOW < bench / hand < HIGH, f"bench {bench:.3g} nA, hand {hand:.3g} nA"
+
+
+def waveform(tmp_path, name, text, cells, corner="tt_27"):
+    """Runs a deck that writes wave.txt and returns its columns: time, then each vector written."""
+    run(tmp_path, name, text, corner, cells)
+    data = np.loadtxt(tmp_path / name / "wave.txt")
+    return data[:, 0], [data[:, 2 * n + 1] for n in range(data.shape[1] // 2)]
+
+
+def crossings(times, values, level, rising):
+    """Times at which values cross level in the given sense, linearly interpolated."""
+    above = values > level
+    found = []
+    for n in np.nonzero(above[1:] != above[:-1])[0]:
+        if above[n + 1] == rising:
+            t0, t1, v0, v1 = times[n], times[n + 1], values[n], values[n + 1]
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def delays(times, trigger, target, level, trigger_rising, target_rising):
+    """From each trigger crossing to a target crossing that follows it before the next trigger, in ps."""
+    targets = crossings(times, target, level, target_rising)
+    starts = crossings(times, trigger, level, trigger_rising)
+    found = []
+    for start, stop in zip(starts, starts[1:] + [times[-1]]):
+        within = [t for t in targets if start < t < stop]
+        if within:
+            found.append((within[0] - start) * 1e12)
+    return found
+
+
+def test_sense_threshold_against_hand_written_inverter(tmp_path):
+    text = """the hand-written sense inverter swept alone
+.include corner.inc
+Vdd vdd 0 {vdd}
+Vin sn 0 0
+XN so sn 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP so sn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+.control
+set num_threads=1
+dc Vin 0 1.3 0.001
+meas dc trip when v(so)=v(sn)
+let vtrip_mv = trip * 1000
+echo "vtrip_mv = $&vtrip_mv"
+.endc
+.end
+"""
+    second = run(tmp_path, "inverter", text)["vtrip_mv"]
+    bench = figure("sense", "tt_27", "vtrip_mv")
+    assert abs(bench - second) < 25, f"bench {bench:.0f} mV, hand-written inverter {second:.0f} mV"
+
+
+def test_clock_to_q_against_second_simulation(tmp_path):
+    """A slower clock and a read pattern of its own, timed here from the waveforms."""
+    text = """output register timed from waveforms
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} 2n 40p 40p 3.96n 8n)
+Ven en 0 {vdd}
+Vrd rd 0 pulse(0 {vdd} 2.3n 40p 40p 3n 16n)
+Xc clk en clkb enl men vdd vss rom_ctrl
+Xs sn men clkb q vdd vss rom_sense
+Xd sn rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+Csn sn 0 20f
+Cq q 0 10f
+.control
+set num_threads=1
+tran 5p 34n
+wrdata wave.txt v(clk) v(q)
+.endc
+.end
+"""
+    times, (clock, q) = waveform(tmp_path, "register", text, ["rom_ctrl", "rom_sense"])
+    # the first falling edge sets Q from an unknown state, so it is left out
+    rise = delays(times[times > 8e-9], clock[times > 8e-9], q[times > 8e-9], 0.6, False, True)
+    fall = delays(times[times > 8e-9], clock[times > 8e-9], q[times > 8e-9], 0.6, False, False)
+    for name, found in (("clk_q_rise_ps", rise), ("clk_q_fall_ps", fall)):
+        assert found, f"no {name} edge in the second simulation"
+        bench = figure("sense", "tt_27", name)
+        assert abs(bench / found[0] - 1) < 0.1, f"{name}: bench {bench:.0f} ps, second simulation {found[0]:.0f} ps"
+
+
+def test_mux_worst_delay_against_second_simulation(tmp_path):
+    """One mux whose select lines step through every code, an input falling in each cycle."""
+    def bits(level, values):
+        points = " ".join(f"{n * 4}n {{vdd*{v}}} {n * 4 + 3.99}n {{vdd*{v}}}" for n, v in enumerate(values))
+        return f"pwl({points})"
+
+    selects = []
+    for bit in range(3):
+        code = [(m >> bit) & 1 for m in range(8)]
+        selects.append(f"Vs{bit} s{bit} 0 {bits(bit, code)}")
+        selects.append(f"Vs{bit}b s{bit}b 0 {bits(bit, [1 - c for c in code])}")
+    inputs = []
+    for m in range(8):
+        points = f"0 {{vdd}} {m * 4 + 2}n {{vdd}} {m * 4 + 2.03}n 0 {m * 4 + 3.5}n 0 {m * 4 + 3.53}n {{vdd}}"
+        inputs.append(f"Vi{m} in{m} 0 pwl({points})")
+    text = f"""column mux stepped through its codes
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vpcb pcb 0 pulse(0 {{vdd}} 1n 30p 30p 2.5n 4n)
+{chr(10).join(selects)}
+{chr(10).join(inputs)}
+Xm in0 in1 in2 in3 in4 in5 in6 in7 out s0 s0b s1 s1b s2 s2b pcb vdd vss rom_colmux8
+Xs out vdd vss q vdd vss rom_sense
+.control
+set num_threads=1
+tran 2p 32n
+wrdata wave.txt {' '.join(f'v(in{m})' for m in range(8))} v(out)
+.endc
+.end
+"""
+    times, columns = waveform(tmp_path, "mux", text, ["rom_colmux8", "rom_sense"])
+    out = columns[8]
+    found = []
+    for m in range(8):
+        window = (times > m * 4e-9) & (times < (m + 1) * 4e-9)
+        found += delays(times[window], columns[m][window], out[window], 0.6, False, False)[:1]
+    assert len(found) == 8, f"only {len(found)} of 8 inputs passed the mux"
+    for name, second in (("mux_ps", max(found)), ("mux_best_ps", min(found))):
+        bench = figure("colmux", "tt_27", name)
+        assert abs(bench / second - 1) < 0.1, f"{name}: bench {bench:.0f} ps, second simulation {second:.0f} ps"
+
+
+def test_block_enable_delay_against_second_simulation(tmp_path):
+    """The block enable into lumped loads equal to the bench's drivers and precharge row, timed from waveforms."""
+    loads = [f"Xw{n} vss bclk wl{n} vdd vss rom_wldrv" for n in range(64)]
+    loads += [f"Xp{n} vdd vdd vdd vdd pcb vdd rom_precharge" for n in range(4)]
+    text = f"""block enable over two clock cycles
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {{vdd}} 4n 40p 40p 4n 10n)
+Ven en 0 {{vdd}}
+Vba ba 0 {{vdd}}
+Vbb bb 0 {{vdd}}
+Xc clk en clkb enl men vdd vss rom_ctrl
+Xb ba bb enl clk clkb bclk pcb vdd vss rom_blocken
+{chr(10).join(loads)}
+.control
+set num_threads=1
+tran 5p 20n
+wrdata wave.txt v(clk) v(bclk) v(pcb)
+.endc
+.end
+"""
+    times, (clock, bclk, pcb) = waveform(tmp_path, "blocken", text, ["rom_ctrl", "rom_blocken", "rom_wldrv", "rom_precharge"])
+    checks = {"bclk_ps": delays(times, clock, bclk, 0.6, True, True),
+              "pcb_off_ps": delays(times, clock, pcb, 0.6, True, True),
+              "pcb_ps": delays(times, clock, pcb, 0.6, False, False)}
+    for name, found in checks.items():
+        assert found, f"no {name} edge in the second simulation"
+        bench = figure("blocken", "tt_27", name)
+        assert abs(bench / found[0] - 1) < 0.1, f"{name}: bench {bench:.0f} ps, second simulation {found[0]:.0f} ps"

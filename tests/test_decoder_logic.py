@@ -67,3 +67,36 @@ def test_predecoder_raises_the_line_of_the_word(tmp_path):
     levels = simulate(tmp_path, "predecode", body, ["p0", "p1", "p2", "p3"], ["rom_predec"])
     for n, word in enumerate(words):
         assert [levels[f"p{k}"][n] for k in range(4)] == [k == word for k in range(4)], f"step {n}"
+
+
+def test_block_enable_truth_table(tmp_path):
+    """SEL is BA and BB and ENL; BCLK = CLK and SEL, and PCB is low only while CLK is low and SEL high."""
+    steps = range(16)
+    ba, bb, enl, clk = ([(n >> k) & 1 for n in steps] for k in range(4))
+    body = "\n".join([bit_source("ba", ba), bit_source("bb", bb), bit_source("enl", enl), bit_source("clk", clk),
+                      "Xi clk clkb vdd vss inverter", "Xb ba bb enl clk clkb bclk pcb vdd vss rom_blocken",
+                      ".subckt inverter a y vdd vss",
+                      "XN y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+                      "XP y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35",
+                      ".ends inverter"])
+    levels = simulate(tmp_path, "blocken", body, ["bclk", "pcb"], ["rom_blocken"])
+    for n in steps:
+        selected = bool(ba[n] and bb[n] and enl[n])
+        assert levels["bclk"][n] == (selected and bool(clk[n])), f"step {n}"
+        assert levels["pcb"][n] == (not (selected and not clk[n])), f"step {n}"
+
+
+def test_column_mux_passes_only_the_addressed_input(tmp_path):
+    """Each code twice: once with the addressed input low and the rest high, once the reverse."""
+    lines = ["Vpcb pcb 0 pulse(0 {vdd} 0.3n 30p 30p 1.6n 2n)"]
+    cases = [(code, low) for code in range(4) for low in (True, False)]
+    for bit in range(2):
+        lines.append(bit_source(f"s{bit}", [(code >> bit) & 1 for code, _ in cases] * 2))
+        lines.append(bit_source(f"s{bit}b", [1 - ((code >> bit) & 1) for code, _ in cases] * 2))
+    for m in range(4):
+        # inputs change only while the tree is precharged
+        lines.append(bit_source(f"in{m}", [int((m == code) != low) for code, low in cases] * 2))
+    lines.append("Xm in0 in1 in2 in3 out s0 s0b s1 s1b pcb vdd vss rom_colmux")
+    levels = simulate(tmp_path, "mux", "\n".join(lines), ["out"], ["rom_colmux"])
+    for n, (code, low) in enumerate(cases * 2):
+        assert levels["out"][n] == (not low), f"step {n}: code {code}"

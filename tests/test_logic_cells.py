@@ -80,3 +80,30 @@ def test_precharge_of_nine_fingers_fails(layout):
 
 def test_precharge_column_is_on_the_bit_pitch(layout):
     assert precharge.column(layout).width == PITCH_X
+
+
+def test_block_enable_of_three_lines_fails(layout):
+    from goarom.cells import control
+    with pytest.raises(tech.TechError, match="one or two address lines"):
+        control.blocken(layout, lines=3)
+
+
+def test_block_enable_of_one_line(layout):
+    from goarom.cells import control
+    drawn = control.blocken(layout, lines=1, name="blocken1")
+    assert drawn.spice.splitlines()[0] == ".subckt blocken1 BA ENL CLK CLKB BCLK PCB VDD VSS"
+
+
+def test_column_mux_ports_and_devices(layout):
+    from goarom.cells import colmux
+    drawn = colmux.colmux(layout, levels=3, name="mux8")
+    lines = devices(drawn.spice)
+    assert len([line for line in lines if "nfet" in line[5]]) == 14
+    assert len([line for line in lines if "pfet" in line[5]]) == 7
+    assert drawn.spice.splitlines()[0].split()[2:11] == [f"IN{n}" for n in range(8)] + ["OUT"]
+
+
+def test_column_mux_of_four_levels_fails(layout):
+    from goarom.cells import colmux
+    with pytest.raises(tech.TechError, match="1 to 3 levels"):
+        colmux.colmux(layout, levels=4)

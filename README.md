@@ -24,10 +24,18 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_rowdec` | `cells/rom_rowdec.spice` (hand-written) | NAND3 and inverter, the AND of one line from each predecode group |
 | `rom_wldrv` | `cells/rom_wldrv.spice` (hand-written) | small NAND2 of X and the block clock, then a four-finger inverter; WL is active high |
 | `rom_precharge` | `cells/rom_precharge.spice` (hand-written) | four columns of ten 0.42 um by 0.35 um pfet fingers stacked along each bitline, over an n-well tap strip |
+| `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
+| `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low; gives the latched enable ENL, CLKB and the master enable MEN = CLK and ENL |
+| `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge |
+| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
-The predecoder, row decoder and wordline driver are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
+The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
 Every generator that draws a guard ring also records the ring it intends: its kind, its cell, its outline and the child cells it must enclose. The build writes the record as `build/gds/CELL.rings.json` beside the layout. The guard-ring enclosure check, `python3 -m goarom.checks.rings CELL...` (`make checks`), reads the records and the layouts and fails, naming the cell and ring, when an intended ring is missing, open, of the wrong tap kind or short of the diffusion it must enclose.
+
+The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
+
+Besides the locked rows, `signoff/rom256x8.toml` holds the row `enable_change_errors`: the bench `benches/enable.sp` changes `EN` while `CLK` is high and counts the reads and wordline clocks that go wrong, at every corner.
 
 The plan of the whole macro, the cells still to come and the open items are listed in `signoff/pending`.
 

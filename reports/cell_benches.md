@@ -16,12 +16,12 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 
 | bench | corner | supply | figure | value | run |
 |---|---|---|---|---|---|
-| predec | tt_27 | 1.2 V | delay_rise_ps | 438.7 | predec_tt_27_1.2V |
-| predec | tt_27 | 1.2 V | delay_fall_ps | 456.2 | predec_tt_27_1.2V |
-| predec | tt_27 | 1.2 V | delay_ps | 674 | predec_tt_27_1.2V |
-| predec | ss_85 | 1.14 V | delay_rise_ps | 698 | predec_ss_85_1.14V |
-| predec | ss_85 | 1.14 V | delay_fall_ps | 689.8 | predec_ss_85_1.14V |
-| predec | ss_85 | 1.14 V | delay_ps | 1058 | predec_ss_85_1.14V |
+| predec | tt_27 | 1.2 V | delay_rise_ps | 437.4 | predec_tt_27_1.2V |
+| predec | tt_27 | 1.2 V | delay_fall_ps | 455.5 | predec_tt_27_1.2V |
+| predec | tt_27 | 1.2 V | delay_ps | 674.6 | predec_tt_27_1.2V |
+| predec | ss_85 | 1.14 V | delay_rise_ps | 695.7 | predec_ss_85_1.14V |
+| predec | ss_85 | 1.14 V | delay_fall_ps | 688.6 | predec_ss_85_1.14V |
+| predec | ss_85 | 1.14 V | delay_ps | 1059 | predec_ss_85_1.14V |
 | rowdec | tt_27 | 1.2 V | delay_rise_ps | 247.3 | rowdec_tt_27_1.2V |
 | rowdec | tt_27 | 1.2 V | delay_fall_ps | 202.2 | rowdec_tt_27_1.2V |
 | rowdec | tt_27 | 1.2 V | delay_ps | 247.3 | rowdec_tt_27_1.2V |
@@ -54,3 +54,27 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | ff_85 | 1.2 V | rowdec_na | 250 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | wldrv_na | 1000 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | precharge_na | 9921 | leakage_ff_85_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_rise_ps | 1102 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_fall_ps | 1123 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_ps | 1123 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | vtrip_mv | 672.1 | sense_tt_27_1.2V |
+| sense | ss_85 | 1.14 V | clk_q_rise_ps | 1744 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_fall_ps | 1761 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_ps | 1761 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | vtrip_mv | 671.9 | sense_ss_85_1.14V |
+| sense | ff_m40 | 1.2 V | clk_q_rise_ps | 797 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_fall_ps | 818.7 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_ps | 818.7 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | vtrip_mv | 655.9 | sense_ff_m40_1.2V |
+| colmux | tt_27 | 1.2 V | mux_ps | 199.4 | colmux_tt_27_1.2V |
+| colmux | tt_27 | 1.2 V | mux_best_ps | 191.9 | colmux_tt_27_1.2V |
+| colmux | ss_85 | 1.14 V | mux_ps | 376.8 | colmux_ss_85_1.14V |
+| colmux | ss_85 | 1.14 V | mux_best_ps | 362 | colmux_ss_85_1.14V |
+| blocken | tt_27 | 1.2 V | enter_ps | 1051 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | bclk_ps | 1002 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | pcb_off_ps | 1056 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | pcb_ps | 1029 | blocken_tt_27_1.2V |
+| blocken | ss_85 | 1.14 V | enter_ps | 1699 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | bclk_ps | 1493 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_off_ps | 1556 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_ps | 1591 | blocken_ss_85_1.14V |
