@@ -93,7 +93,7 @@ def colmux(layout, levels=2, name=None):
             lines.append(f"XM{level}_{index} {child} {select} {parent} VSS {tech.DEVICES['nfet']} "
                          f"w={WIDTH / 1000:g} l={LENGTH / 1000:g}")
         for index in range(inputs >> level):
-            left, mid, far = _node_x(level - 1, 2 * index), _node_x(level, index), _node_x(level - 1, 2 * index + 1)
+            left, far = _node_x(level - 1, 2 * index), _node_x(level - 1, 2 * index + 1)
             reach = WIRE // 2 + R["m1.5"] - R["m1.4"]
             sketch.rect("met1", left - reach, node_y - WIRE // 2, far + reach, node_y + WIRE // 2)
         for y, suffix in ((even_gate, "B"), (odd_gate, "")):

@@ -17,6 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from goarom import tech
+from goarom.checks import open_layout
 
 CONDUCTORS = ["li", "met1", "met2", "ndiff"]
 CUTS = {"licon": ("ndiff", "li"), "mcon": ("li", "met1"), "via": ("met1", "met2")}
@@ -42,17 +43,7 @@ def _boxes(region):
 
 
 def read(gds, cell):
-    path = Path(gds)
-    if not path.is_file():
-        raise BalanceError(f"no layout {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BalanceError(f"unreadable layout {path}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise BalanceError(f"{path} holds no cell {cell}")
+    layout, top = open_layout(gds, cell, BalanceError)
 
     def flat(name):
         shapes = top.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from goarom import tech
+from goarom.checks import open_layout
 
 KINDS = {"ptap": "psdm", "ntap": "nsdm"}
 KEYS = {"name": str, "kind": str, "cell": str, "box": list, "encloses": list}
@@ -114,17 +115,7 @@ def check_cell(folder, cell):
             raise RingError(f"{cell}: the ring record is for {record['cell']}")
         if not record["rings"]:
             raise RingError(f"{cell}: the ring record holds no ring where rings are expected")
-        gds = folder / f"{cell}.gds"
-        if not gds.is_file():
-            raise RingError(f"{cell}: no layout {gds}")
-        layout = kdb.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise RingError(f"{cell}: unreadable layout {gds}: {error}") from None
-        top = layout.cell(cell)
-        if top is None:
-            raise RingError(f"{cell}: {gds} holds no cell {cell}")
+        layout, top = open_layout(folder / f"{cell}.gds", cell, lambda text: RingError(f"{cell}: {text}"))
     except RingError as error:
         return [str(error)]
     problems = []

@@ -116,6 +116,13 @@ def finish(sketch, name, right, bottom, top, spice):
     return sketch.realise(sketch.layout, name, kdb.Box(0, 0, right, top - bottom), spice)
 
 
+def buses(first, top_contact):
+    """Source bus below the diffusion and drain bus above it, clear of the straps of the other net."""
+    source_top = first - R["m1.5"] - R["m1.2"]
+    drain_bottom = top_contact + R["m1.5"] + R["m1.2"]
+    return source_top - BUS, source_top, drain_bottom, drain_bottom + BUS
+
+
 def fingers_spice(device, d, g, s, b):
     return [device.spice(f"XM{n}", d, g, s, b) for n in range(device.fingers)]
 
@@ -144,11 +151,7 @@ def mos(layout, kind, width, length, fingers=1, name=None, frame_width=None, kit
         right = frame_width
     _, first, top_contact = contact_rows(w)
 
-    # buses below and above the diffusion
-    source_top = first - R["m1.5"] - R["m1.2"]
-    source_bottom = source_top - BUS
-    drain_bottom = top_contact + R["m1.5"] + R["m1.2"]
-    drain_top = drain_bottom + BUS
+    source_bottom, source_top, drain_bottom, drain_top = buses(first, top_contact)
     gate_bottom = drain_top + R["m1.2"]
     gate_top = gate_bottom + BUS
     gate_contact = gate_bottom + R["m1.4"]

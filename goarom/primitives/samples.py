@@ -22,20 +22,22 @@ def _stack(layout, name, parts, ports, spice_lines, port_order):
     return sketch.realise(layout, name, frame, subckt(name, port_order, spice_lines), labels=True)
 
 
-def prim_nfet(layout):
-    device = mos(layout, "nfet", 0.84, 0.15, fingers=4)
-    taps = tap_strip(layout, "ptap", device.width)
+def _tapped(layout, name, kind, length):
+    """A four-finger device with the taps of its body: substrate taps below an nfet, n-well taps above a pfet."""
+    device = mos(layout, kind, 0.84, length, fingers=4)
+    taps = tap_strip(layout, "ptap" if kind == "nfet" else "ntap", device.width)
     ports = {id(device): {"D": "D", "G": "G", "S": "S"}, id(taps): {"TAP": "B"}}
     lines = fingers_spice(device.device, "D", "G", "S", "B")
-    return _stack(layout, "prim_nfet", [taps, device], ports, lines, ["D", "G", "S", "B"])
+    parts = [taps, device] if kind == "nfet" else [device, taps]
+    return _stack(layout, name, parts, ports, lines, ["D", "G", "S", "B"])
+
+
+def prim_nfet(layout):
+    return _tapped(layout, "prim_nfet", "nfet", 0.15)
 
 
 def prim_pfet(layout):
-    device = mos(layout, "pfet", 0.84, 0.35, fingers=4)
-    taps = tap_strip(layout, "ntap", device.width)
-    ports = {id(device): {"D": "D", "G": "G", "S": "S"}, id(taps): {"TAP": "B"}}
-    lines = fingers_spice(device.device, "D", "G", "S", "B")
-    return _stack(layout, "prim_pfet", [device, taps], ports, lines, ["D", "G", "S", "B"])
+    return _tapped(layout, "prim_pfet", "pfet", 0.35)
 
 
 def prim_taps(layout):

@@ -1,7 +1,7 @@
 from goarom import tech
 from goarom.primitives.draw import Sketch, subckt
-from goarom.primitives.mos import (BUS, CONTACT, GATE_PAD_X, GATE_PAD_Y, LI_EXTENSION, PAD_HEIGHT, STRAP, body, check, contact_rows, contacts,
-                                   finish, frame_top, gate_pad, npc_over)
+from goarom.primitives.mos import (BUS, CONTACT, GATE_PAD_X, GATE_PAD_Y, LI_EXTENSION, PAD_HEIGHT, STRAP, body, buses,
+                                   check, contact_rows, contacts, finish, frame_top, gate_pad, npc_over)
 
 R = tech.RULES
 GATE_PAD_TOP = PAD_HEIGHT // 2 + GATE_PAD_Y // 2
@@ -26,10 +26,7 @@ def stack(layout, kind, width, length, devices=2, name=None, kit=tech.KIT):
     right = diff_right + xm
     _, first, top_contact = contact_rows(w)
 
-    source_top = first - R["m1.5"] - R["m1.2"]
-    source_bottom = source_top - BUS
-    drain_bottom = top_contact + R["m1.5"] + R["m1.2"]
-    drain_top = drain_bottom + BUS
+    source_bottom, source_top, drain_bottom, drain_top = buses(first, top_contact)
     pad_bottom = drain_top + R["m1.2"]
     bottom = source_bottom - R["m1.2"] // 2
     top = frame_top(pad_bottom + PAD_HEIGHT + R["m1.2"] // 2,
