@@ -8,16 +8,14 @@ figures come from make cell-benches, which must have run first.
 """
 
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from decks import ROOT, delays, run, waveform
 from goarom import characterise
 
-ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "build" / "benches" / "cells" / "results.json"
-EXTRACTED = ROOT / "build" / "extracted"
 # a hand calculation ignores input slew and the driver's own output capacitance
 LOW, HIGH = 0.65, 1.5
 # thin gate oxide of the 1.8 V devices, 4.23 nm in the kit's models
@@ -31,14 +29,6 @@ def figure(bench, corner, name):
         if result["bench"] == bench and result["corner"] == corner:
             return result["figures"][name]
     pytest.fail(f"{RESULTS} has no {bench} run at {corner}")
-
-
-def run(tmp_path, name, text, corner="tt_27", cells=(), vdd=None):
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(text)
-    point = characterise.corners()[corner]
-    netlists = [EXTRACTED / f"{cell}.spice" for cell in cells]
-    return characterise.run_deck(deck, point, vdd or point["vdd"], tmp_path / name, netlists)
 
 
 def sweep(tmp_path, name, devices, corner="tt_27", vdd=None):
@@ -176,36 +166,6 @@ echo "finger_na = $&finger_na"
     assert LOW < bench / hand < HIGH, f"bench {bench:.3g} nA, hand {hand:.3g} nA"
 
 
-def waveform(tmp_path, name, text, cells, corner="tt_27"):
-    """Runs a deck that writes wave.txt and returns its columns: time, then each vector written."""
-    run(tmp_path, name, text, corner, cells)
-    data = np.loadtxt(tmp_path / name / "wave.txt")
-    return data[:, 0], [data[:, 2 * n + 1] for n in range(data.shape[1] // 2)]
-
-
-def crossings(times, values, level, rising):
-    """Times at which values cross level in the given sense, linearly interpolated."""
-    above = values > level
-    found = []
-    for n in np.nonzero(above[1:] != above[:-1])[0]:
-        if above[n + 1] == rising:
-            t0, t1, v0, v1 = times[n], times[n + 1], values[n], values[n + 1]
-            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return found
-
-
-def delays(times, trigger, target, level, trigger_rising, target_rising):
-    """From each trigger crossing to a target crossing that follows it before the next trigger, in ps."""
-    targets = crossings(times, target, level, target_rising)
-    starts = crossings(times, trigger, level, trigger_rising)
-    found = []
-    for start, stop in zip(starts, starts[1:] + [times[-1]]):
-        within = [t for t in targets if start < t < stop]
-        if within:
-            found.append((within[0] - start) * 1e12)
-    return found
-
-
 def test_sense_threshold_against_hand_written_inverter(tmp_path):
     text = """the hand-written sense inverter swept alone
 .include corner.inc
@@ -304,7 +264,7 @@ wrdata wave.txt {' '.join(f'v(in{m})' for m in range(8))} v(out)
 
 
 def test_block_enable_delay_against_second_simulation(tmp_path):
-    """The block enable into lumped loads equal to the bench's drivers and precharge row, timed from waveforms."""
+    """The block enable into the bench's 64 wordline drivers and precharge row, over a clock of its own, timed from waveforms."""
     loads = [f"Xw{n} vss bclk wl{n} vdd vss rom_wldrv" for n in range(64)]
     loads += [f"Xp{n} vdd vdd vdd vdd pcb vdd rom_precharge" for n in range(4)]
     text = f"""block enable over two clock cycles

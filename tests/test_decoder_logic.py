@@ -1,14 +1,9 @@
 """Logic of the extracted decode cells: the wordline is active high and follows the decoded AND."""
 
-from pathlib import Path
-
 import numpy as np
-import pytest
 
-from goarom import characterise
+from decks import run
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 STEP = 2e-9
 
 
@@ -26,13 +21,7 @@ wrdata levels.txt {' '.join(f'v({probe})' for probe in probes)}
 .endc
 .end
 """
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(text)
-    point = characterise.corners()["tt_27"]
-    for cell in cells:
-        if not (EXTRACTED / f"{cell}.spice").is_file():
-            pytest.fail(f"no extracted {cell}: run make cell-benches first")
-    characterise.run_deck(deck, point, point["vdd"], tmp_path / name, [EXTRACTED / f"{cell}.spice" for cell in cells])
+    run(tmp_path, name, text, cells=cells)
     data = np.loadtxt(tmp_path / name / "levels.txt")
     times = data[:, 0]
     # sample each probe at the end of every step

@@ -148,7 +148,6 @@ class Placed:
     outputs: list
     pads: dict
     track: kdb.Box
-    chained: bool = False
     feeds: tuple = None
 
 
@@ -272,7 +271,7 @@ def device_lines(stage, style):
     return lines
 
 
-def _route(sketch, placed, style, name, ports):
+def _route(sketch, placed, style, name):
     """Joins each net that chaining does not on a metal 3 track, through metal 2 stubs over its pads."""
     terminals = {}
     for n, done in enumerate(placed):
@@ -348,14 +347,13 @@ def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
             pad = chained[0]
             track = before.track
             before.track = kdb.Box(track.left, track.bottom, pad.center().x, track.top)
-            before.chained = True
             before.feeds = (before.stage.output, pad)
     for done in placed:
-        if not done.chained:
+        if done.feeds is None:
             box = done.track
             done.track = kdb.Box(box.left, box.bottom, done.right - R["m1.2"] // 2 - tech.GRID, box.top)
         sketch.rect("met1", *_coords(done.track))
-    tracks = _route(sketch, placed, style, name, ports)
+    tracks = _route(sketch, placed, style, name)
 
     ground = tap_strip(layout, "ptap", width)
     supply = tap_strip(layout, "ntap", width, height=2 * style.supply_half)

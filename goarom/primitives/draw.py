@@ -87,7 +87,3 @@ class Sketch:
 
 def subckt(name, ports, lines):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""])
-
-
-def moved(box, trans):
-    return box.transformed(trans)
