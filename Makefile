@@ -2,7 +2,6 @@ PYTHON ?= python3
 
 .PHONY: all install build cell-benches test checks signoff clean
 
-RING_CELLS = prim_ring_n prim_ring_p
 MUX_CELLS = rom_colmux rom_colmux8
 
 BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile rom_ctrl rom_blocken rom_sense rom_colmux \
@@ -27,7 +26,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 checks:
-	$(PYTHON) -m goarom.checks.rings $(RING_CELLS)
+	$(PYTHON) -m goarom.checks.rings
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 
 signoff:

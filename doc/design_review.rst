@@ -80,8 +80,8 @@ The architecture was reviewed before any design work, and fifteen faults were fo
    * - 14
      - A guard-ring check that only looks at rings it finds cannot fail on a deleted ring.
      - medium
-     - Generators record every ring they intend, and the check fails on one that is missing, open or short of its enclosure.
-     - ``goarom/checks/rings.py`` runs in CI (``make checks``) on every cell that records a ring, and its unit tests cover a missing, open, wrong-kind and short ring. The ``deleted_ring`` fault removes the ring of the ringed primitive samples and leaves the intent, and signoff requires the check to print "ring missing".
+     - The check has a fixed list of the cells that must carry rings and fails on a ring that is missing, open or short of its enclosure. Generator records served at first and were replaced by the layout (finding 19).
+     - ``goarom/checks/rings.py`` runs in CI (``make checks``) on every cell of its own list. The ``deleted_ring`` fault deletes the call that places the ring of the ringed primitive samples, and signoff requires the check to print "ring missing". The unit tests of finding 19 cover a missing, open, wrong-kind and short ring.
    * - 15
      - The read bench could pass while reading no word, and a mismatch row with no corner ran at tt −40 C.
      - medium
@@ -113,3 +113,38 @@ A second reading of the plan and the specification raised three more cases, none
      - A stored 1 decays fastest with fast nfets and slow pfets, at fs 85 C, a corner the maximum high time did not include.
      - The maximum high time is measured on the worst column at fs, ff and sf, 85 C, and the shortest result sets the datasheet value and the keeper decision.
      - Not built yet. The rule stands in the pending row of the datasheet.
+
+Review of the revised plan
+--------------------------
+
+The plan was reviewed again after the leaf cells were signed off, and four more faults were found. They continue the numbering of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - The margin was taken at the sense node, which the sense-node and mux precharge keep high whatever the bitline does, so a bitline left 185 mV under the trip point by one precharge finger in ten still gave a passing margin.
+     - high
+     - The margin is the worse of the selected bitline and the sense node against the trip point, and the selected bitline of ``rom256x8_path`` is labelled in its top cell.
+     - Not built yet. Comes with the ``margin`` bench and the ``precharge_tenth_margin`` fault.
+   * - 17
+     - The access time was the setup time plus the minimum high time plus clock-to-Q, all stimulus values, so no precharge strength could move it, and a wrong read only voided the run.
+     - high
+     - The access bench checks every word it reads and prints the end of its window on a missing or wrong ``Q``. The setup and minimum high times are characterised minima with a stated guard band.
+     - Not built yet. Comes with the ``access`` bench and the ``precharge_tenth_access`` fault.
+   * - 18
+     - The budget counted 3,300 transistors for the macro, while the leaf schematics give about 4,270, and the 55 margin runs alone take 30 to 40 CPU minutes.
+     - medium
+     - The budget is recounted and measured per bench at real size, and benches set a coarse ``tran`` step and few cycles, never fewer corners or rows.
+     - ``.ci/run`` prints the wall time of every step. The per-bench measurements come with the benches, which are not built yet.
+   * - 19
+     - The guard-ring check took what a ring must enclose from records that the generators wrote beside their rings. A generator that recorded a ring around too little, or a block with a second device outside its ring, passed.
+     - medium
+     - The check keeps its own list of ringed cells with the rings each must carry, and derives what must be enclosed from the built layout alone: all n diffusion of the cell for a p-tap ring, and the p diffusion of the ringed well for an n-tap ring. The generators no longer write ring records.
+     - ``tests/test_rings.py`` checks drawn layouts with a ring with a gap one grid step wide, a diffusion one grid step outside its ring on each side and one at the inner edge (which passes), a second n diffusion outside an intact p-tap ring, a p diffusion outside the n-tap ring of its well, a ring of the wrong tap kind, a deleted ring, a block with both rings, a listed cell missing from the build, and a missing, an empty and a garbled GDS. ``tests/test_faults.py`` applies ``deleted_ring`` and ``device_outside_ring`` to a copy, builds the ringed samples and requires the check to fail on both. Signoff runs both patches as faults and requires "ring missing" and "outside the ring".

@@ -1,7 +1,6 @@
 """Draws every signed-off cell into build/gds and writes the generated schematics into build/spice."""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -36,10 +35,6 @@ def build(names, out):
         layout.write(str(out / "gds" / f"{name}.gds"), options)
         if drawn.spice:
             (out / "spice" / f"{name}.spice").write_text(drawn.spice)
-        rings = getattr(drawn, "rings", None)
-        if rings is not None:
-            record = {"cell": name, "rings": [ring.record() for ring in rings]}
-            (out / "gds" / f"{name}.rings.json").write_text(json.dumps(record, indent=1) + "\n")
         print(f"{name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um")
 
 

@@ -46,3 +46,24 @@ def test_cut_spacing_moves_contacts_of_prim_nfet(tmp_path):
     after = licons(planted / "out" / "gds" / "prim_nfet.gds", "prim_nfet")
     assert before.count() == after.count()
     assert not (before ^ after).is_empty()
+
+
+def planted_build(folder, patch, cells):
+    copy_of_project(folder)
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=folder, check=True,
+                   capture_output=True)
+    subprocess.run([sys.executable, "-m", "goarom.build", *cells, "--out", "out"], cwd=folder, check=True,
+                   capture_output=True)
+    return subprocess.run([sys.executable, "-m", "goarom.checks.rings", "--gds", "out/gds"], cwd=folder,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch, says", [("deleted_ring.patch", "ring missing"),
+                                         ("device_outside_ring.patch", "outside the ring")])
+def test_ring_faults_fail_the_ring_check(tmp_path, patch, says):
+    done = planted_build(tmp_path, patch, ["prim_ring_n", "prim_ring_p"])
+    assert done.returncode == 1
+    failed = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
+    assert {line.split(":")[0] for line in failed} == {"FAIL prim_ring_n", "FAIL prim_ring_p"}
+    assert all(line.endswith(says) for line in failed)
+    assert not list((tmp_path / "out").rglob("*.json"))

@@ -1,7 +1,7 @@
-"""Guard-ring enclosure check: every ring a generator intended is drawn, closed, of its kind and around its devices."""
+"""Guard-ring enclosure check: in every ringed cell, all n diffusion lies inside a closed p-tap ring, and the p diffusion of each ringed well inside a closed n-tap ring in that well."""
 
 import argparse
-import json
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -10,143 +10,179 @@ import klayout.db as kdb
 from goarom import tech
 from goarom.checks import open_layout
 
-KINDS = {"ptap": "psdm", "ntap": "nsdm"}
-KEYS = {"name": str, "kind": str, "cell": str, "box": list, "encloses": list}
+SHOWN = 5
+
+
+@dataclasses.dataclass(frozen=True)
+class Need:
+    """A ring that a cell must carry.
+
+    An n ring with around set rings the wells that hold the p diffusion of that child
+    cell, so that pfets elsewhere in the cell may stand in wells of their own.
+    """
+
+    kind: str
+    around: str | None = None
+
+
+# the check's own list; it never asks a generator what its rings enclose
+RINGED = {
+    "prim_ring_p": (Need("ptap"),),
+    "prim_ring_n": (Need("ntap"),),
+}
+
+NAMES = {"ptap": "p-tap", "ntap": "n-tap"}
 
 
 class RingError(Exception):
     pass
 
 
-def read_record(path):
-    try:
-        record = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise RingError(f"no ring record {path}") from None
-    except json.JSONDecodeError as error:
-        raise RingError(f"{path}: unreadable ring record: {error}") from None
-    if not isinstance(record, dict) or not isinstance(record.get("cell"), str) or not isinstance(record.get("rings"), list):
-        raise RingError(f"{path}: a ring record holds a cell name and a list of rings")
-    for n, ring in enumerate(record["rings"]):
-        if not isinstance(ring, dict) or any(not isinstance(ring.get(key), kind) for key, kind in KEYS.items()):
-            raise RingError(f"{path}: ring {n} needs {', '.join(KEYS)}")
-        if len(ring["box"]) != 4 or not all(isinstance(value, int) for value in ring["box"]):
-            raise RingError(f"{path}: ring {ring['name']} has a box of four integers in nm")
-        if ring["kind"] not in KINDS:
-            raise RingError(f"{path}: ring {ring['name']} is of unknown kind {ring['kind']!r}")
-        if not ring["encloses"]:
-            raise RingError(f"{path}: ring {ring['name']} encloses nothing")
-    return record
+def flat(top, name):
+    return kdb.Region(top.begin_shapes_rec(top.layout().layer(*tech.LAYERS[name]))).merged()
 
 
-def flat(cell, name):
-    return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.LAYERS[name]))).merged()
+def holes(polygon):
+    inside = kdb.Region()
+    for n in range(polygon.holes()):
+        inside.insert(kdb.Polygon(list(polygon.each_point_hole(n))))
+    return inside.merged()
 
 
-def enclosed_diffusion(top, names):
-    """Diffusion of every instance of the named cells, at any depth, in the top cell's coordinates."""
-    layout = top.layout()
-    diff = layout.layer(*tech.LAYERS["diff"])
-    found = kdb.Region()
-    for name in names:
+def um(box):
+    return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
+
+
+class Layers:
+    """The merged layers of one cell that the rings are judged on."""
+
+    def __init__(self, top):
+        self.top = top
+        self.diff = flat(top, "diff")
+        self.well = flat(top, "nwell")
+        self.taps = []
+        implants = {"ptap": flat(top, "psdm"), "ntap": flat(top, "nsdm")}
+        for polygon in flat(top, "tap").each():
+            shape = kdb.Region(polygon)
+            kind = None
+            if (shape - implants["ptap"]).is_empty() and (shape & self.well).is_empty():
+                kind = "ptap"
+            elif (shape - implants["ntap"]).is_empty() and (shape - self.well).is_empty():
+                kind = "ntap"
+            self.taps.append((kind, polygon, holes(polygon)))
+        self.ndiff = self.diff & implants["ntap"]
+        self.pdiff = self.diff & implants["ptap"]
+
+    def child_pdiff(self, name):
+        """p diffusion of every placement of a child cell, in the top cell's coordinates."""
+        layout = self.top.layout()
         child = layout.cell(name)
-        if child is None:
-            raise RingError(f"enclosed cell {name} is not in the layout")
-        own = kdb.Region(child.begin_shapes_rec(diff))
-        if own.is_empty():
-            raise RingError(f"enclosed cell {name} has no diffusion")
-        iterator = top.begin_instances_rec()
+        if child is None or child.cell_index() == self.top.cell_index():
+            raise RingError(f"{name}, which its n ring must surround, is not a child cell")
+        found = kdb.Region()
+        own = flat(child, "diff") & flat(child, "psdm")
+        iterator = self.top.begin_instances_rec()
         iterator.targets = [child.cell_index()]
-        placed = 0
         while not iterator.at_end():
             found += own.transformed(iterator.trans() * iterator.inst_trans())
-            placed += 1
             iterator.next()
-        if not placed:
-            raise RingError(f"enclosed cell {name} is not placed in {top.name}")
-    return found
+        if found.is_empty():
+            raise RingError(f"{name}, which its n ring must surround, places no p diffusion")
+        return found.merged()
 
 
-def check_ring(top, ring):
-    """Raises RingError naming what is wrong with one intended ring."""
-    label = f"{top.name}/{ring['name']}"
-    box = kdb.Box(*ring["box"])
-    taps = flat(top, "tap")
-    footprint = kdb.Region(box) - kdb.Region(box.enlarged(-tech.GRID, -tech.GRID))
-    candidates = [polygon for polygon in taps.each() if not (kdb.Region(polygon) & footprint).is_empty()]
-    if not candidates:
-        raise RingError(f"{label}: ring missing, no tap on its outline")
-    closed = [polygon for polygon in candidates if polygon.holes() > 0]
-    if not closed:
-        raise RingError(f"{label}: ring open, its tap does not close")
-    implant = flat(top, KINDS[ring["kind"]])
-    well = flat(top, "nwell")
-    right_kind = []
-    for polygon in closed:
-        shape = kdb.Region(polygon)
-        inside = shape & implant
-        if ring["kind"] == "ntap":
-            inside &= well
-        elif not (shape & well).is_empty():
+def reason(layers, need, shape, closed):
+    """Why a diffusion shape is not inside a closed ring of the needed kind."""
+    box = shape.bbox()
+    for kind, polygon, inside in layers.taps:
+        if kind != need.kind and polygon.holes() and kdb.Region(shape).inside(inside).count():
+            return f"ring of the wrong tap kind ({NAMES.get(kind, 'neither p-tap nor n-tap')})"
+    for kind, polygon, _ in layers.taps:
+        if kind == need.kind and not polygon.holes() and box.inside(polygon.bbox()):
+            return "ring open"
+    return "outside the ring" if closed else "ring missing"
+
+
+def unenclosed(layers, need):
+    """(shape, whether a closed ring of the kind stands near) of every diffusion that the needed ring leaves out."""
+    rings = [(polygon, inside) for kind, polygon, inside in layers.taps if kind == need.kind and polygon.holes()]
+    if need.kind == "ptap":
+        target = layers.ndiff
+        if target.is_empty():
+            raise RingError("no n diffusion for a p-tap ring to enclose")
+        inside = kdb.Region()
+        for _, hole in rings:
+            inside += hole
+        return [(shape, bool(rings)) for shape in target.not_inside(inside.merged()).each()]
+
+    target = layers.pdiff
+    if need.around is not None:
+        devices = layers.child_pdiff(need.around)
+        wells = layers.well.interacting(devices)
+        target = (target & wells) + (devices - layers.well)
+    if target.is_empty():
+        raise RingError("no p diffusion for an n-tap ring to enclose")
+    missed = []
+    for shape in target.merged().not_inside(layers.well).each():
+        missed.append((shape, False))
+    for well in layers.well.each():
+        own = target.merged().inside(kdb.Region(well))
+        if own.is_empty():
             continue
-        if inside.area() == shape.area():
-            right_kind.append(polygon)
-    if not right_kind:
-        raise RingError(f"{label}: ring of the wrong tap kind, not {ring['kind']}")
-    try:
-        devices = enclosed_diffusion(top, ring["encloses"])
-    except RingError as error:
-        raise RingError(f"{label}: {error}") from None
-    for polygon in right_kind:
-        holes = kdb.Region()
-        for n in range(polygon.holes()):
-            holes.insert(kdb.Polygon(list(polygon.each_point_hole(n))))
-        if (devices - holes).is_empty():
-            return
-    raise RingError(f"{label}: ring does not enclose {', '.join(ring['encloses'])}")
+        local = [(polygon, hole) for polygon, hole in rings if kdb.Region(polygon).inside(kdb.Region(well)).count()]
+        inside = kdb.Region()
+        for _, hole in local:
+            inside += hole
+        missed += [(shape, bool(local)) for shape in own.not_inside(inside.merged()).each()]
+    return missed
 
 
-def check_cell(folder, cell):
+def judge(top, needs):
     """Every problem with the rings of one cell, as lines; none when all is well."""
-    folder = Path(folder)
-    try:
-        record = read_record(folder / f"{cell}.rings.json")
-        if record["cell"] != cell:
-            raise RingError(f"{cell}: the ring record is for {record['cell']}")
-        if not record["rings"]:
-            raise RingError(f"{cell}: the ring record holds no ring where rings are expected")
-        layout, top = open_layout(folder / f"{cell}.gds", cell, lambda text: RingError(f"{cell}: {text}"))
-    except RingError as error:
-        return [str(error)]
+    layers = Layers(top)
     problems = []
-    for ring in record["rings"]:
-        if ring["cell"] != cell:
-            problems.append(f"{cell}/{ring['name']}: recorded for cell {ring['cell']}")
-            continue
+    for need in needs:
+        kind = "n diffusion" if need.kind == "ptap" else "p diffusion"
+        where = "a closed p-tap ring" if need.kind == "ptap" else "a closed n-tap ring in its well"
         try:
-            check_ring(top, ring)
+            missed = unenclosed(layers, need)
         except RingError as error:
-            problems.append(str(error))
+            problems.append(f"{top.name}: {error}")
+            continue
+        missed.sort(key=lambda item: (item[0].bbox().bottom, item[0].bbox().left))
+        for shape, closed in missed[:SHOWN]:
+            why = reason(layers, need, shape, closed)
+            problems.append(f"{top.name}: {kind} at {um(shape.bbox())} is not inside {where}: {why}")
+        if len(missed) > SHOWN:
+            problems.append(f"{top.name}: and {len(missed) - SHOWN} more shapes of {kind} outside {where}")
     return problems
+
+
+def check_cell(folder, cell, needs=None):
+    if needs is None:
+        if cell not in RINGED:
+            return [f"{cell}: not on the list of ringed cells"]
+        needs = RINGED[cell]
+    try:
+        _, top = open_layout(Path(folder) / f"{cell}.gds", cell, RingError)
+    except RingError as error:
+        return [f"{cell}: {error}"]
+    return judge(top, needs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", help="cells that must have rings")
-    parser.add_argument("--gds", default="build/gds", type=Path, help="folder of the layouts and ring records")
+    parser.add_argument("cells", nargs="*", help="ringed cells to check (default: every cell of the list)")
+    parser.add_argument("--gds", default="build/gds", type=Path, help="folder of the built layouts")
     args = parser.parse_args(argv)
-    recorded = sorted(path.name.removesuffix(".rings.json") for path in args.gds.glob("*.rings.json"))
-    cells = list(dict.fromkeys(args.cells + recorded))
-    if not cells:
-        print("FAIL no cell to check: name the cells that must have rings")
-        return 1
     failed = 0
-    for cell in cells:
+    for cell in args.cells or list(RINGED):
         problems = check_cell(args.gds, cell)
         for line in problems:
             print(f"FAIL {line}")
         if not problems:
-            print(f"ok   {cell}: every intended ring is drawn, closed and around its devices")
+            kinds = " and ".join(NAMES[need.kind] for need in RINGED[cell])
+            print(f"ok   {cell}: its diffusion lies inside closed {kinds} rings")
         failed += bool(problems)
     return 1 if failed else 0
 

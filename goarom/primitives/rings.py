@@ -1,5 +1,3 @@
-import dataclasses
-
 import klayout.db as kdb
 
 from goarom import tech
@@ -10,24 +8,6 @@ R = tech.RULES
 TAP = CONTACT + 2 * R["licon.5c"]
 # clear space between a ring's tap and the frames it encloses, for frames whose metal 1 reaches their edge
 CLEARANCE = R["m1.2"]
-
-
-@dataclasses.dataclass
-class Ring:
-    """What a generator intends: a ring of this kind in this cell around these child cells."""
-
-    name: str
-    kind: str
-    cell: str
-    box: list
-    encloses: list
-
-    def record(self):
-        return dataclasses.asdict(self)
-
-
-def box_list(box):
-    return [box.left, box.bottom, box.right, box.top]
 
 
 def ring_margin(kind):

@@ -2,7 +2,7 @@ import klayout.db as kdb
 
 from goarom.primitives.draw import Sketch, new_layout, subckt
 from goarom.primitives.mos import fingers_spice, mos
-from goarom.primitives.rings import CLEARANCE, Ring, box_list, ring_around
+from goarom.primitives.rings import CLEARANCE, ring_around
 from goarom.primitives.stack import pair, stack
 from goarom.primitives.taps import tap_strip
 from goarom.primitives.tiler import tile
@@ -106,15 +106,12 @@ def _ringed(layout, name, kind, device, body):
     at = kdb.Trans(ring.inner.left + CLEARANCE, ring.inner.bottom + CLEARANCE)
     sketch.place(device, at)
     sketch.place(ring, kdb.Trans(0, 0))
-    intended = [Ring("ring", kind, name, box_list(ring.tap_box), [device.name])]
     for port in ("D", "G", "S"):
         metal, box = device.ports[port][0]
         sketch.port(port, metal, box.transformed(at))
     sketch.port(body, *ring.ports["RING"][0])
     lines = fingers_spice(device.device, "D", "G", "S", body)
-    drawn = sketch.realise(layout, name, ring.frame, subckt(name, ["D", "G", "S", body], lines), labels=True)
-    drawn.rings = intended
-    return drawn
+    return sketch.realise(layout, name, ring.frame, subckt(name, ["D", "G", "S", body], lines), labels=True)
 
 
 def prim_ring_p(layout):

@@ -31,7 +31,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 
 The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
-Every generator that draws a guard ring also records the ring it intends: its kind, its cell, its outline and the child cells it must enclose. The build writes the record as `build/gds/CELL.rings.json` beside the layout. The guard-ring enclosure check, `python3 -m goarom.checks.rings CELL...` (`make checks`), reads the records and the layouts and fails, naming the cell and ring, when an intended ring is missing, open, of the wrong tap kind or short of the diffusion it must enclose.
+The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry. Today these are `prim_ring_p` with a p-tap ring and `prim_ring_n` with an n-tap ring. The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
 The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
 
@@ -45,6 +45,12 @@ The plan of the whole macro, the cells still to come and the open items are list
     make test     # run the unit tests
 
 The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
+
+| fault | planted bug | must fail |
+|---|---|---|
+| `deleted_ring` | the call that places the guard ring of the ringed primitive samples is deleted | the guard-ring enclosure check, with "ring missing" |
+| `device_outside_ring` | a second copy of each ringed sample's device is placed just outside its intact ring | the guard-ring enclosure check, with "outside the ring" |
+| `cut_spacing` | the contacts across a finger of `prim_nfet` are stacked 40 nm closer than their pitch | `drc:prim_nfet`, which signoff cannot credit yet (its pending row gives the reason) |
 
 ## Sign-off
 
