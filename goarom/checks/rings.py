@@ -120,13 +120,12 @@ def unenclosed(layers, need):
         devices = layers.child_pdiff(need.around)
         wells = layers.well.interacting(devices)
         target = (target & wells) + (devices - layers.well)
+    target = target.merged()
     if target.is_empty():
         raise RingError("no p diffusion for an n-tap ring to enclose")
-    missed = []
-    for shape in target.merged().not_inside(layers.well).each():
-        missed.append((shape, False))
+    missed = [(shape, False) for shape in target.not_inside(layers.well).each()]
     for well in layers.well.each():
-        own = target.merged().inside(kdb.Region(well))
+        own = target.inside(kdb.Region(well))
         if own.is_empty():
             continue
         local = [(polygon, hole) for polygon, hole in rings if kdb.Region(polygon).inside(kdb.Region(well)).count()]
