@@ -34,36 +34,35 @@ def licons(gds, cell):
     return kdb.Region([item.shape().polygon.transformed(item.trans()) for item in shapes.each()])
 
 
-def test_cut_spacing_moves_contacts_of_prim_nfet(tmp_path):
-    """Stands in while signoff cannot credit this fault: the planted bug must reach prim_nfet's contacts."""
-    clean, planted = copy_of_project(tmp_path / "clean"), copy_of_project(tmp_path / "planted")
-    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "cut_spacing.patch")],
-                   cwd=planted, check=True, capture_output=True)
-    for folder in (clean, planted):
-        subprocess.run([sys.executable, "-m", "goarom.build", "prim_nfet", "--out", "out"], cwd=folder, check=True,
-                       capture_output=True)
-    before = licons(clean / "out" / "gds" / "prim_nfet.gds", "prim_nfet")
-    after = licons(planted / "out" / "gds" / "prim_nfet.gds", "prim_nfet")
-    assert before.count() == after.count()
-    assert not (before ^ after).is_empty()
-
-
-def planted_build(folder, patch, cells):
+def built(folder, cells, patch=None):
+    """A copy of the project, with the patch applied if one is named, and the cells built into out/."""
     copy_of_project(folder)
-    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=folder, check=True,
-                   capture_output=True)
+    if patch:
+        subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=folder,
+                       check=True, capture_output=True)
     subprocess.run([sys.executable, "-m", "goarom.build", *cells, "--out", "out"], cwd=folder, check=True,
                    capture_output=True)
-    return subprocess.run([sys.executable, "-m", "goarom.checks.rings", "--gds", "out/gds"], cwd=folder,
-                          capture_output=True, text=True)
+    return folder / "out"
+
+
+def test_cut_spacing_moves_contacts_of_prim_nfet(tmp_path):
+    """Stands in while signoff cannot credit this fault: the planted bug must reach prim_nfet's contacts."""
+    clean = built(tmp_path / "clean", ["prim_nfet"])
+    planted = built(tmp_path / "planted", ["prim_nfet"], "cut_spacing.patch")
+    before = licons(clean / "gds" / "prim_nfet.gds", "prim_nfet")
+    after = licons(planted / "gds" / "prim_nfet.gds", "prim_nfet")
+    assert before.count() == after.count()
+    assert not (before ^ after).is_empty()
 
 
 @pytest.mark.parametrize("patch, says", [("deleted_ring.patch", "ring missing"),
                                          ("device_outside_ring.patch", "outside the ring")])
 def test_ring_faults_fail_the_ring_check(tmp_path, patch, says):
-    done = planted_build(tmp_path, patch, ["prim_ring_n", "prim_ring_p"])
+    out = built(tmp_path, ["prim_ring_n", "prim_ring_p"], patch)
+    done = subprocess.run([sys.executable, "-m", "goarom.checks.rings", "--gds", "out/gds"], cwd=tmp_path,
+                          capture_output=True, text=True)
     assert done.returncode == 1
     failed = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
     assert {line.split(":")[0] for line in failed} == {"FAIL prim_ring_n", "FAIL prim_ring_p"}
     assert all(line.endswith(says) for line in failed)
-    assert not list((tmp_path / "out").rglob("*.json"))
+    assert not list(out.rglob("*.json"))

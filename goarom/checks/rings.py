@@ -49,6 +49,14 @@ def holes(polygon):
     return inside.merged()
 
 
+def covered(rings):
+    """The clear area inside a set of (ring, holes) pairs."""
+    inside = kdb.Region()
+    for _, hole in rings:
+        inside += hole
+    return inside.merged()
+
+
 def um(box):
     return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
 
@@ -58,7 +66,7 @@ class Layers:
 
     def __init__(self, top):
         self.top = top
-        self.diff = flat(top, "diff")
+        diff = flat(top, "diff")
         self.well = flat(top, "nwell")
         self.taps = []
         implants = {"ptap": flat(top, "psdm"), "ntap": flat(top, "nsdm")}
@@ -70,8 +78,8 @@ class Layers:
             elif (shape - implants["ntap"]).is_empty() and (shape - self.well).is_empty():
                 kind = "ntap"
             self.taps.append((kind, polygon, holes(polygon)))
-        self.ndiff = self.diff & implants["ntap"]
-        self.pdiff = self.diff & implants["ptap"]
+        self.ndiff = diff & implants["ntap"]
+        self.pdiff = diff & implants["ptap"]
 
     def child_pdiff(self, name):
         """p diffusion of every placement of a child cell, in the top cell's coordinates."""
@@ -110,10 +118,7 @@ def unenclosed(layers, need):
         target = layers.ndiff
         if target.is_empty():
             raise RingError("no n diffusion for a p-tap ring to enclose")
-        inside = kdb.Region()
-        for _, hole in rings:
-            inside += hole
-        return [(shape, bool(rings)) for shape in target.not_inside(inside.merged()).each()]
+        return [(shape, bool(rings)) for shape in target.not_inside(covered(rings)).each()]
 
     target = layers.pdiff
     if need.around is not None:
@@ -129,10 +134,7 @@ def unenclosed(layers, need):
         if own.is_empty():
             continue
         local = [(polygon, hole) for polygon, hole in rings if kdb.Region(polygon).inside(kdb.Region(well)).count()]
-        inside = kdb.Region()
-        for _, hole in local:
-            inside += hole
-        missed += [(shape, bool(local)) for shape in own.not_inside(inside.merged()).each()]
+        missed += [(shape, bool(local)) for shape in own.not_inside(covered(local)).each()]
     return missed
 
 
