@@ -2,10 +2,10 @@ PYTHON ?= python3
 
 .PHONY: all install build cell-benches test checks signoff clean
 
-MUX_CELLS = rom_colmux rom_colmux8
+MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
 BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile rom_ctrl rom_blocken rom_sense rom_colmux \
-	rom_colmux8
+	rom_colmux8 rom_colmux2 rom_rowdec2 rom_selbuf
 
 all: install build cell-benches
 
@@ -16,6 +16,8 @@ install:
 build:
 	$(PYTHON) cells/rom_bittile.py
 	$(PYTHON) -m goarom.build
+	$(PYTHON) -m goarom.rom.netlist rom/rom16x16.toml rom/rom256x8.toml
+	$(PYTHON) -m goarom.rom.pattern deck
 
 # cell benches run on the netlists that signoff extracts
 cell-benches:
@@ -28,6 +30,7 @@ test:
 checks:
 	$(PYTHON) -m goarom.checks.rings
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
+	$(PYTHON) -m goarom.checks.decoder rom/rom16x16.toml rom/rom256x8.toml
 
 signoff:
 	signoff run signoff/rom256x8.toml

@@ -71,12 +71,12 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A decoder check requiring one address per wordline fails a correct macro with ``M`` = 2, and dropping that clause lets tied mux selects through.
      - medium
      - Each address maps to a (block, wordline, mux path) triple, and all 256 triples must be distinct.
-     - Not built yet. Comes with the decoder check, its unit tests and the ``tied_predecoder`` fault.
+     - ``goarom/checks/decoder.py`` runs on the ``rom_decoder`` and 16x16 decoder schematics in ``make checks``. In ``tests/test_decoder_check.py``, ``test_tied_predecoder_outputs_fail`` ties two predecoder outputs of a copy of the netlist and ``test_tied_mux_selects_fail`` ties two mux selects, and both must fail; ``test_shared_wordline_and_path_fail`` and ``test_swapped_rows_fail_the_address_map`` fail repeated and misplaced triples, ``test_two_wordlines_up_fail_in_either_order`` and ``test_highest_wordline_is_the_one_judged`` take unequal levels in both orders, the 90% and 10% bounds are tested on each side, and a missing or garbled netlist fails. ``test_other_geometries_decode`` passes a correct decoder at ``M`` = 2 and other legal geometries. The check moves to the extracted ``rom_decoder`` and the ``tied_predecoder`` fault comes with its layout.
    * - 13
      - A NAND row decoder followed by a two-inverter driver gives an active-low wordline.
      - medium
      - The wordline is active high, with an even number of inversions from the decoded AND to the wordline.
-     - ``rom_rowdec`` is a NAND and an inverter and ``rom_wldrv`` a NAND with the block clock and an inverter, so two inversions lie between the decoded AND and the wordline. ``tests/test_decoder_logic.py`` drives all sixteen input states of the extracted pair and requires WL high exactly when the AND and the clock are. The decoder check and the ``pattern`` bench come with the macro.
+     - ``rom_rowdec`` is a NAND and an inverter and ``rom_wldrv`` a NAND with the block clock and an inverter, so two inversions lie between the decoded AND and the wordline. ``tests/test_decoder_logic.py`` drives all sixteen input states of the extracted pair and requires WL high exactly when the AND and the clock are. The decoder check holds exactly one wordline high per address on the decoder schematic, and the ``pattern`` bench reads every word of the 16x16 array schematic; both move to the extracted blocks with their layouts.
    * - 14
      - A guard-ring check that only looks at rings it finds cannot fail on a deleted ring.
      - medium
@@ -86,7 +86,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - The read bench could pass while reading no word, and a mismatch row with no corner ran at tt −40 C.
      - medium
      - A bench counts every word of its list that it did not read as an error, and the mismatch row names ``tt_27``.
-     - The locked limits name ``tt_27`` for ``bitline_margin_mc``. The bench test that deletes one read comes with the ``read`` bench.
+     - The locked limits name ``tt_27`` for ``bitline_margin_mc``. The ``pattern`` bench counts every word of its order that it did not read as an error: in ``tests/test_pattern.py``, ``test_a_run_without_its_last_read_counts_one_error`` simulates the 16x16 schematic with the run cut short before the last strobe and requires one error and 31 words, and ``test_a_cut_off_run_counts_the_unread_word`` does the same on cut waves. The ``read`` bench's own test comes with that bench.
 
 Second review
 -------------

@@ -19,8 +19,11 @@ def rom_bittile(layout):
 
 
 BUILDERS = dict(SAMPLES, rom_bittile=rom_bittile, rom_predec=decoder.predec, rom_rowdec=decoder.rowdec,
-                rom_wldrv=decoder.wldrv, rom_precharge=precharge, rom_ctrl=control.ctrl, rom_blocken=control.blocken,
-                rom_sense=control.sense, rom_colmux=lambda layout: colmux(layout, 2, "rom_colmux"),
+                rom_rowdec2=lambda layout: decoder.rowdec(layout, inputs=2, name="rom_rowdec2"),
+                rom_wldrv=decoder.wldrv, rom_selbuf=decoder.selbuf, rom_precharge=precharge, rom_ctrl=control.ctrl,
+                rom_blocken=control.blocken, rom_sense=control.sense,
+                rom_colmux2=lambda layout: colmux(layout, 1, "rom_colmux2"),
+                rom_colmux=lambda layout: colmux(layout, 2, "rom_colmux"),
                 rom_colmux8=lambda layout: colmux(layout, 3, "rom_colmux8"))
 
 

@@ -21,13 +21,18 @@ CELLS_LINE = re.compile(r"^\*\s*cells:\s*(.*)$", re.M)
 PLAN = [
     ("predec", ["delay_ps", "delay_rise_ps", "delay_fall_ps"], [("tt_27", None), ("ss_85", 1.14)]),
     ("rowdec", ["delay_ps", "delay_rise_ps", "delay_fall_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("rowdec2", ["delay_ps", "delay_rise_ps", "delay_fall_ps"], [("tt_27", None), ("ss_85", 1.14)]),
     ("wldrv", ["delay_rise_ps", "delay_fall_ps", "stage_rise_ps", "stage_fall_ps", "slew_rise_ps", "slew_fall_ps"],
      [("tt_27", None), ("ss_85", 1.14)]),
     ("precharge", ["charge_ps", "fastest_ps"], [("ss_m40", 1.14), ("ss_85", 1.14), ("tt_27", None)]),
-    ("leakage", ["predec_na", "rowdec_na", "wldrv_na", "precharge_na"], [("tt_27", None), ("ff_85", None)]),
+    ("leakage", ["predec_na", "rowdec_na", "wldrv_na", "precharge_na", "rowdec2_na", "selbuf_na", "colmux2_na"],
+     [("tt_27", None), ("ff_85", None)]),
     ("sense", ["vtrip_mv", "clk_q_rise_ps", "clk_q_fall_ps", "clk_q_ps"],
      [("tt_27", None), ("ss_85", 1.14), ("ff_m40", None)]),
     ("colmux", ["mux_ps", "mux_best_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("colmux2", ["mux_ps", "mux_best_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("selbuf", ["delay_ps", "s_rise_ps", "s_fall_ps", "sb_rise_ps", "sb_fall_ps"],
+     [("tt_27", None), ("ss_85", 1.14)]),
     ("blocken", ["enter_ps", "bclk_ps", "pcb_off_ps", "pcb_ps"], [("tt_27", None), ("ss_85", 1.14)]),
 ]
 
@@ -44,9 +49,12 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 |---|---|---|
 | predec | rom_predec | A0 toggles with A1 low; each line drives sixteen rom_rowdec inputs |
 | rowdec | rom_rowdec | C toggles with A and B high; X drives one rom_wldrv |
+| rowdec2 | rom_rowdec2 | B toggles with A high; X drives one rom_wldrv |
 | wldrv | rom_wldrv | CLK toggles with X high; WL drives a row of 64 bit cells (sixteen rom_bittile, poly resistance not extracted) |
 | precharge | rom_precharge | four bitlines of 64 cells (sixteen rom_bittile), 32, 48, 16 and 32 of them contacted, from 0 V |
-| leakage | all four | inputs low, clock low, precharge off with its bitlines held at 0 V |
+| leakage | all seven | inputs low, clock low, precharge off with its bitlines held at 0 V, mux inputs at 0 V with IN0 selected |
+| colmux2 | rom_colmux2 | the selected input falls after the precharge; OUT drives the sense node of one rom_sense, each input in its own copy |
+| selbuf | rom_selbuf | A toggles; S and SB drive the S0 and S0B lines of eight rom_colmux8 (32 pass gates of 0.42 um each) with the tree inputs at 0 V |
 
 """
 
@@ -73,6 +81,14 @@ def model_library():
     return library
 
 
+def kit_spinit(folder):
+    """Copies the kit's ngspice start-up file into a run folder, as signoff does."""
+    source = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not source.is_file():
+        raise BenchError(f"no ngspice start-up file {source}")
+    shutil.copy(source, Path(folder) / ".spiceinit")
+
+
 def parse(text, expected):
     """Figures printed as 'name = number'; fails on a missing, repeated or non-finite one."""
     figures = {}
@@ -96,34 +112,46 @@ def parse(text, expected):
     return figures
 
 
-def run_deck(deck, corner, vdd, folder, netlists, expected=(), library=None):
-    """Runs one deck in its own folder at one corner and returns its figures."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise BenchError(f"no deck {deck}")
+def prepare(folder, corner, vdd, netlists, library=None, hint=""):
+    """An empty run folder with the kit's start-up file, the corner and the netlists to include."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     library = library or model_library()
+    kit_spinit(folder)
     (folder / "corner.inc").write_text(f'.lib "{library}" {corner["process"]}\n.temp {corner["temp"]}\n.param vdd={vdd}\n')
     lines = []
     for netlist in netlists:
         if not Path(netlist).is_file():
-            raise BenchError(f"no netlist {netlist}: run signoff extract first")
+            raise BenchError(f"no netlist {netlist}{hint}")
         lines.append(f'.include "{Path(netlist).resolve()}"')
     (folder / "netlists.inc").write_text("\n".join(lines) + "\n")
-    shutil.copy(deck, folder / deck.name)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+    return folder
+
+
+def ngspice(folder, deck_name, trouble=r"\berror\b|failed|could not find|warning|ignored"):
+    """Runs one deck in its folder on one thread; a non-zero exit or a line of trouble fails."""
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.log").write_text(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (Path(folder) / "run.log").write_text(log)
     if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck.name}; see {folder / 'run.log'}")
-    trouble = [line for line in (done.stdout + done.stderr).splitlines()
-               if re.search(r"\berror\b|failed|could not find|warning|ignored", line, re.I)]
-    if trouble:
-        raise BenchError(f"{deck.name}: {trouble[0].strip()}; see {folder / 'run.log'}")
-    return parse(done.stdout, expected)
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck_name}; see {Path(folder) / 'run.log'}")
+    found = [line for line in log.splitlines() if re.search(trouble, line, re.I)]
+    if found:
+        raise BenchError(f"{deck_name}: {found[0].strip()}; see {Path(folder) / 'run.log'}")
+    return done.stdout
+
+
+def run_deck(deck, corner, vdd, folder, netlists, expected=(), library=None):
+    """Runs one deck in its own folder at one corner and returns its figures."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"no deck {deck}")
+    folder = prepare(folder, corner, vdd, netlists, library, hint=": run signoff extract first")
+    shutil.copy(deck, folder / deck.name)
+    return parse(ngspice(folder, deck.name), expected)
 
 
 def cells_of(deck):

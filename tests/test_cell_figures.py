@@ -294,3 +294,39 @@ wrdata wave.txt v(clk) v(bclk) v(pcb)
         assert found, f"no {name} edge in the second simulation"
         bench = figure("blocken", "tt_27", name)
         assert abs(bench / found[0] - 1) < 0.1, f"{name}: bench {bench:.0f} ps, second simulation {found[0]:.0f} ps"
+
+
+def test_select_buffer_delay_against_hand_written_inverters(tmp_path):
+    """Two inverters of two fingers written out here, into the bench's eight muxes, over an input of their own."""
+    fingers = []
+    for n in range(2):
+        fingers += [f"XNa{n} sb a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+                    f"XPa{n} sb a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35",
+                    f"XNb{n} s sb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+                    f"XPb{n} s sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35"]
+    loads = [f"Xm{n} {'vss ' * 8}out{n} s sb vss vdd vss vdd vdd vdd vss rom_colmux8" for n in range(8)]
+    text = f"""hand-written select buffer into eight column muxes
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Va a 0 pulse(0 {{vdd}} 1n 40p 40p 3n 8n)
+{chr(10).join(fingers)}
+{chr(10).join(loads)}
+.control
+set num_threads=1
+tran 2p 10n
+wrdata wave.txt v(a) v(s) v(sb)
+.endc
+.end
+"""
+    times, (a, s, sb) = waveform(tmp_path, "selbuf", text, ["rom_colmux8"])
+    checks = {"s_rise_ps": delays(times, a, s, 0.6, True, True),
+              "s_fall_ps": delays(times, a, s, 0.6, False, False),
+              "sb_rise_ps": delays(times, a, sb, 0.6, False, True),
+              "sb_fall_ps": delays(times, a, sb, 0.6, True, False)}
+    for name, found in checks.items():
+        assert found, f"no {name} edge in the second simulation"
+        bench = figure("selbuf", "tt_27", name)
+        # the hand-written pair has none of the cell's own wiring or drain area, so it is a little faster
+        assert 1 <= bench / found[0] < 1.1, f"{name}: bench {bench:.0f} ps, hand-written pair {found[0]:.0f} ps"

@@ -89,3 +89,34 @@ def test_column_mux_passes_only_the_addressed_input(tmp_path):
     levels = simulate(tmp_path, "mux", "\n".join(lines), ["out"], ["rom_colmux"])
     for n, (code, low) in enumerate(cases * 2):
         assert levels["out"][n] == (not low), f"step {n}: code {code}"
+
+
+def test_two_input_rowdec_truth_table(tmp_path):
+    steps = range(16)
+    a, b = ([(n >> k) & 1 for n in steps] for k in range(2))
+    body = "\n".join([bit_source("a", a), bit_source("b", b), "Xdec a b x vdd vss rom_rowdec2"])
+    levels = simulate(tmp_path, "rowdec2", body, ["x"], ["rom_rowdec2"])
+    for n in steps:
+        assert levels["x"][n] == bool(a[n] and b[n]), f"step {n}"
+
+
+def test_select_buffer_follows_its_input(tmp_path):
+    bits = [(n >> 1) & 1 for n in range(16)]
+    body = "\n".join([bit_source("a", bits), "Xbuf a s sb vdd vss rom_selbuf"])
+    levels = simulate(tmp_path, "selbuf", body, ["s", "sb"], ["rom_selbuf"])
+    for n, bit in enumerate(bits):
+        assert levels["s"][n] == bool(bit) and levels["sb"][n] == (not bit), f"step {n}"
+
+
+def test_two_input_column_mux_passes_only_the_addressed_input(tmp_path):
+    """Each code four times, alternately with the addressed input low and the other high, and the reverse."""
+    lines = ["Vpcb pcb 0 pulse(0 {vdd} 0.3n 30p 30p 1.6n 2n)"]
+    cases = [(code, low) for code in range(2) for low in (True, False)] * 4
+    lines.append(bit_source("s0", [code for code, _ in cases]))
+    lines.append(bit_source("s0b", [1 - code for code, _ in cases]))
+    for m in range(2):
+        lines.append(bit_source(f"in{m}", [int((m == code) != low) for code, low in cases]))
+    lines.append("Xm in0 in1 out s0 s0b pcb vdd vss rom_colmux2")
+    levels = simulate(tmp_path, "mux2", "\n".join(lines), ["out"], ["rom_colmux2"])
+    for n, (code, low) in enumerate(cases):
+        assert levels["out"][n] == (not low), f"step {n}: code {code}"

@@ -1,3 +1,5 @@
+from collections import Counter
+
 import pytest
 
 from goarom import tech
@@ -10,7 +12,7 @@ def devices(spice):
 
 
 def test_gate_rows_are_four_bit_rows_high(layout):
-    for build in (decoder.rowdec, decoder.wldrv, decoder.predec):
+    for build in (decoder.rowdec, decoder.wldrv, decoder.predec, decoder.selbuf):
         assert build(layout).height == 4 * PITCH_Y
 
 
@@ -27,6 +29,37 @@ def test_rowdec_spice_is_a_nand3_and_inverter(layout):
 def test_rowdec_of_two_inputs(layout):
     drawn = decoder.rowdec(layout, inputs=2, name="rowdec2")
     assert drawn.spice.splitlines()[0] == ".subckt rowdec2 A B X VDD VSS"
+
+
+def test_rowdec2_spice_is_a_nand2_and_inverter(layout):
+    drawn = decoder.rowdec(layout, inputs=2, name="rom_rowdec2")
+    assert drawn.spice.splitlines()[0] == ".subckt rom_rowdec2 A B X VDD VSS"
+    lines = devices(drawn.spice)
+    nfets = [line for line in lines if "nfet" in line[5]]
+    pfets = [line for line in lines if "pfet" in line[5]]
+    assert sorted(line[2] for line in nfets) == ["A", "B", "XB"]
+    assert sorted(line[2] for line in pfets) == ["A", "B", "XB"]
+    # series pull-down, A next to ground
+    ends = {line[2]: {line[1], line[3]} for line in nfets}
+    (middle,) = ends["A"] - {"VSS"}
+    assert middle not in ("A", "B", "X", "XB", "VDD") and ends["B"] == {middle, "XB"}
+    assert ends["XB"] == {"X", "VSS"}
+    pull_ups = [{line[1], line[3]} for line in sorted(pfets, key=lambda line: line[2])]
+    assert pull_ups == [{"XB", "VDD"}, {"XB", "VDD"}, {"X", "VDD"}]
+    assert all(line[6:] == ["w=0.42", "l=0.15"] for line in nfets)
+    assert all(line[6:] == ["w=0.48", "l=0.35"] for line in pfets)
+
+
+def test_selbuf_spice_is_two_inverters_of_two_fingers(layout):
+    drawn = decoder.selbuf(layout)
+    assert drawn.spice.splitlines()[0] == ".subckt rom_selbuf A S SB VDD VSS"
+    found = Counter((line[5], line[2], frozenset(line[1:4:2]), *line[6:]) for line in devices(drawn.spice))
+    nfet, pfet = tech.DEVICES["nfet"], tech.DEVICES["pfet"]
+    expected = Counter()
+    for gate, output in (("A", "SB"), ("SB", "S")):
+        expected[(nfet, gate, frozenset({output, "VSS"}), "w=0.42", "l=0.15")] += 2
+        expected[(pfet, gate, frozenset({output, "VDD"}), "w=0.48", "l=0.35")] += 2
+    assert found == expected
 
 
 def test_wldrv_sizes(layout):
@@ -101,6 +134,19 @@ def test_column_mux_ports_and_devices(layout):
     assert len([line for line in lines if "nfet" in line[5]]) == 14
     assert len([line for line in lines if "pfet" in line[5]]) == 7
     assert drawn.spice.splitlines()[0].split()[2:11] == [f"IN{n}" for n in range(8)] + ["OUT"]
+
+
+def test_two_input_column_mux_ports_and_devices(layout):
+    from goarom.cells import colmux
+    drawn = colmux.colmux(layout, levels=1, name="rom_colmux2")
+    assert drawn.spice.splitlines()[0] == ".subckt rom_colmux2 IN0 IN1 OUT S0 S0B PCB VDD VSS"
+    lines = devices(drawn.spice)
+    assert sorted(tuple(line[1:7]) for line in lines if "nfet" in line[5]) == [
+        ("IN0", "S0B", "OUT", "VSS", tech.DEVICES["nfet"], "w=0.42"),
+        ("IN1", "S0", "OUT", "VSS", tech.DEVICES["nfet"], "w=0.42")]
+    assert [line[1:] for line in lines if "pfet" in line[5]] == [["OUT", "PCB", "VDD", "VDD", tech.DEVICES["pfet"],
+                                                                  "w=0.42", "l=0.35"]]
+    assert all(line[7] == "l=0.15" for line in lines if "nfet" in line[5])
 
 
 def test_column_mux_of_four_levels_fails(layout):

@@ -1,4 +1,4 @@
-"""Predecoder, row decoder and wordline driver, each a gate row four bit rows high."""
+"""Predecoder, row decoder, wordline driver and select buffer, each a gate row four bit rows high."""
 
 from goarom.cells.logic import gate_row, inverter, nand
 
@@ -35,3 +35,9 @@ def predec(layout, fingers=4, name="rom_predec"):
         stages += [nand(f"nand{word}", [low, high], f"Q{word}"), inverter(f"drv{word}", f"Q{word}", f"P{word}", fingers)]
     outputs = [f"P{word}" for word in words]
     return gate_row(layout, name, stages, ["A0", "A1"] + outputs + ["VDD", "VSS"])
+
+
+def selbuf(layout, fingers=2, name="rom_selbuf"):
+    """Select buffer of one address bit for the mux trees and block enables: SB is the inverse of A, S follows A."""
+    stages = [inverter("inv", "A", "SB", fingers=fingers), inverter("drv", "SB", "S", fingers=fingers)]
+    return gate_row(layout, name, stages, ["A", "S", "SB", "VDD", "VSS"])

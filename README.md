@@ -22,14 +22,39 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_bittile` | `cells/rom_bittile.spice`, typed out by `cells/rom_bittile.py` from `cells/rom_bittile.bits` | 4 by 4 bits with mixed contents, ground strap, wordline contacts and a substrate tap strip |
 | `rom_predec` | `cells/rom_predec.spice` (hand-written) | 2-to-4 predecoder; true and inverted inputs reach the NAND gates on metal 3 |
 | `rom_rowdec` | `cells/rom_rowdec.spice` (hand-written) | NAND3 and inverter, the AND of one line from each predecode group |
+| `rom_rowdec2` | `cells/rom_rowdec2.spice` (hand-written) | NAND2 and inverter, the row decoder for two predecode groups |
+| `rom_predec3` | `cells/rom_predec3.spice` (hand-written) | 3-to-8 predecoder with a hand-written schematic only. It is not drawn, because no signed-off geometry uses it. |
 | `rom_wldrv` | `cells/rom_wldrv.spice` (hand-written) | small NAND2 of X and the block clock, then a four-finger inverter; WL is active high |
 | `rom_precharge` | `cells/rom_precharge.spice` (hand-written) | four columns of ten 0.42 um by 0.35 um pfet fingers stacked along each bitline, over an n-well tap strip |
+| `rom_selbuf` | `cells/rom_selbuf.spice` (hand-written) | select buffer of one address bit in a gate row, a two-finger inverter from A to SB and another from SB to S |
+| `rom_colmux2` | `cells/rom_colmux2.spice` (hand-written) | pass-nfet tree of two inputs at the bitline pitch with a precharge pfet on OUT; IN0 passes while S0 is low and IN1 while it is high |
 | `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
 | `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low; gives the latched enable ENL, CLKB and the master enable MEN = CLK and ENL |
 | `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge |
 | `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
 The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
+
+## Contents and blocks
+
+A contents file is plain text. Its first line holds two positive integers, the word width and the word count; each following line is one word of 0s and 1s, most significant bit first, word 0 first. CRLF line ends, blanks or tabs after a word and blank lines after the last word are accepted. A blank line among the words is refused, because it would shift every word after it, and so are any other character, a word of the wrong length, and too few or too many words. Each error reads `FILE:LINE: reason`. `python3 -m goarom.rom.contents FILE --split M --blocks B` prints the matrix of each block and exits non-zero on any error, as it does for a split or block count that is not a power of two or does not fit the word count.
+
+With `M` = 2^k mux inputs and `R` = 2^r rows a block, word `w` goes to block `w >> (r + k)`, row `w mod R` and mux position `m = (w >> r) mod M`, and its bit `j` to column `j * M + m` of the block. `goarom/rom/contents.py` gives the block matrices and the words read back from them.
+
+A geometry file in `rom/` names the contents, the split `M`, the block count `B`, the precharge fingers a column and the driver fingers, and may name the decoder and critical-path cells. The first values were chosen by hand from the figures of the cell benches, and each file gives its reasons; the optimiser will write `rom/rom256x8.toml` later.
+
+| geometry | contents | M | B | precharge fingers | driver fingers | netlists |
+|---|---|---|---|---|---|---|
+| `rom/rom16x16.toml` | `tests/cases/rom16x16_random.rom`, 32 words of 8 bits | 2 | 1 | 10 | 4 | `rom16x16` with its decoder `rom16x16_decoder` |
+| `rom/rom256x8.toml` | `tests/cases/rom256x8_default.rom`, the image the macro is built and signed off with | 4 | 1 | 10 | 4 | `rom_decoder`, `rom256x8`, `rom256x8_path` |
+
+`python3 -m goarom.rom.netlist GEOMETRY...` writes the schematic of each block to `build/spice/` from the hand-written leaf schematics. It takes `M` of 2, 4 or 8, `B` of 1, 2, 4 or 8, 16 to 512 rows a block, a whole number of four-column precharge cells, at least ten precharge fingers and at least one driver finger, and refuses anything else without writing a file. Row addresses of up to five bits are decoded by two predecoders and `rom_rowdec2`, longer ones by three and `rom_rowdec`. A group of three bits takes the 3-to-8 predecoder `rom_predec3`, so row addresses of five, seven, eight and nine bits need it; the two chosen geometries do not. A precharge or driver of other than the drawn size is written as a sized copy, and a sized precharge copy is named after its block so that a block and its critical path can share a deck. Output bit 0 of the contents, the most significant, drives `Q7`.
+
+The last block, its last row and its last column are the farthest from the periphery, so the layouts place the precharge and multiplexers at the row-0 end of the bitlines and the drivers at the column-0 end of the wordlines. The critical path `rom256x8_path` keeps the whole periphery of `rom256x8` but only two lines of bits in the farthest block: its last row, contacted in every column, and its last column, contacted in every row but the second last. It reads a 0 at address 255 and a 1 at address 254, and brings out that column's bitline as `BL_TP` and its sense node as `SENSE_TP`.
+
+The decoder check, `python3 -m goarom.checks.decoder GEOMETRY...` (`make checks`), solves one operating point per address at tt, 27 C on the decoder schematic. It requires exactly one wordline above 90% of `VDD`, the one that the address map gives, every other wordline below 10%, one conducting path through each column and block multiplexer, and a distinct (block, wordline, mux path) for every address, and fails naming each address that breaks a rule. Today it runs on the schematics of `rom_decoder` and `rom16x16_decoder`; it moves to the extracted `rom_decoder` with its layout.
+
+The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. The rom16x16 layout is not drawn yet, so signoff cannot run the bench on it; its figures on the schematic are in the report "Pattern bench on the 16x16 schematic".
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry. Today these are `prim_ring_p` with a p-tap ring and `prim_ring_n` with an n-tap ring. The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 

@@ -10,9 +10,12 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 |---|---|---|
 | predec | rom_predec | A0 toggles with A1 low; each line drives sixteen rom_rowdec inputs |
 | rowdec | rom_rowdec | C toggles with A and B high; X drives one rom_wldrv |
+| rowdec2 | rom_rowdec2 | B toggles with A high; X drives one rom_wldrv |
 | wldrv | rom_wldrv | CLK toggles with X high; WL drives a row of 64 bit cells (sixteen rom_bittile, poly resistance not extracted) |
 | precharge | rom_precharge | four bitlines of 64 cells (sixteen rom_bittile), 32, 48, 16 and 32 of them contacted, from 0 V |
-| leakage | all four | inputs low, clock low, precharge off with its bitlines held at 0 V |
+| leakage | all seven | inputs low, clock low, precharge off with its bitlines held at 0 V, mux inputs at 0 V with IN0 selected |
+| colmux2 | rom_colmux2 | the selected input falls after the precharge; OUT drives the sense node of one rom_sense, each input in its own copy |
+| selbuf | rom_selbuf | A toggles; S and SB drive the S0 and S0B lines of eight rom_colmux8 (32 pass gates of 0.42 um each) with the tree inputs at 0 V |
 
 | bench | corner | supply | figure | value | run |
 |---|---|---|---|---|---|
@@ -28,17 +31,23 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | rowdec | ss_85 | 1.14 V | delay_rise_ps | 416 | rowdec_ss_85_1.14V |
 | rowdec | ss_85 | 1.14 V | delay_fall_ps | 312.6 | rowdec_ss_85_1.14V |
 | rowdec | ss_85 | 1.14 V | delay_ps | 416 | rowdec_ss_85_1.14V |
+| rowdec2 | tt_27 | 1.2 V | delay_rise_ps | 188.9 | rowdec2_tt_27_1.2V |
+| rowdec2 | tt_27 | 1.2 V | delay_fall_ps | 184.5 | rowdec2_tt_27_1.2V |
+| rowdec2 | tt_27 | 1.2 V | delay_ps | 188.9 | rowdec2_tt_27_1.2V |
+| rowdec2 | ss_85 | 1.14 V | delay_rise_ps | 302 | rowdec2_ss_85_1.14V |
+| rowdec2 | ss_85 | 1.14 V | delay_fall_ps | 283.9 | rowdec2_ss_85_1.14V |
+| rowdec2 | ss_85 | 1.14 V | delay_ps | 302 | rowdec2_ss_85_1.14V |
 | wldrv | tt_27 | 1.2 V | delay_rise_ps | 405.4 | wldrv_tt_27_1.2V |
 | wldrv | tt_27 | 1.2 V | delay_fall_ps | 473.3 | wldrv_tt_27_1.2V |
 | wldrv | tt_27 | 1.2 V | stage_rise_ps | 284.2 | wldrv_tt_27_1.2V |
 | wldrv | tt_27 | 1.2 V | stage_fall_ps | 248.4 | wldrv_tt_27_1.2V |
-| wldrv | tt_27 | 1.2 V | slew_rise_ps | 545.7 | wldrv_tt_27_1.2V |
+| wldrv | tt_27 | 1.2 V | slew_rise_ps | 545.8 | wldrv_tt_27_1.2V |
 | wldrv | tt_27 | 1.2 V | slew_fall_ps | 203.5 | wldrv_tt_27_1.2V |
 | wldrv | ss_85 | 1.14 V | delay_rise_ps | 646.1 | wldrv_ss_85_1.14V |
 | wldrv | ss_85 | 1.14 V | delay_fall_ps | 715.1 | wldrv_ss_85_1.14V |
-| wldrv | ss_85 | 1.14 V | stage_rise_ps | 433.3 | wldrv_ss_85_1.14V |
-| wldrv | ss_85 | 1.14 V | stage_fall_ps | 400.7 | wldrv_ss_85_1.14V |
-| wldrv | ss_85 | 1.14 V | slew_rise_ps | 780 | wldrv_ss_85_1.14V |
+| wldrv | ss_85 | 1.14 V | stage_rise_ps | 433.4 | wldrv_ss_85_1.14V |
+| wldrv | ss_85 | 1.14 V | stage_fall_ps | 400.8 | wldrv_ss_85_1.14V |
+| wldrv | ss_85 | 1.14 V | slew_rise_ps | 780.1 | wldrv_ss_85_1.14V |
 | wldrv | ss_85 | 1.14 V | slew_fall_ps | 322.4 | wldrv_ss_85_1.14V |
 | precharge | ss_m40 | 1.14 V | charge_ps | 243 | precharge_ss_m40_1.14V |
 | precharge | ss_m40 | 1.14 V | fastest_ps | 149.3 | precharge_ss_m40_1.14V |
@@ -50,10 +59,16 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | tt_27 | 1.2 V | rowdec_na | 2.101 | leakage_tt_27_1.2V |
 | leakage | tt_27 | 1.2 V | wldrv_na | 8.4 | leakage_tt_27_1.2V |
 | leakage | tt_27 | 1.2 V | precharge_na | 97.72 | leakage_tt_27_1.2V |
+| leakage | tt_27 | 1.2 V | rowdec2_na | 2.101 | leakage_tt_27_1.2V |
+| leakage | tt_27 | 1.2 V | selbuf_na | 4.203 | leakage_tt_27_1.2V |
+| leakage | tt_27 | 1.2 V | colmux2_na | 2.443 | leakage_tt_27_1.2V |
 | leakage | ff_85 | 1.2 V | predec_na | 3500 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | rowdec_na | 250 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | wldrv_na | 1000 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | precharge_na | 9921 | leakage_ff_85_1.2V |
+| leakage | ff_85 | 1.2 V | rowdec2_na | 250.1 | leakage_ff_85_1.2V |
+| leakage | ff_85 | 1.2 V | selbuf_na | 500.2 | leakage_ff_85_1.2V |
+| leakage | ff_85 | 1.2 V | colmux2_na | 247.9 | leakage_ff_85_1.2V |
 | sense | tt_27 | 1.2 V | clk_q_rise_ps | 1102 | sense_tt_27_1.2V |
 | sense | tt_27 | 1.2 V | clk_q_fall_ps | 1123 | sense_tt_27_1.2V |
 | sense | tt_27 | 1.2 V | clk_q_ps | 1123 | sense_tt_27_1.2V |
@@ -70,6 +85,20 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | colmux | tt_27 | 1.2 V | mux_best_ps | 191.9 | colmux_tt_27_1.2V |
 | colmux | ss_85 | 1.14 V | mux_ps | 376.8 | colmux_ss_85_1.14V |
 | colmux | ss_85 | 1.14 V | mux_best_ps | 362 | colmux_ss_85_1.14V |
+| colmux2 | tt_27 | 1.2 V | mux_ps | 41.05 | colmux2_tt_27_1.2V |
+| colmux2 | tt_27 | 1.2 V | mux_best_ps | 40.63 | colmux2_tt_27_1.2V |
+| colmux2 | ss_85 | 1.14 V | mux_ps | 63.46 | colmux2_ss_85_1.14V |
+| colmux2 | ss_85 | 1.14 V | mux_best_ps | 62.76 | colmux2_ss_85_1.14V |
+| selbuf | tt_27 | 1.2 V | s_rise_ps | 445 | selbuf_tt_27_1.2V |
+| selbuf | tt_27 | 1.2 V | s_fall_ps | 655.7 | selbuf_tt_27_1.2V |
+| selbuf | tt_27 | 1.2 V | sb_rise_ps | 285.3 | selbuf_tt_27_1.2V |
+| selbuf | tt_27 | 1.2 V | sb_fall_ps | 118.5 | selbuf_tt_27_1.2V |
+| selbuf | tt_27 | 1.2 V | delay_ps | 655.7 | selbuf_tt_27_1.2V |
+| selbuf | ss_85 | 1.14 V | s_rise_ps | 670.9 | selbuf_ss_85_1.14V |
+| selbuf | ss_85 | 1.14 V | s_fall_ps | 1012 | selbuf_ss_85_1.14V |
+| selbuf | ss_85 | 1.14 V | sb_rise_ps | 398.5 | selbuf_ss_85_1.14V |
+| selbuf | ss_85 | 1.14 V | sb_fall_ps | 187.7 | selbuf_ss_85_1.14V |
+| selbuf | ss_85 | 1.14 V | delay_ps | 1012 | selbuf_ss_85_1.14V |
 | blocken | tt_27 | 1.2 V | enter_ps | 1051 | blocken_tt_27_1.2V |
 | blocken | tt_27 | 1.2 V | bclk_ps | 1002 | blocken_tt_27_1.2V |
 | blocken | tt_27 | 1.2 V | pcb_off_ps | 1056 | blocken_tt_27_1.2V |
