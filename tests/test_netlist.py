@@ -50,7 +50,24 @@ def structure(files):
             problems.append(f"{parent}: {fields[0]} uses {cell}, which is not defined")
         elif ports[cell] != len(nets):
             problems.append(f"{parent}: {fields[0]} has {len(nets)} nets, {cell} has {ports[cell]} ports")
-    return problems
+    return problems + late_supplies(files.values())
+
+
+def late_supplies(texts):
+    """Lines that put VDD at node 100 or later, where ngspice takes it for the parameter vdd."""
+    late = []
+    for text in texts:
+        for line in text.splitlines():
+            fields = line.split()
+            if fields and fields[0] == ".subckt":
+                nodes = fields[2:]
+            elif fields and fields[0].startswith("X"):
+                nodes = fields[1:-1]
+            else:
+                continue
+            if any(node.lower() == "vdd" for node in nodes[99:]):
+                late.append(f"{fields[0]} {fields[1]}: VDD after node 99")
+    return late
 
 
 def bit_counts(text):
@@ -268,3 +285,23 @@ def test_each_block_solves_an_operating_point(tmp_path, toml, cell, low, high):
     figures = characterise.run_deck(deck, corner, corner["vdd"], tmp_path / "run", netlist.leaf_files() + paths,
                                     expected=["probe"])
     assert low <= figures["probe"] <= high
+
+
+def test_a_supply_at_node_99_is_written_and_at_node_100_refused():
+    assert netlist._line("X1", ["n"] * 98 + ["VDD"], "cell").split()[99] == "VDD"
+    with pytest.raises(netlist.NetlistError, match="comes after node 99"):
+        netlist._line("X1", ["n"] * 99 + ["vdd"], "cell")
+    with pytest.raises(netlist.NetlistError, match="comes after node 99"):
+        netlist._subckt("cell", ["N"] * 99 + ["VDD"], [])
+
+
+def test_the_widest_decoder_keeps_its_supplies_early():
+    geometry = geometry_of(256, 8, 2, 1)
+    ports = netlist.decoder_ports(geometry)
+    assert len(ports) > 100 and ports.index("VDD") < 99 and ports.index("VSS") < 99
+
+
+def test_the_structure_check_finds_a_late_supply():
+    line = "X1 " + " ".join(["n"] * 99) + " VDD cell\n"
+    assert late_supplies([line]) == ["X1 n: VDD after node 99"]
+    assert late_supplies(["X1 " + " ".join(["n"] * 98) + " VDD cell\n"]) == []

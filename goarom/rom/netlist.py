@@ -16,6 +16,10 @@ PREDECODER = {2: "rom_predec", 3: "rom_predec3"}
 ROW_DECODER = {2: "rom_rowdec2", 3: "rom_rowdec"}
 LEAF_PRECHARGE_FINGERS = 10
 LEAF_DRIVER_FINGERS = 4
+# ngspice reads node 100 and later of an instance line as an expression, so a net there
+# that names a deck parameter (signoff defines vdd) is tied to a node called {vdd}
+LAST_PLAIN_NODE = 99
+PARAMETER_NETS = {"vdd"}
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
@@ -126,11 +130,20 @@ def load(path, contents=None):
     return geometry
 
 
+def _late_parameter_net(name, nets):
+    late = [net for net in nets[LAST_PLAIN_NODE:] if net.lower() in PARAMETER_NETS]
+    if late:
+        raise NetlistError(f"{name}: net {late[0]} comes after node {LAST_PLAIN_NODE}, where ngspice reads it as "
+                           f"the parameter of that name")
+
+
 def _line(name, nets, cell):
+    _late_parameter_net(name, nets)
     return f"{name} {' '.join(nets)} {cell}"
 
 
 def _subckt(name, ports, lines):
+    _late_parameter_net(name, ports)
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""])
 
 
@@ -175,8 +188,9 @@ def selects(prefix, count):
 def decoder_ports(geometry):
     split = geometry.split
     ports = [f"A{n}" for n in range(geometry.address_bits)] + ["CLK", "CLKB", "ENL"]
-    ports += wordlines(geometry) + [f"PCB{block}" for block in range(split.blocks)]
-    return ports + selects("CS", split.mux_bits) + selects("BS", split.block_bits) + ["VDD", "VSS"]
+    ports += [f"PCB{block}" for block in range(split.blocks)] + selects("CS", split.mux_bits)
+    # wordlines last, so that the supplies stay within the first 99 nodes
+    return ports + selects("BS", split.block_bits) + ["VDD", "VSS"] + wordlines(geometry)
 
 
 def block_lines(geometry, block):

@@ -48,7 +48,7 @@ A geometry file in `rom/` names the contents, the split `M`, the block count `B`
 | `rom/rom16x16.toml` | `tests/cases/rom16x16_random.rom`, 32 words of 8 bits | 2 | 1 | 10 | 4 | `rom16x16` with its decoder `rom16x16_decoder` |
 | `rom/rom256x8.toml` | `tests/cases/rom256x8_default.rom`, the image the macro is built and signed off with | 4 | 1 | 10 | 4 | `rom_decoder`, `rom256x8`, `rom256x8_path` |
 
-`python3 -m goarom.rom.netlist GEOMETRY...` writes the schematic of each block to `build/spice/` from the hand-written leaf schematics. It takes `M` of 2, 4 or 8, `B` of 1, 2, 4 or 8, 16 to 512 rows a block, a whole number of four-column precharge cells, at least ten precharge fingers and at least one driver finger, and refuses anything else without writing a file. Row addresses of up to five bits are decoded by two predecoders and `rom_rowdec2`, longer ones by three and `rom_rowdec`. A group of three bits takes the 3-to-8 predecoder `rom_predec3`, so row addresses of five, seven, eight and nine bits need it; the two chosen geometries do not. A precharge or driver of other than the drawn size is written as a sized copy, and a sized precharge copy is named after its block so that a block and its critical path can share a deck. Output bit 0 of the contents, the most significant, drives `Q7`.
+`python3 -m goarom.rom.netlist GEOMETRY...` writes the schematic of each block to `build/spice/` from the hand-written leaf schematics. It takes `M` of 2, 4 or 8, `B` of 1, 2, 4 or 8, 16 to 512 rows a block, a whole number of four-column precharge cells, at least ten precharge fingers and at least one driver finger, and refuses anything else without writing a file. Row addresses of up to five bits are decoded by two predecoders and `rom_rowdec2`, longer ones by three and `rom_rowdec`. A group of three bits takes the 3-to-8 predecoder `rom_predec3`, so row addresses of five, seven, eight and nine bits need it; the two chosen geometries do not. A precharge or driver of other than the drawn size is written as a sized copy, and a sized precharge copy is named after its block so that a block and its critical path can share a deck. Output bit 0 of the contents, the most significant, drives `Q7`. The wordlines are the last ports of a decoder, because ngspice reads node 100 and later of an instance line as an expression: where such a node is named `VDD`, the parameter `vdd` that signoff's decks define ties it to a node called `{vdd}`, and the whole decoder loses its supply. This was seen on decoders of 128 wordlines, and the netlister refuses any line that puts `VDD` after node 99.
 
 The last block, its last row and its last column are the farthest from the periphery, so the layouts place the precharge and multiplexers at the row-0 end of the bitlines and the drivers at the column-0 end of the wordlines. The critical path `rom256x8_path` keeps the whole periphery of `rom256x8` but only two lines of bits in the farthest block: its last row, contacted in every column, and its last column, contacted in every row but the second last. It reads a 0 at address 255 and a 1 at address 254, and brings out that column's bitline as `BL_TP` and its sense node as `SENSE_TP`.
 
