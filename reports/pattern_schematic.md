@@ -4,14 +4,14 @@ The `pattern` bench reads every word of `rom16x16` once and compares `Q` with th
 
 | corner | VDD | errors | words | CPU time | command |
 |---|---|---|---|---|---|
-| tt, 27 C | 1.2 V | 0 | 32 | 71 s | `signoff sim signoff/rom256x8.toml pattern --schematic --corner tt_27` |
-| ss, 85 C | 1.14 V | 0 | 32 | 92 s | `signoff sim signoff/rom256x8.toml pattern --schematic --corner ss_85 --at vdd=1.14` |
+| tt, 27 C | 1.2 V | 0 | 32 | 80 s | `signoff sim signoff/rom256x8.toml pattern --schematic --corner tt_27` |
+| ss, 85 C | 1.14 V | 0 | 32 | 85 s | `signoff sim signoff/rom256x8.toml pattern --schematic --corner ss_85 --at vdd=1.14` |
 
-The CPU time is the user time of the whole command. The specification asks for no errors and all 32 words; only tt 27 C and ss 85 C at 1.14 V were run, and the other thirteen corners wait for the layout, when `signoff run` takes all fifteen.
+The CPU time is the user time of the whole command, with other runs sharing the machine. A first pair of runs, on a netlist that differed only in the order of the decoder's ports, gave the same figures in 71 s and 92 s. The specification asks for no errors and all 32 words; only tt 27 C and ss 85 C at 1.14 V were run, and the other thirteen corners wait for the layout, when `signoff run` takes all fifteen.
 
 ## Time step
 
-The deck sets a 100 ps `tran` step and leaves the edges to the error control. The tt run was repeated from the deck that signoff wrote, with the same start-up file and a 10 ps step; the post script judged both runs alike (no errors, 32 words). The `Q` crossings at half the supply were then compared between the two runs.
+The deck sets a 100 ps `tran` step and leaves the edges to the error control. The first tt run was repeated from the deck that signoff wrote, with the same start-up file and a 10 ps step; the post script judged both runs alike (no errors, 32 words). The `Q` crossings at half the supply were then compared between the two runs.
 
 | figure | 100 ps step | 10 ps step |
 |---|---|---|
