@@ -99,14 +99,14 @@ def judge(geometry, levels, vdd):
     for address in range(geometry.words):
         level = levels[address]
         ranked = sorted(lines, key=lambda net: level[net], reverse=True)
-        top, second = ranked[0], ranked[1] if len(ranked) > 1 else None
+        top, second = ranked[:2]
         if level[top] <= HIGH * vdd:
             block, row, _ = split.place(address)
             mapped = f"WL{block}_{row}"
             failures.append(f"address {address}: no wordline above {HIGH:.0%} of VDD; {mapped} of the address map "
                             f"at {level[mapped]:.3f} V, highest {top} at {level[top]:.3f} V")
             continue
-        if second is not None and level[second] >= LOW * vdd:
+        if level[second] >= LOW * vdd:
             failures.append(f"address {address}: {top} at {level[top]:.3f} V and {second} at {level[second]:.3f} V, "
                             f"so a second wordline is not below {LOW:.0%} of VDD")
             continue

@@ -285,8 +285,7 @@ def block(geometry, path=False):
         return f"BL{block_index}_{column}"
 
     lines = [_line("XCTRL", ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"], "rom_ctrl")]
-    decoder_nets = [net for net in decoder_ports(geometry)]
-    lines.append(_line("XDEC", decoder_nets, geometry.decoder))
+    lines.append(_line("XDEC", decoder_ports(geometry), geometry.decoder))
     subckts = [precharge_text]
     for index in range(split.blocks):
         bitlines = [bitline(index, column) for column in range(columns)]

@@ -163,7 +163,7 @@ def post(deck=DECK, folder=None, vdd=None):
         raise PatternError("the supply is not known: SIGNOFF_VDD is not set")
     geometry_path, period, addresses = header(deck)
     geometry = netlist.load(ROOT / geometry_path)
-    if sorted(set(addresses)) != sorted(addresses) or any(not 0 <= a < geometry.words for a in addresses):
+    if len(set(addresses)) != len(addresses) or any(not 0 <= a < geometry.words for a in addresses):
         raise PatternError(f"{deck}: the order repeats an address or names one outside the block")
     times, outputs = read_waves(folder / "pattern.txt", geometry.bits)
     return judge(geometry.contents.words, addresses, period, times, outputs, float(supply))
