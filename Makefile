@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all install build cell-benches test checks signoff clean
+.PHONY: all install build cell-benches test checks optimise signoff clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
@@ -31,6 +31,11 @@ checks:
 	$(PYTHON) -m goarom.checks.rings
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 	$(PYTHON) -m goarom.checks.decoder rom/rom16x16.toml rom/rom256x8.toml
+
+# the search takes about an hour on eight workers; CI runs only the re-simulation in checks
+WORKERS ?= 2
+optimise:
+	$(PYTHON) -m goarom.opt --workers $(WORKERS)
 
 signoff:
 	signoff run signoff/rom256x8.toml

@@ -244,8 +244,12 @@ def decoder(geometry):
     return driver_text + _subckt(geometry.decoder, decoder_ports(geometry), lines)
 
 
-def array(name, columns, rows, bits):
-    """A bit array: bits[row][column] is '0' for a contacted cell, '1' for an open one and None for no cell."""
+def array(name, columns, rows, bits, wiring=None):
+    """A bit array: bits[row][column] is '0' for a contacted cell, '1' for an open one and None for no cell.
+
+    Wiring, a pair of farads per cell on a bitline and on a wordline, adds each line's wire
+    as one capacitor to VSS; the optimiser's decks use it, the signed-off netlists never do.
+    """
     lines = []
     for row in range(rows):
         for column in range(columns):
@@ -253,6 +257,10 @@ def array(name, columns, rows, bits):
             if bit is not None:
                 cell = "rom_bit0" if bit == "0" else "rom_bit1"
                 lines.append(_line(f"XB{row}_{column}", [f"BL{column}", f"WL{row}", "VSS"], cell))
+    if wiring:
+        bitline, wordline = wiring
+        lines += [f"CWBL{column} BL{column} VSS {rows * bitline:.4g}" for column in range(columns)]
+        lines += [f"CWWL{row} WL{row} VSS {columns * wordline:.4g}" for row in range(rows)]
     ports = [f"BL{n}" for n in range(columns)] + [f"WL{n}" for n in range(rows)] + ["VSS"]
     return _subckt(name, ports, lines)
 
@@ -262,7 +270,7 @@ def block_ports(geometry, path=False):
     return ports + (["SENSE_TP", "BL_TP"] if path else []) + ["VDD", "VSS"]
 
 
-def block(geometry, path=False):
+def block(geometry, path=False, wiring=None):
     """The top of a block: control, decode, arrays, precharge, multiplexers and sense cells.
 
     With path set, only the bit array is trimmed: the farthest block keeps its full row,
@@ -301,7 +309,7 @@ def block(geometry, path=False):
             bits = matrices[index]
         if bits is not None:
             array_name = f"{name}_array{index}"
-            subckts.append(array(array_name, columns, rows, bits))
+            subckts.append(array(array_name, columns, rows, bits, wiring))
             lines.append(_line(f"XARRAY{index}", bitlines + [f"WL{index}_{row}" for row in range(rows)] + ["VSS"],
                                array_name))
         for n in range(columns // 4):
@@ -326,9 +334,9 @@ def block(geometry, path=False):
     return "".join(subckts) + _subckt(name, block_ports(geometry, path), lines)
 
 
-def cells_of(geometry):
+def cells_of(geometry, wiring=None):
     """The netlist files of one geometry and their text; a named decoder gets a file of its own."""
-    top = block(geometry)
+    top = block(geometry, wiring=wiring)
     files = {}
     if geometry.decoder == f"{geometry.name}_decoder":
         files[geometry.name] = decoder(geometry) + top

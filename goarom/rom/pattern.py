@@ -58,20 +58,28 @@ def order(geometry):
     return found
 
 
+def step_source(name, node, times, levels, edge, high="{vdd}"):
+    """A pwl source that holds levels[n] from times[n] (ns) on, with edges of edge ns; times[0] is ignored."""
+    points = [f"0 {high if levels[0] else '0'}"]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            points.append(f"{times[n]:g}n {high if levels[n - 1] else '0'}")
+            points.append(f"{times[n] + edge:g}n {high if levels[n] else '0'}")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def energy_reads(words, count=32):
+    """The fixed read pattern of the energy figures: an odd stride over a power-of-two word count, so no address repeats."""
+    return [(n * 167 + 13) % words for n in range(count)]
+
+
 def deck_text(geometry, addresses, geometry_path):
     """A deck that reads addresses in order, one per clock period, and writes Q to pattern.txt."""
     period, edge = PERIOD_NS, EDGE_PS / 1000
     stop = period * (len(addresses) + 1) + HOLD_NS
-    sources = []
-    for bit in range(geometry.address_bits):
-        levels = [(address >> bit) & 1 for address in addresses]
-        points = [f"0 {'{vdd}' if levels[0] else '0'}"]
-        for n in range(1, len(levels)):
-            if levels[n] != levels[n - 1]:
-                start = n * period + HOLD_NS
-                points.append(f"{start:g}n {'{vdd}' if levels[n - 1] else '0'}")
-                points.append(f"{start + edge:g}n {'{vdd}' if levels[n] else '0'}")
-        sources.append(f"Va{bit} a{bit} 0 pwl({' '.join(points)})")
+    times = [n * period + HOLD_NS for n in range(len(addresses))]
+    sources = [step_source(f"Va{bit}", f"a{bit}", times, [(address >> bit) & 1 for address in addresses], edge)
+               for bit in range(geometry.address_bits)]
     ports = ["clk", "en"] + [f"a{n}" for n in range(geometry.address_bits)] + [f"q{n}" for n in range(geometry.bits)]
     probes = " ".join(f"v(q{n})" for n in range(geometry.bits))
     return "\n".join([

@@ -1,0 +1,5 @@
+import sys
+
+from goarom.opt.search import main
+
+sys.exit(main())

@@ -1,0 +1,153 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from goarom.opt import resim, search, trial as trials
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+BOUNDS = {"access_time": {"max": 15.0}, "standby_current": {"max": 2.0}}
+
+
+def test_wiring_takes_inner_lines_per_cell():
+    bitline, wordline = trials.wiring(CASES / "opt_tile.spice")
+    # BL1 carries 3 + 1.5 + 1.5 = 6e-16 over three cells, WL1 1.5 + 1.5 + 1.5 = 4.5e-16
+    assert bitline == pytest.approx(2e-16)
+    assert wordline == pytest.approx(1.5e-16)
+
+
+def test_wiring_refuses_a_garbled_or_missing_tile(tmp_path):
+    with pytest.raises(trials.TrialError, match="cannot read"):
+        trials.wiring(tmp_path / "none.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "opt_tile.spice").read_text().replace("C3 WL1 VSS 1.5e-16", "C3 WL1 VSS lots"))
+    with pytest.raises(trials.TrialError, match="unreadable"):
+        trials.wiring(garbled)
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt tile BL0 BL1 BL2 WL0 WL1 WL2 VSS\n.ends tile\n")
+    with pytest.raises(trials.TrialError, match="no capacitor"):
+        trials.wiring(bare)
+    small = tmp_path / "small.spice"
+    small.write_text(".subckt tile BL0 BL1 WL0 WL1 VSS\nC0 BL0 VSS 1e-16\n.ends tile\n")
+    with pytest.raises(trials.TrialError, match="inner"):
+        trials.wiring(small)
+
+
+def test_legal_pairs_of_256_words():
+    assert trials.legal_pairs() == [(2, 1), (2, 2), (2, 4), (2, 8), (4, 1), (4, 2), (4, 4), (8, 1), (8, 2)]
+
+
+def test_energy_reads_are_distinct():
+    from goarom.rom import pattern
+    reads = pattern.energy_reads(256)
+    assert len(set(reads)) == 32
+
+
+def ramp(times, start, stop, low, high):
+    return np.interp(times, [start, stop], [low, high])
+
+
+def waves_for(plan, word, vdd, late_bitline=False, wrong_bit=None):
+    times = np.arange(0, plan["stop"] + 1e-9, 0.01)
+    change, rise, fall = plan["change"], plan["timed_rise"], plan["timed_fall"]
+    bitlines = [ramp(times, change + 0.5, change + 1.5 + (5 if late_bitline and n == 0 else 0), 0, vdd)
+                for n in range(plan["columns"])]
+    latches, outputs = [], [None] * len(word)
+    for j, bit in enumerate(word):
+        value = bit if j != wrong_bit else "10"[int(bit)]
+        latch_end = 0.0 if value == "1" else vdd
+        latches.append(ramp(times, rise + 1.0, rise + 2.0 + j * 0.1, vdd - latch_end, latch_end))
+        outputs[len(word) - 1 - j] = ramp(times, fall + 0.5, fall + 1.5, vdd - (vdd - latch_end), vdd - latch_end)
+    return times, bitlines + latches + outputs
+
+
+def test_access_adds_setup_ready_and_clock_to_q():
+    plan = {"columns": 4, **trials.access_timeline()}
+    word = "10110010"
+    times, waves = waves_for(plan, word, 1.2)
+    result = trials.judge_access(times, waves, plan, word, 1.2)
+    # the last latch settles at rise + 2.7 ns, 10% short of its 1 ns ramp end at 2.63 ns
+    assert result["wrong_bits"] == 0
+    assert result["ready_ns"] == pytest.approx(2.0 + 0.7 - 0.1 * 1.7, abs=0.02)
+    assert result["clock_q_ns"] == pytest.approx(1.4, abs=0.02)
+    assert result["precharge_ns"] == pytest.approx(1.4, abs=0.02)
+    assert result["access_ns"] == pytest.approx(trials.SETUP_NS + result["ready_ns"] + 1.4, abs=0.01)
+
+
+def test_a_wrong_bit_or_a_late_bitline_gives_the_window():
+    plan = {"columns": 4, **trials.access_timeline()}
+    word = "10110010"
+    window = plan["stop"] - plan["change"]
+    times, waves = waves_for(plan, word, 1.2, wrong_bit=3)
+    assert trials.judge_access(times, waves, plan, word, 1.2)["access_ns"] == window
+    times, waves = waves_for(plan, word, 1.2, late_bitline=True)
+    assert trials.judge_access(times, waves, plan, word, 1.2)["access_ns"] == window
+    with pytest.raises(trials.TrialError, match="waveforms"):
+        trials.judge_access(times, waves[:-1], plan, word, 1.2)
+
+
+def figures(**changes):
+    base = {"pj_per_read": 2.0, "access_ns": 10.0, "standby_tt_27_ua": 1.0, "standby_ff_85_ua": 100.0,
+            "area_um2": 6000.0, "precharge_ss_85_ns": 2.0,
+            "precharge_ss_m40_ns": 2.0}
+    return {**base, **changes}
+
+
+@pytest.mark.parametrize("name, value", [("access_ns", 15.01), ("standby_tt_27_ua", 2.01),
+                                         ("precharge_ss_85_ns", trials.SETUP_NS + 0.01),
+                                         ("precharge_ss_m40_ns", trials.SETUP_NS + 0.01)])
+def test_just_past_each_constraint_fails(name, value):
+    assert search.feasible(figures(), BOUNDS)
+    assert not search.feasible(figures(**{name: value}), BOUNDS)
+
+
+def record(folder, energy, **changes):
+    return {"candidate": {"split": 4, "blocks": 1, "precharge_fingers": 10, "driver_fingers": 1},
+            "folder": folder, "screening": True, "figures": figures(pj_per_read=energy, **changes)}
+
+
+def test_best_takes_least_energy_in_either_order():
+    low, high = record("a", 1.5), record("b", 2.5)
+    assert search.best([low, high], BOUNDS) is low
+    assert search.best([high, low], BOUNDS) is low
+    slow = record("c", 1.0, access_ns=20.0)
+    assert search.best([slow, high], BOUNDS) is high
+    assert search.best([{"folder": "d", "error": "ngspice failed"}], BOUNDS) is None
+
+
+def report(tmp_path, energy="2.000", access="10.00", chosen=1):
+    row = search.row(record("build/opt/full/m4_b1_f10_d1", 2.0) | {"screening": False}, BOUNDS)
+    row[5], row[6] = energy, access
+    lines = ["| " + " | ".join(search.COLUMNS) + " |", "|" + "---|" * len(search.COLUMNS)]
+    lines += ["| " + " | ".join(row[:-1] + [row[-1] + " (chosen)"]) + " |"] * chosen
+    path = tmp_path / "optimiser.md"
+    path.write_text("# Optimiser\n\n" + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("energy, access, fails", [(2.0 * 1.051, 10.0, True), (2.0 * 0.949, 10.0, True),
+                                                   (2.0, 10.0 * 1.051, True), (2.0, 10.0 * 0.949, True),
+                                                   (2.0 * 1.049, 10.0 * 0.951, False)])
+def test_resimulation_holds_five_percent_both_ways(tmp_path, energy, access, fails):
+    row = resim.chosen_row(report(tmp_path))
+    assert resim.candidate_of(row) == trials.Candidate(4, 1, 10, 1)
+    _, failures = resim.compare(row, {"pj_per_read": energy, "access_ns": access})
+    assert bool(failures) == fails
+
+
+def test_a_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(resim.ResimError, match="cannot read"):
+        resim.chosen_row(tmp_path / "none.md")
+    with pytest.raises(resim.ResimError, match="not one"):
+        resim.chosen_row(report(tmp_path, chosen=2))
+    with pytest.raises(resim.ResimError, match="no number"):
+        resim.compare(resim.chosen_row(report(tmp_path, energy="failed")), {"pj_per_read": 2.0, "access_ns": 10.0})
+    path = report(tmp_path)
+    path.write_text(path.read_text().replace("| M | B |", "| X | B |"))
+    with pytest.raises(resim.ResimError, match="no table"):
+        resim.chosen_row(path)
+    path.write_text("# Optimiser\n")
+    with pytest.raises(resim.ResimError, match="no table"):
+        resim.chosen_row(path)
+    with pytest.raises(resim.ResimError, match="printed no"):
+        resim.compare(resim.chosen_row(report(tmp_path)), {"pj_per_read": 2.0})
