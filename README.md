@@ -56,6 +56,8 @@ The decoder check, `python3 -m goarom.checks.decoder GEOMETRY...` (`make checks`
 
 The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. The rom16x16 layout is not drawn yet, so signoff cannot run the bench on it; its figures on the schematic are in the report "Pattern bench on the 16x16 schematic".
 
+The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro. `python3 -m goarom.opt.resim` renders the chosen point's decks again in a fresh folder and fails when its energy or access time is more than 5% from the table in `reports/optimiser.md`.
+
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry. Today these are `prim_ring_p` with a p-tap ring and `prim_ring_n` with an n-tap ring. The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
 The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
