@@ -53,6 +53,9 @@ def limits(path=LIMITS):
     return found
 
 
+CONSTRAINTS = ["access", "standby", "precharge_ss_85", "precharge_ss_m40"]
+
+
 def violations(figures, bounds, setup=trials.SETUP_NS):
     """Each constraint as a number that is at most zero when it is met."""
     return [figures["access_ns"] - bounds["access_time"]["max"],
@@ -68,22 +71,24 @@ def feasible(figures, bounds):
 def study_pair(pair, bounds, out, seed, count, reads):
     """One Optuna study over the two sizes of one (M, B); the smallest sizes are the first trial."""
     split, blocks = pair
-    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=3,
-                                         constraints_func=lambda frozen: frozen.user_attrs["violations"])
+    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=3)
     study = optuna.create_study(direction="minimize", sampler=sampler)
     study.enqueue_trial({"precharge_fingers": FINGERS[0], "driver_fingers": DRIVER[0]})
     records, seen = [], {}
 
+    def constrain(attempt, figures):
+        for name, value in zip(CONSTRAINTS, violations(figures, bounds)):
+            attempt.set_constraint(name, value)
+
     def objective(attempt):
         candidate = trials.Candidate(split, blocks, attempt.suggest_int("precharge_fingers", *FINGERS),
                                      attempt.suggest_int("driver_fingers", *DRIVER))
-        attempt.set_user_attr("violations", [1.0] * 4)
         # the sampler may propose a point again; its figures are taken from the first run
         if candidate in seen:
             earlier = seen[candidate]
             if "figures" not in earlier:
                 raise trials.TrialError(earlier["error"])
-            attempt.set_user_attr("violations", violations(earlier["figures"], bounds))
+            constrain(attempt, earlier["figures"])
             return earlier["figures"]["pj_per_read"]
         folder = Path(out) / "screen" / f"{candidate.label}"
         record = {"candidate": dataclasses.asdict(candidate), "folder": _relative(folder), "screening": True}
@@ -95,7 +100,7 @@ def study_pair(pair, bounds, out, seed, count, reads):
             record["error"] = str(error)
             raise
         record["figures"] = figures
-        attempt.set_user_attr("violations", violations(figures, bounds))
+        constrain(attempt, figures)
         return figures["pj_per_read"]
 
     # a failed trial is recorded as failed by Optuna and never scores
