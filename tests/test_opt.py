@@ -151,3 +151,26 @@ def test_a_missing_or_garbled_table_fails(tmp_path):
         resim.chosen_row(path)
     with pytest.raises(resim.ResimError, match="printed no"):
         resim.compare(resim.chosen_row(report(tmp_path)), {"pj_per_read": 2.0})
+
+
+def test_limits_bind_the_decks_corners_and_supply(tmp_path):
+    bounds = search.limits()
+    assert bounds["access_time"]["max"] == 15 and bounds["standby_current"]["max"] == 2
+    text = search.LIMITS.read_text()
+    moved = tmp_path / "limits.toml"
+    moved.write_text(text.replace("at = {vdd = 1.14}", "at = {vdd = 1.08}"))
+    with pytest.raises(search.SearchError, match="1.08"):
+        search.limits(moved)
+    with pytest.raises(search.SearchError, match="cannot read"):
+        search.limits(tmp_path / "none.toml")
+
+
+def test_read_columns_refuses_a_short_file(tmp_path):
+    path = tmp_path / "access.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    times, waves = trials.read_columns(path, 2)
+    assert times[1] == pytest.approx(1.0)
+    with pytest.raises(trials.TrialError, match="columns"):
+        trials.read_columns(path, 3)
+    with pytest.raises(trials.TrialError, match="cannot read"):
+        trials.read_columns(tmp_path / "none.txt", 2)

@@ -47,6 +47,9 @@ def limits(path=LIMITS):
             raise SearchError(f"{path}: no row {name} with a max and a corner")
         found[name] = {"max": float(row["max"]), "corner": row["corners"][0],
                        "vdd": row.get("at", {}).get("vdd")}
+    if found["access_time"]["vdd"] != trials.ACCESS_VDD:
+        raise SearchError(f"{path}: the trial decks run access at {trials.ACCESS_VDD} V, the row names "
+                          f"{found['access_time']['vdd']} V")
     if found["access_time"]["corner"] != "ss_85" or found["standby_current"]["corner"] != "tt_27":
         raise SearchError(f"{path}: the trial decks run access at ss_85 and standby at tt_27, the rows name "
                           f"{found['access_time']['corner']} and {found['standby_current']['corner']}")
@@ -179,7 +182,7 @@ def table(records, bounds, chosen=None):
     return "\n".join(lines) + "\n"
 
 
-def geometry_text(chosen, result):
+def geometry_text(chosen):
     return f"""# written by python3 -m goarom.opt from the search in reports/optimiser.md; do not edit
 contents = "tests/cases/rom256x8_default.rom"
 split = {chosen["split"]}
@@ -212,7 +215,7 @@ def main(argv=None):
     screened = table(result["screened"], result["bounds"])
     print(finals + "\n" + screened, end="")
     args.report.write_text(report_text(result, finals, screened))
-    args.geometry.write_text(geometry_text(result["chosen"], result))
+    args.geometry.write_text(geometry_text(result["chosen"]))
     return 0
 
 

@@ -1,8 +1,8 @@
 """One optimiser trial: a candidate geometry rendered into decks and simulated on the full schematic macro."""
 
 import dataclasses
-import math
 import re
+import resource
 import shutil
 import time
 from pathlib import Path
@@ -33,7 +33,8 @@ SETUP_NS = 4.0
 HIGH_NS = 5.0
 BAND = 0.1
 PRECHARGED = 0.9
-CONDUCTING = 0.5
+# the access-time row's supply at ss_85
+ACCESS_VDD = 1.14
 
 
 class TrialError(Exception):
@@ -213,13 +214,12 @@ def standby_deck(found, vdd):
 
 
 def read_columns(path, count):
+    """Time in ns and each probe's voltage from a wrdata file of count probes."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise TrialError(f"cannot read the waveforms {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * count:
-        raise TrialError(f"{path}: expected {2 * count} columns of samples, found {data.shape[1]}")
-    return data[:, 0] * 1e9, [data[:, 2 * n + 1] for n in range(count)]
+        times, waves = pattern.read_waves(path, count)
+    except pattern.PatternError as error:
+        raise TrialError(str(error)) from None
+    return times * 1e9, waves
 
 
 def settled(times, wave, target, band, start, end):
@@ -313,11 +313,12 @@ def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=N
                                          tt["vdd"], netlists, ["pj_per_read"]))
     figures["pj_per_read"] = energy["pj_per_read"]
 
+    deck, plan = access_deck(found, ACCESS_VDD)
     for name in ("ss_85", "ss_m40"):
-        deck, plan = access_deck(found, 1.14)
-        timed(f"access_{name}", lambda: run(folder / f"access_{name}", deck, "access.sp", table[name], 1.14, netlists))
+        timed(f"access_{name}", lambda: run(folder / f"access_{name}", deck, "access.sp", table[name], ACCESS_VDD,
+                                            netlists))
         times, waves = read_columns(folder / f"access_{name}" / "access.txt", plan["columns"] + 2 * found.bits)
-        result = judge_access(times, waves, plan, found.contents.words[plan["word"]], 1.14)
+        result = judge_access(times, waves, plan, found.contents.words[plan["word"]], ACCESS_VDD)
         figures[f"precharge_{name}_ns"] = result["precharge_ns"]
         if name == "ss_85":
             figures.update(access_ns=result["access_ns"], ready_ns=result["ready_ns"], clock_q_ns=result["clock_q_ns"],
@@ -335,7 +336,6 @@ def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=N
 
 
 def _children():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
