@@ -31,8 +31,10 @@ checks:
 	$(PYTHON) -m goarom.checks.rings
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 	$(PYTHON) -m goarom.checks.decoder rom/rom16x16.toml rom/rom256x8.toml
+	$(PYTHON) -m goarom.opt.resim
+	$(PYTHON) -m goarom.opt.hand
 
-# the search takes about an hour on eight workers; CI runs only the re-simulation in checks
+# the search took 159 minutes with nine workers on eight cores; CI runs only the re-simulation in checks
 WORKERS ?= 2
 optimise:
 	$(PYTHON) -m goarom.opt --workers $(WORKERS)

@@ -12,11 +12,13 @@ XP4 SEL SELB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 * wordline clock
 X1 SEL CLK BCLKB VDD VSS rom_blocken_nand2
 X2 BCLKB BCLK VDD VSS rom_blocken_inv4
-* precharge clock, buffered twice
+* precharge clock, buffered by four and sixteen fingers, so that PCB is off before a wordline rises
 X3 SEL CLKB PC VDD VSS rom_blocken_nand2
-X4 PC PCX VDD VSS rom_blocken_inv2
+X4 PC PCX VDD VSS rom_blocken_inv4
 X5 PCX PCB VDD VSS rom_blocken_inv4
 X6 PCX PCB VDD VSS rom_blocken_inv4
+X7 PCX PCB VDD VSS rom_blocken_inv4
+X8 PCX PCB VDD VSS rom_blocken_inv4
 .ends rom_blocken
 
 .subckt rom_blocken_nand2 A B Y VDD VSS

@@ -36,7 +36,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - The optimiser simulated one active block while the re-simulation runs the whole macro, so trial energies read about 20% low.
      - high
      - Printed optimiser figures come from the full schematic macro. A cheaper screening deck may prune, with its figures marked.
-     - Not built yet. Comes with the optimiser's 5% re-simulation and the hand calculation of switched capacitance.
+     - The optimiser's decks (``goarom/opt/``) run the whole schematic macro of each candidate, every block with its decode, enable, precharge, multiplexers and the block multiplexer, with the wire of the extracted ``rom_bittile`` on each bitline and wordline; its screening figures are marked as such in ``reports/optimiser.md``. ``python3 -m goarom.opt.resim`` (``make checks``, so in CI) renders the chosen point's decks again in a fresh folder and fails when the energy or the access time is more than 5% from the table. ``python3 -m goarom.opt.hand`` (also in ``make checks``) holds the table's energy to a hand calculation of the switched capacitance of the fixed read pattern within 30%.
    * - 6
      - Taking the sense trip point from a second instance adds that instance's own mismatch, up to 66 mV, to the printed margin.
      - medium
@@ -148,3 +148,23 @@ The plan was reviewed again after the leaf cells were signed off, and four more 
      - medium
      - The check keeps its own list of ringed cells with the rings each must carry, and derives what must be enclosed from the built layout alone: all n diffusion of the cell for a p-tap ring, and the p diffusion of the ringed well for an n-tap ring. The generators no longer write ring records.
      - ``tests/test_rings.py`` checks drawn layouts with a ring with a gap one grid step wide, a diffusion one grid step outside its ring on each side and one at the inner edge (which passes), a second n diffusion outside an intact p-tap ring, a p diffusion outside the n-tap ring of its well, a ring of the wrong tap kind, a deleted ring, a block with both rings, a listed cell missing from the build, and a missing, an empty and a garbled GDS. ``tests/test_faults.py`` applies ``deleted_ring`` and ``device_outside_ring`` to a copy, builds the ringed samples and requires the check to fail on both. Signoff runs both patches as faults and requires "ring missing" and "outside the ring".
+
+Found while building the optimiser
+----------------------------------
+
+The first screening runs of the optimiser on the full schematic macro gave read energies 1.7 to 3 times the hand calculation of switched capacitance. The fault behind it continues the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - The block enable drove the precharge clock ``PCB`` with eight fingers whatever the width of its block. In a block of 64 columns of ten fingers ``PCB`` rose about 1.5 ns after the wordline at tt 27 C, so at every rising edge each contacted cell of the selected row drew current against a precharge that was still on. A screening run of M = 8, B = 1 on four reads at tt 27 C gave 4.94 pJ a read with that block enable (its run folder was not kept).
+     - high
+     - The precharge clock is sized with its load. The leaf ``rom_blocken`` drives sixteen columns of ten fingers through inverters of four and sixteen fingers, and the netlister gives a block with more precharge fingers a sized copy, ``rom_blocken_pN``, with one driver finger for every ten precharge fingers in steps of four after a first inverter of the square root of that. An interlock that holds ``BCLK`` low until ``PCB`` is high was drawn with three-input gates of minimum size and was DRC and LVS clean in signoff, but on the extracted cell it delayed ``BCLK`` from 1.49 ns to 3.74 ns at ss, 1.14 V, 85 C, so it was not kept.
+     - The ``blocken`` cell bench shows ``PCB`` rising before ``BCLK`` at tt 27 C and at ss, 1.14 V, 85 C (``reports/cell_benches.md``). With the sized copy the same point, M = 8, B = 1 with ten precharge fingers and a one-finger driver, reads 1.52 pJ in the optimiser's screening table (``reports/optimiser.md``). The layout of the sized copies comes with the decoder layout; the generator takes the finger count.

@@ -1,8 +1,11 @@
 """The decoder check: judged on levels written here, and run on copies of the decoder netlists with planted ties."""
 
+import dataclasses
+
 import pytest
 
 from goarom.checks import decoder
+from goarom.rom import contents as rom_contents
 from goarom.rom import netlist
 from goarom.rom.contents import Contents
 
@@ -17,7 +20,10 @@ def small():
 
 @pytest.fixture(scope="module")
 def large():
-    return netlist.load(ROOT / "rom" / "rom256x8.toml")
+    """The 256-word image at M = 4, B = 1, for two mux select pairs whatever the optimiser chose."""
+    chosen = netlist.load(ROOT / "rom" / "rom256x8.toml")
+    split = rom_contents.split_of(chosen.words, chosen.bits, 4, 1)
+    return dataclasses.replace(chosen, split=split, precharge_fingers=10, driver_fingers=4)
 
 
 def ideal(geometry):

@@ -132,11 +132,11 @@ def test_path_keeps_one_row_and_one_column():
     geometry = netlist.load(ROOT / "rom" / "rom256x8.toml")
     text = netlist.cells_of(geometry)[geometry.path]
     zeros, ones = bit_counts(text)
-    # a full row of 32 contacted cells and a column of 64 with one open cell, sharing one
-    assert (geometry.columns, geometry.rows) == (32, 64)
-    assert (zeros, ones) == (32 + 64 - 2, 1)
-    assert re.search(r"^XB62_31 BL31 WL62 VSS rom_bit1$", text, re.M)
-    assert re.search(r"^XB63_0 BL0 WL63 VSS rom_bit0$", text, re.M)
+    # a full row of contacted cells and a column with one open cell, sharing one
+    columns, rows = geometry.columns, geometry.rows
+    assert (zeros, ones) == (columns + rows - 2, 1)
+    assert re.search(rf"^XB{rows - 2}_{columns - 1} BL{columns - 1} WL{rows - 2} VSS rom_bit1$", text, re.M)
+    assert re.search(rf"^XB{rows - 1}_0 BL0 WL{rows - 1} VSS rom_bit0$", text, re.M)
     ports = text.split(f".subckt {geometry.path} ")[1].splitlines()[0].split()
     assert ports[-4:] == ["SENSE_TP", "BL_TP", "VDD", "VSS"]
 
@@ -231,6 +231,22 @@ def test_sized_cells_carry_their_fingers():
     assert precharge.count(" BL PCB VDD VDD ") == 14
     assert driver.count("XN") == 2 + 6 and driver.count("XP") == 2 + 6
     assert structure(netlist.cells_of(geometry)) == []
+
+
+@pytest.mark.parametrize("split,precharge,clock,first", [(2, 10, 16, 0), (2, 11, 20, 4), (4, 10, 32, 6), (8, 16, 104, 10)])
+def test_the_precharge_clock_grows_with_its_load(split, precharge, clock, first):
+    """One driver finger for every ten precharge fingers in steps of four; the leaf serves sixteen columns of ten."""
+    geometry = geometry_of(256, 8, split, 1, precharge=precharge)
+    assert netlist.clock_fingers(geometry) == clock
+    name, text = netlist.enable_cell(geometry)
+    if not first:
+        assert (name, text) == ("rom_blocken", "")
+        return
+    assert name == f"rom_blocken_p{clock}"
+    body = text.split(f".subckt {name} ")[1].split(".ends")[0]
+    assert body.count(" PCX PC VSS VSS ") == first and body.count(" PCX PC VDD VDD ") == first
+    assert body.count(" PCB PCX VSS VSS ") == clock and body.count(" PCB PCX VDD VDD ") == clock
+    assert f"PCB0 VDD VSS {name}" in "".join(netlist.cells_of(geometry).values())
 
 
 OP_DECK = """operating point of {cell}

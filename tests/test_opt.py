@@ -1,9 +1,11 @@
+import dataclasses
 import shutil
 
 import numpy as np
 import pytest
 
-from goarom.opt import resim, search, trial as trials
+from goarom import characterise
+from goarom.opt import hand, resim, search, trial as trials
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 BOUNDS = {"access_time": {"max": 15.0}, "standby_current": {"max": 2.0}}
@@ -174,3 +176,52 @@ def test_read_columns_refuses_a_short_file(tmp_path):
         trials.read_columns(path, 3)
     with pytest.raises(trials.TrialError, match="cannot read"):
         trials.read_columns(tmp_path / "none.txt", 2)
+
+
+@pytest.mark.parametrize("hand_pj, ok", [(2.0 * 1.301, False), (2.0 * 0.699, False), (2.0 * 1.299, True),
+                                         (2.0 * 0.701, True)])
+def test_hand_calculation_holds_thirty_percent_both_ways(hand_pj, ok):
+    assert hand.hold(hand_pj, 2.0)[1] == ok
+
+
+def test_hand_calculation_refuses_a_missing_table_or_energy(tmp_path, capsys):
+    assert hand.main(["--report", str(tmp_path / "none.md"), "--out", str(tmp_path / "hand")]) == 1
+    assert "FAIL cannot read" in capsys.readouterr().out
+    assert hand.main(["--report", str(report(tmp_path, energy="failed")), "--out", str(tmp_path / "hand")]) == 1
+    assert "FAIL the chosen row has no energy" in capsys.readouterr().out
+    with pytest.raises(trials.TrialError, match="no positive"):
+        hand.hold(1.0, 0.0)
+
+
+def test_hand_calculation_counts_the_discharged_bitlines():
+    """All-1 contents discharge nothing; all-0 contents discharge every bitline of the block on each read."""
+    caps = {name: {"gate": 1e-15, "drain": 1e-15} for name in ("n", "p", "pre")}
+    found = trials.geometry(trials.Candidate(4, 1, 10, 1))
+    ones, zeros = ([word.replace("0", c).replace("1", c) for word in found.contents.words] for c in "10")
+    empty = hand.switched(dataclasses.replace(found, contents=dataclasses.replace(found.contents, words=tuple(ones))),
+                          caps, (0.1e-15, 0.1e-15))
+    full = hand.switched(dataclasses.replace(found, contents=dataclasses.replace(found.contents, words=tuple(zeros))),
+                         caps, (0.1e-15, 0.1e-15))
+    assert empty["bitlines"] == 0 and empty["trees"] == 0
+    # each bitline: 64 cells of wire and contact drain, ten precharge drains and one pass-gate drain
+    assert full["bitlines"] == pytest.approx(found.columns * (64 * (0.1e-15 + 1e-15) + 11e-15))
+    assert {name: value for name, value in full.items() if name not in ("bitlines", "trees")} == \
+        {name: value for name, value in empty.items() if name not in ("bitlines", "trees")}
+
+
+def test_a_deck_that_fails_fails_the_trial(tmp_path):
+    """A corner whose process section the kit lacks makes ngspice fail, and the trial with it."""
+    table = {name: dict(corner, process="nokit") for name, corner in characterise.corners().items()}
+    with pytest.raises(trials.TrialError):
+        trials.evaluate(trials.Candidate(8, 1, 10, 1), tmp_path / "trial", reads=1, corners=table, workers=2)
+
+
+def test_device_capacitances_refuse_a_short_listing(tmp_path, monkeypatch):
+    corner = characterise.corners()["tt_27"]
+    monkeypatch.setattr(characterise, "ngspice", lambda folder, deck: "device m.xn.msky130 m.xp.msky130\ncgg 1e-16 2e-16\n")
+    with pytest.raises(trials.TrialError, match="lacks"):
+        hand.device_caps(tmp_path / "caps", corner, 1.2)
+    listing = "device m.xn.m1 m.xp.m1\ncgg 1e-16 2e-16\ncapbd 1e-17 1e-17\ncgdo 1e-17 1e-17\n"
+    monkeypatch.setattr(characterise, "ngspice", lambda folder, deck: listing)
+    with pytest.raises(trials.TrialError, match="pre"):
+        hand.device_caps(tmp_path / "caps", corner, 1.2)

@@ -1,5 +1,7 @@
 """Clock and enable control, block enable and the sense cell with its output register."""
 
+import math
+
 from goarom import tech
 from goarom.cells.logic import gate_row, inverter, nand, pull_up
 
@@ -21,12 +23,15 @@ def ctrl(layout, name="rom_ctrl"):
     return gate_row(layout, name, stages, ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"])
 
 
-def blocken(layout, lines=2, clock_fingers=4, precharge_fingers=8, name="rom_blocken"):
+def blocken(layout, lines=2, clock_fingers=4, precharge_fingers=16, name="rom_blocken"):
     """Block enable: SEL is the AND of the block's address lines and ENL.
 
     The selected block's wordline drivers get BCLK = CLK and SEL, high in the high phase.
     Its precharge gets PCB = not (CLKB and SEL), low in the low phase. A block that is not
     selected keeps BCLK low, so its wordlines stay low, and PCB high, so its precharge is off.
+    The precharge clock is buffered by the square root of precharge_fingers and then by all of them,
+    so that on sixteen columns PCB rises ahead of BCLK; a wordline that rises under a precharge still
+    on draws current through every contacted cell of its row.
     """
     if lines not in (1, 2):
         raise tech.TechError(f"a block enable decodes one or two address lines, not {lines}")
@@ -36,7 +41,7 @@ def blocken(layout, lines=2, clock_fingers=4, precharge_fingers=8, name="rom_blo
               nand("nand_clk", ["SEL", "CLK"], "BCLKB", level=["track", "low"]),
               inverter("drv_clk", "BCLKB", "BCLK", fingers=clock_fingers),
               nand("nand_pre", ["SEL", "CLKB"], "PC"),
-              inverter("inv_pre", "PC", "PCX", fingers=2),
+              inverter("inv_pre", "PC", "PCX", fingers=round(math.sqrt(precharge_fingers))),
               inverter("drv_pre", "PCX", "PCB", fingers=precharge_fingers)]
     return gate_row(layout, name, stages, address + ["ENL", "CLK", "CLKB", "BCLK", "PCB", "VDD", "VSS"])
 

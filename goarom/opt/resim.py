@@ -66,6 +66,7 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, default=search.REPORT)
     parser.add_argument("--geometry", type=Path, default=trials.GEOMETRY)
     parser.add_argument("--out", type=Path, default=trials.ROOT / "build" / "opt" / "resim")
+    parser.add_argument("--workers", type=int, default=2, help="decks run at once, each ngspice on one thread")
     args = parser.parse_args(argv)
     try:
         row = chosen_row(args.report)
@@ -75,7 +76,7 @@ def main(argv=None):
                                    geometry.driver_fingers)
         if written != candidate:
             raise ResimError(f"{args.geometry} holds {written.label}, the table chose {candidate.label}")
-        figures = trials.evaluate(candidate, args.out, reads=trials.READS)
+        figures = trials.evaluate(candidate, args.out, reads=trials.READS, workers=args.workers)
         lines, failures = compare(row, figures)
     except (ResimError, trials.TrialError, netlist.NetlistError, characterise.BenchError) as error:
         print(f"FAIL {error}")

@@ -225,8 +225,8 @@ def report_text(result, finals, screened):
     return f"""# Optimiser
 
 `python3 -m goarom.opt` (`make optimise`) chose the geometry of `rom256x8` in `rom/rom256x8.toml`:
-M = {chosen["split"]}, B = {chosen["blocks"]}, {chosen["precharge_fingers"]} precharge fingers and
-{chosen["driver_fingers"]} driver fingers. The search ran {result["trials"]} trials of a TPE sampler
+M = {chosen["split"]}, B = {chosen["blocks"]}, {chosen["precharge_fingers"]} precharge fingers a column and
+a driver output inverter of {chosen["driver_fingers"]} finger{"" if chosen["driver_fingers"] == 1 else "s"}. The search ran {result["trials"]} trials of a TPE sampler
 (Optuna, seed {result["seed"]}) on each of the {len(result["pairs"])} legal (M, B) pairs of 256 words,
 with {result["workers"]} ngspice runs at once, in {result["wall_s"] / 60:.0f} minutes of wall time.
 

@@ -1,5 +1,6 @@
 """One optimiser trial: a candidate geometry rendered into decks and simulated on the full schematic macro."""
 
+import concurrent.futures
 import dataclasses
 import re
 import resource
@@ -289,8 +290,11 @@ def run(folder, template_text, deck_name, corner, vdd, netlists, expected=()):
         raise TrialError(str(error)) from None
 
 
-def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=None):
-    """Every figure of one candidate; any deck that fails or prints no figure fails the trial."""
+def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=None, workers=1):
+    """Every figure of one candidate; any deck that fails or prints no figure fails the trial.
+
+    With more than one worker the decks run side by side, each ngspice on one thread.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -299,39 +303,34 @@ def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=N
     wire = wire or wiring()
     table = corners or characterise.corners()
     netlists = write_netlists(found, folder, wire)
-    figures, cpu = {"wire_bl_ff": wire[0] * 1e15, "wire_wl_ff": wire[1] * 1e15}, {}
-
-    def timed(name, work):
-        start = time.process_time()
-        begin = _children()
-        result = work()
-        cpu[name] = _children() - begin + time.process_time() - start
-        return result
+    figures = {"wire_bl_ff": wire[0] * 1e15, "wire_wl_ff": wire[1] * 1e15}
+    start, begin = time.process_time(), _children()
 
     tt = table["tt_27"]
-    energy = timed("energy", lambda: run(folder / "energy", energy_deck(found, tt["vdd"], reads), "energy.sp", tt,
-                                         tt["vdd"], netlists, ["pj_per_read"]))
-    figures["pj_per_read"] = energy["pj_per_read"]
-
     deck, plan = access_deck(found, ACCESS_VDD)
+    jobs = {"energy": (energy_deck(found, tt["vdd"], reads), "energy.sp", tt, tt["vdd"], ["pj_per_read"])}
     for name in ("ss_85", "ss_m40"):
-        timed(f"access_{name}", lambda: run(folder / f"access_{name}", deck, "access.sp", table[name], ACCESS_VDD,
-                                            netlists))
+        jobs[f"access_{name}"] = (deck, "access.sp", table[name], ACCESS_VDD, [])
+    for name in ("tt_27", "ff_85"):
+        vdd = table[name]["vdd"]
+        jobs[f"standby_{name}"] = (standby_deck(found, vdd), "standby.sp", table[name], vdd, ["low_ua", "high_ua"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, folder / name, text, deck_name, corner, vdd, netlists, expected)
+                   for name, (text, deck_name, corner, vdd, expected) in jobs.items()}
+    printed = {name: future.result() for name, future in futures.items()}
+
+    figures["pj_per_read"] = printed["energy"]["pj_per_read"]
+    for name in ("ss_85", "ss_m40"):
         times, waves = read_columns(folder / f"access_{name}" / "access.txt", plan["columns"] + 2 * found.bits)
         result = judge_access(times, waves, plan, found.contents.words[plan["word"]], ACCESS_VDD)
         figures[f"precharge_{name}_ns"] = result["precharge_ns"]
         if name == "ss_85":
             figures.update(access_ns=result["access_ns"], ready_ns=result["ready_ns"], clock_q_ns=result["clock_q_ns"],
                            wrong_bits=result["wrong_bits"])
-
     for name in ("tt_27", "ff_85"):
-        vdd = table[name]["vdd"]
-        standby = timed(f"standby_{name}", lambda: run(folder / f"standby_{name}", standby_deck(found, vdd),
-                                                       "standby.sp", table[name], vdd, netlists,
-                                                       ["low_ua", "high_ua"]))
-        figures[f"standby_{name}_ua"] = max(standby["low_ua"], standby["high_ua"])
+        figures[f"standby_{name}_ua"] = max(printed[f"standby_{name}"]["low_ua"], printed[f"standby_{name}"]["high_ua"])
     figures["area_um2"] = area(found, folder / "spice")
-    figures["cpu_s"] = sum(cpu.values())
+    figures["cpu_s"] = _children() - begin + time.process_time() - start
     return figures
 
 
@@ -359,7 +358,8 @@ def cell_areas(gds=GDS):
 
 # cells drawn only at one size: a sized copy or the undrawn 3-to-8 predecoder takes the area
 # per transistor of the drawn cell it grew from
-SIBLINGS = [(r"_precharge_f\d+$", "rom_precharge"), (r"^rom_wldrv_f\d+$", "rom_wldrv"), (r"^rom_predec3$", "rom_predec")]
+SIBLINGS = [(r"_precharge_f\d+$", "rom_precharge"), (r"^rom_wldrv_f\d+$", "rom_wldrv"), (r"^rom_blocken_p\d+$", "rom_blocken"),
+            (r"^rom_predec3$", "rom_predec")]
 
 
 def area(found, folder, areas=None):

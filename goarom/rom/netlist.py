@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -16,6 +17,9 @@ PREDECODER = {2: "rom_predec", 3: "rom_predec3"}
 ROW_DECODER = {2: "rom_rowdec2", 3: "rom_rowdec"}
 LEAF_PRECHARGE_FINGERS = 10
 LEAF_DRIVER_FINGERS = 4
+# the leaf block enable's precharge clock drives 160 precharge fingers (sixteen columns of ten) with sixteen
+LEAF_CLOCK_FINGERS = 16
+PRECHARGE_PER_CLOCK_FINGER = 10
 # ngspice reads node 100 and later of an instance line as an expression, so a net there
 # that names a deck parameter (signoff defines vdd) is tied to a node called {vdd}
 LAST_PLAIN_NODE = 99
@@ -177,6 +181,40 @@ def driver_cell(geometry):
     return name, text
 
 
+def clock_fingers(geometry):
+    """Fingers of the precharge clock driver: one for every ten precharge fingers, in steps of four."""
+    load = geometry.columns * geometry.precharge_fingers
+    return 4 * math.ceil(load / PRECHARGE_PER_CLOCK_FINGER / 4)
+
+
+def enable_cell(geometry):
+    """The block enable; a block with more precharge fingers than the leaf's gets a sized copy of it."""
+    fingers = clock_fingers(geometry)
+    if fingers <= LEAF_CLOCK_FINGERS:
+        return "rom_blocken", ""
+    name = f"rom_blocken_p{fingers}"
+    first = round(math.sqrt(fingers))
+    lines = [f"XN1 N1 BA VSS VSS {NFET} w=0.42 l=0.15",
+             f"XN2 N2 BB N1 VSS {NFET} w=0.42 l=0.15",
+             f"XN3 SELB ENL N2 VSS {NFET} w=0.42 l=0.15",
+             f"XP1 SELB BA VDD VDD {PFET} w=0.48 l=0.35",
+             f"XP2 SELB BB VDD VDD {PFET} w=0.48 l=0.35",
+             f"XP3 SELB ENL VDD VDD {PFET} w=0.48 l=0.35",
+             f"XN4 SEL SELB VSS VSS {NFET} w=0.42 l=0.15",
+             f"XP4 SEL SELB VDD VDD {PFET} w=0.48 l=0.35"]
+    for clock, output, mid in (("CLK", "BCLKB", "N3"), ("CLKB", "PC", "N4")):
+        lines += [f"XN{output} {mid} SEL VSS VSS {NFET} w=0.42 l=0.15",
+                  f"XM{output} {output} {clock} {mid} VSS {NFET} w=0.42 l=0.15",
+                  f"XP{output} {output} SEL VDD VDD {PFET} w=0.48 l=0.35",
+                  f"XQ{output} {output} {clock} VDD VDD {PFET} w=0.48 l=0.35"]
+    for stage, (net, output, count) in enumerate([("BCLKB", "BCLK", 4), ("PC", "PCX", first), ("PCX", "PCB", fingers)]):
+        lines += [f"XN{stage}_{n} {output} {net} VSS VSS {NFET} w=0.42 l=0.15" for n in range(count)]
+        lines += [f"XP{stage}_{n} {output} {net} VDD VDD {PFET} w=0.48 l=0.35" for n in range(count)]
+    text = (f"* {name}: rom_blocken with a precharge clock of {first} and {fingers} fingers\n"
+            + _subckt(name, ["BA", "BB", "ENL", "CLK", "CLKB", "BCLK", "PCB", "VDD", "VSS"], lines))
+    return name, text
+
+
 def wordlines(geometry):
     return [f"WL{block}_{row}" for block in range(geometry.split.blocks) for row in range(geometry.rows)]
 
@@ -211,6 +249,7 @@ def decoder(geometry):
     split = geometry.split
     r, k, b = split.row_bits, split.mux_bits, split.block_bits
     driver, driver_text = driver_cell(geometry)
+    enable, enable_text = enable_cell(geometry)
     lines = []
 
     # row predecode
@@ -240,8 +279,8 @@ def decoder(geometry):
     # block enables
     for block in range(split.blocks):
         lines.append(_line(f"XEN{block}", block_lines(geometry, block) + ["ENL", "CLK", "CLKB", f"BCLK{block}",
-                                                                          f"PCB{block}", "VDD", "VSS"], "rom_blocken"))
-    return driver_text + _subckt(geometry.decoder, decoder_ports(geometry), lines)
+                                                                          f"PCB{block}", "VDD", "VSS"], enable))
+    return driver_text + enable_text + _subckt(geometry.decoder, decoder_ports(geometry), lines)
 
 
 def array(name, columns, rows, bits, wiring=None):

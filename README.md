@@ -30,7 +30,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_colmux2` | `cells/rom_colmux2.spice` (hand-written) | pass-nfet tree of two inputs at the bitline pitch with a precharge pfet on OUT; IN0 passes while S0 is low and IN1 while it is high |
 | `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
 | `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low; gives the latched enable ENL, CLKB and the master enable MEN = CLK and ENL |
-| `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge |
+| `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
 | `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
 The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
@@ -41,14 +41,14 @@ A contents file is plain text. Its first line holds two positive integers, the w
 
 With `M` = 2^k mux inputs and `R` = 2^r rows a block, word `w` goes to block `w >> (r + k)`, row `w mod R` and mux position `m = (w >> r) mod M`, and its bit `j` to column `j * M + m` of the block. `goarom/rom/contents.py` gives the block matrices and the words read back from them.
 
-A geometry file in `rom/` names the contents, the split `M`, the block count `B`, the precharge fingers a column and the driver fingers, and may name the decoder and critical-path cells. The first values were chosen by hand from the figures of the cell benches, and each file gives its reasons; the optimiser will write `rom/rom256x8.toml` later.
+A geometry file in `rom/` names the contents, the split `M`, the block count `B`, the precharge fingers a column and the driver fingers, and may name the decoder and critical-path cells. `rom/rom16x16.toml` was chosen by hand from the figures of the cell benches and gives its reasons. The optimiser wrote `rom/rom256x8.toml` (report "Optimiser").
 
 | geometry | contents | M | B | precharge fingers | driver fingers | netlists |
 |---|---|---|---|---|---|---|
 | `rom/rom16x16.toml` | `tests/cases/rom16x16_random.rom`, 32 words of 8 bits | 2 | 1 | 10 | 4 | `rom16x16` with its decoder `rom16x16_decoder` |
-| `rom/rom256x8.toml` | `tests/cases/rom256x8_default.rom`, the image the macro is built and signed off with | 4 | 1 | 10 | 4 | `rom_decoder`, `rom256x8`, `rom256x8_path` |
+| `rom/rom256x8.toml` | `tests/cases/rom256x8_default.rom`, the image the macro is built and signed off with | 2 | 4 | 10 | 1 | `rom_decoder`, `rom256x8`, `rom256x8_path` |
 
-`python3 -m goarom.rom.netlist GEOMETRY...` writes the schematic of each block to `build/spice/` from the hand-written leaf schematics. It takes `M` of 2, 4 or 8, `B` of 1, 2, 4 or 8, 16 to 512 rows a block, a whole number of four-column precharge cells, at least ten precharge fingers and at least one driver finger, and refuses anything else without writing a file. Row addresses of up to five bits are decoded by two predecoders and `rom_rowdec2`, longer ones by three and `rom_rowdec`. A group of three bits takes the 3-to-8 predecoder `rom_predec3`, so row addresses of five, seven, eight and nine bits need it; the two chosen geometries do not. A precharge or driver of other than the drawn size is written as a sized copy, and a sized precharge copy is named after its block so that a block and its critical path can share a deck. Output bit 0 of the contents, the most significant, drives `Q7`. The wordlines are the last ports of a decoder, because ngspice reads node 100 and later of an instance line as an expression: where such a node is named `VDD`, the parameter `vdd` that signoff's decks define ties it to a node called `{vdd}`, and the whole decoder loses its supply. This was seen on decoders of 128 wordlines, and the netlister refuses any line that puts `VDD` after node 99.
+`python3 -m goarom.rom.netlist GEOMETRY...` writes the schematic of each block to `build/spice/` from the hand-written leaf schematics. It takes `M` of 2, 4 or 8, `B` of 1, 2, 4 or 8, 16 to 512 rows a block, a whole number of four-column precharge cells, at least ten precharge fingers and at least one driver finger, and refuses anything else without writing a file. Row addresses of up to five bits are decoded by two predecoders and `rom_rowdec2`, longer ones by three and `rom_rowdec`. A group of three bits takes the 3-to-8 predecoder `rom_predec3`, so row addresses of five, seven, eight and nine bits need it. The optimiser's choice for `rom256x8`, 32 rows a block, has five row bits, so `rom_predec3` must be drawn with `rom_decoder`. A precharge, driver or block enable of other than the drawn size is written as a sized copy, and a sized precharge copy is named after its block so that a block and its critical path can share a deck. Output bit 0 of the contents, the most significant, drives `Q7`. The wordlines are the last ports of a decoder, because ngspice reads node 100 and later of an instance line as an expression: where such a node is named `VDD`, the parameter `vdd` that signoff's decks define ties it to a node called `{vdd}`, and the whole decoder loses its supply. This was seen on decoders of 128 wordlines, and the netlister refuses any line that puts `VDD` after node 99.
 
 The last block, its last row and its last column are the farthest from the periphery, so the layouts place the precharge and multiplexers at the row-0 end of the bitlines and the drivers at the column-0 end of the wordlines. The critical path `rom256x8_path` keeps the whole periphery of `rom256x8` but only two lines of bits in the farthest block: its last row, contacted in every column, and its last column, contacted in every row but the second last. It reads a 0 at address 255 and a 1 at address 254, and brings out that column's bitline as `BL_TP` and its sense node as `SENSE_TP`.
 
@@ -56,7 +56,22 @@ The decoder check, `python3 -m goarom.checks.decoder GEOMETRY...` (`make checks`
 
 The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. The rom16x16 layout is not drawn yet, so signoff cannot run the bench on it; its figures on the schematic are in the report "Pattern bench on the 16x16 schematic".
 
-The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro. `python3 -m goarom.opt.resim` renders the chosen point's decks again in a fresh folder and fails when its energy or access time is more than 5% from the table in `reports/optimiser.md`.
+The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
+
+The search in `reports/optimiser.md` ran six trials on each of the nine pairs with nine workers on eight cores in 159 minutes. Every pair's best point met the constraints, and the least energy was M = 2, B = 4 (32 rows a block), ten precharge fingers and a one-finger driver:
+
+| figure | chosen point | limit |
+|---|---|---|
+| read energy, tt 27 C, 10 MHz, 32 reads | 1.318 pJ | 8 pJ |
+| access time, ss 1.14 V 85 C | 9.26 ns | 15 ns |
+| first precharge from 0 V, ss 1.14 V, -40 C and 85 C | 1.71 ns and 1.86 ns | setup time, 4 ns |
+| standby, tt 27 C | 0.86 uA | 2 uA |
+| standby, ff 85 C | 102 uA | 20 uA (stretch row, not met) |
+| leaf footprint, without routing | 7447 um2 | |
+
+No point of the search comes near the stretch row of standby at ff 85 C: the best is 47.6 uA, at M = 8. Across the pairs the energy falls with the smallest precharge and driver, because the precharge clock and the bitlines take most of it in the hand calculation below.
+
+`python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. Times `VDD` squared, plus the standby current over the period, it gives 0.978 pJ for the chosen point, 25.8% under the simulated 1.318 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them.
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry. Today these are `prim_ring_p` with a p-tap ring and `prim_ring_n` with an n-tap ring. The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
@@ -85,4 +100,4 @@ The project needs the `signoff` command, which must be on the PATH; it is instal
 
 ## Requirements
 
-Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, optuna, pymoo, klayout, jinja2, spicelib, pytest), all taken from PyPI. Magic, Netgen, ngspice and KLayout, and the SKY130 kit under `$PDK_ROOT`.
+Python 3.11 with the packages of `pyproject.toml` (numpy, optuna, klayout, jinja2, pytest), all taken from PyPI. Magic, Netgen, ngspice and KLayout, and the SKY130 kit under `$PDK_ROOT`.

@@ -99,11 +99,11 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | selbuf | ss_85 | 1.14 V | sb_rise_ps | 398.5 | selbuf_ss_85_1.14V |
 | selbuf | ss_85 | 1.14 V | sb_fall_ps | 187.7 | selbuf_ss_85_1.14V |
 | selbuf | ss_85 | 1.14 V | delay_ps | 1012 | selbuf_ss_85_1.14V |
-| blocken | tt_27 | 1.2 V | enter_ps | 1051 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | enter_ps | 1061 | blocken_tt_27_1.2V |
 | blocken | tt_27 | 1.2 V | bclk_ps | 1002 | blocken_tt_27_1.2V |
-| blocken | tt_27 | 1.2 V | pcb_off_ps | 1056 | blocken_tt_27_1.2V |
-| blocken | tt_27 | 1.2 V | pcb_ps | 1029 | blocken_tt_27_1.2V |
-| blocken | ss_85 | 1.14 V | enter_ps | 1699 | blocken_ss_85_1.14V |
+| blocken | tt_27 | 1.2 V | pcb_off_ps | 922.8 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | pcb_ps | 1049 | blocken_tt_27_1.2V |
+| blocken | ss_85 | 1.14 V | enter_ps | 1730 | blocken_ss_85_1.14V |
 | blocken | ss_85 | 1.14 V | bclk_ps | 1493 | blocken_ss_85_1.14V |
-| blocken | ss_85 | 1.14 V | pcb_off_ps | 1556 | blocken_ss_85_1.14V |
-| blocken | ss_85 | 1.14 V | pcb_ps | 1591 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_off_ps | 1385 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_ps | 1637 | blocken_ss_85_1.14V |
