@@ -1,7 +1,6 @@
 """Hand calculation of the switched capacitance of a read, to hold the simulated read energy to within 30%."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -80,8 +79,7 @@ def switched(found, caps, wire, reads=trials.READS):
     groups = found.groups()
     lines = [rows * split.blocks // 2 ** len(group) * gate + 3 * drain for group in groups]
     decoder = n["gate"] + long_p + gate + 4 * drain
-    fingers = max(netlist.clock_fingers(found), netlist.LEAF_CLOCK_FINGERS)
-    first = round(math.sqrt(fingers))
+    first, fingers = netlist.enable_sizes(found)
     precharge_clock = (columns * found.precharge_fingers * pre["gate"] + bits * (split.split - 1) * pre["gate"]
                        + fingers * (drain + gate) + first * (drain + gate))
     wordline_clock = rows * gate + 4 * (drain + gate)

@@ -1,6 +1,7 @@
 """Re-simulates the chosen point from a clean deck and holds its energy and access time to the optimiser's table."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -76,13 +77,15 @@ def main(argv=None):
                                    geometry.driver_fingers)
         if written != candidate:
             raise ResimError(f"{args.geometry} holds {written.label}, the table chose {candidate.label}")
+        # ngspice runs are child processes, and this process runs nothing else meanwhile
         figures = trials.evaluate(candidate, args.out, reads=trials.READS, workers=args.workers)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         lines, failures = compare(row, figures)
     except (ResimError, trials.TrialError, netlist.NetlistError, characterise.BenchError) as error:
         print(f"FAIL {error}")
         return 1
     print("\n".join(lines))
-    print(f"cpu = {figures['cpu_s']:.0f} s")
+    print(f"cpu = {usage.ru_utime + usage.ru_stime:.0f} s")
     if failures:
         print("FAIL outside 5%: " + "; ".join(failures))
         return 1

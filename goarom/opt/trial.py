@@ -3,9 +3,7 @@
 import concurrent.futures
 import dataclasses
 import re
-import resource
 import shutil
-import time
 from pathlib import Path
 
 import jinja2
@@ -304,7 +302,6 @@ def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=N
     table = corners or characterise.corners()
     netlists = write_netlists(found, folder, wire)
     figures = {"wire_bl_ff": wire[0] * 1e15, "wire_wl_ff": wire[1] * 1e15}
-    start, begin = time.process_time(), _children()
 
     tt = table["tt_27"]
     deck, plan = access_deck(found, ACCESS_VDD)
@@ -330,13 +327,7 @@ def evaluate(candidate, folder, reads=READS, wire=None, base=GEOMETRY, corners=N
     for name in ("tt_27", "ff_85"):
         figures[f"standby_{name}_ua"] = max(printed[f"standby_{name}"]["low_ua"], printed[f"standby_{name}"]["high_ua"])
     figures["area_um2"] = area(found, folder / "spice")
-    figures["cpu_s"] = _children() - begin + time.process_time() - start
     return figures
-
-
-def _children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cell_areas(gds=GDS):

@@ -187,13 +187,18 @@ def clock_fingers(geometry):
     return 4 * math.ceil(load / PRECHARGE_PER_CLOCK_FINGER / 4)
 
 
+def enable_sizes(geometry):
+    """Fingers of the two precharge clock inverters of the block enable that the geometry gets."""
+    fingers = max(clock_fingers(geometry), LEAF_CLOCK_FINGERS)
+    return round(math.sqrt(fingers)), fingers
+
+
 def enable_cell(geometry):
     """The block enable; a block with more precharge fingers than the leaf's gets a sized copy of it."""
-    fingers = clock_fingers(geometry)
-    if fingers <= LEAF_CLOCK_FINGERS:
+    first, fingers = enable_sizes(geometry)
+    if fingers == LEAF_CLOCK_FINGERS:
         return "rom_blocken", ""
     name = f"rom_blocken_p{fingers}"
-    first = round(math.sqrt(fingers))
     lines = [f"XN1 N1 BA VSS VSS {NFET} w=0.42 l=0.15",
              f"XN2 N2 BB N1 VSS {NFET} w=0.42 l=0.15",
              f"XN3 SELB ENL N2 VSS {NFET} w=0.42 l=0.15",
