@@ -252,6 +252,7 @@ def test_the_precharge_clock_grows_with_its_load(split, precharge, clock, first)
 OP_DECK = """operating point of {cell}
 .include corner.inc
 .include netlists.inc
+.options klu
 Vdd vdd 0 {{vdd}}
 {sources}
 Xdut {nets} {cell}

@@ -95,6 +95,7 @@ def deck_text(geometry, addresses, geometry_path):
         "Ven en 0 {vdd}",
         *sources,
         f"Xdut {' '.join(ports)} vdd vss {geometry.name}",
+        ".options klu",
         "",
         ".control",
         "set num_threads=1",

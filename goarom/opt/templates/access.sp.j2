@@ -4,6 +4,7 @@ access of {{ cell }}: word {{ word }} read on entering block {{ block }} with it
 * nfets dominate, and every Q starts at the inverse of the word, so every bit must change
 .include corner.inc
 .include netlists.inc
+.options klu
 
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0

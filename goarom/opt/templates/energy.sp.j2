@@ -3,6 +3,7 @@ read energy of {{ cell }}, {{ reads }} reads of the fixed pattern at {{ frequenc
 * reads: {{ order }}
 .include corner.inc
 .include netlists.inc
+.options klu
 
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0

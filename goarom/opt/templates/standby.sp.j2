@@ -2,6 +2,7 @@ standby current of {{ cell }} with EN low, clock low and clock high
 * rendered by goarom.opt from standby.sp.j2
 .include corner.inc
 .include netlists.inc
+.options klu
 
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0

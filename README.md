@@ -56,7 +56,7 @@ The decoder check, `python3 -m goarom.checks.decoder GEOMETRY...` (`make checks`
 
 The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. The rom16x16 layout is not drawn yet, so signoff cannot run the bench on it; its figures on the schematic are in the report "Pattern bench on the 16x16 schematic".
 
-The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
+The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
 
 The search in `reports/optimiser.md` ran six trials on each of the nine pairs with nine workers on eight cores in 159 minutes. Every pair's best point met the constraints, and the least energy was M = 2, B = 4 (32 rows a block), ten precharge fingers and a one-finger driver:
 
@@ -71,7 +71,7 @@ The search in `reports/optimiser.md` ran six trials on each of the nine pairs wi
 
 No point of the search comes near the stretch row of standby at ff 85 C: the best is 47.6 uA, at M = 8. Across the pairs the energy falls with the smallest precharge and driver, because the precharge clock and the bitlines take most of it in the hand calculation below.
 
-`python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. Times `VDD` squared, plus the standby current over the period, it gives 0.978 pJ for the chosen point, 25.8% under the simulated 1.318 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them.
+`python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. With KLU a run on two cores took 553 CPU seconds (5.7 minutes of wall time) and gave the table's energy and access time to four digits, against 1140 CPU seconds with ngspice's default solver in a run of `.ci/run` on a clean clone of commit 6491b9a on two cores. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. Times `VDD` squared, plus the standby current over the period, it gives 0.978 pJ for the chosen point, 25.8% under the simulated 1.318 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them.
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry. Today these are `prim_ring_p` with a p-tap ring and `prim_ring_n` with an n-tap ring. The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
@@ -97,6 +97,8 @@ The cell benches in `benches/cells` run on the netlists that `signoff extract` w
 ## Sign-off
 
 The project needs the `signoff` command, which must be on the PATH; it is installed on the design machine and is not part of this repository. `make signoff` runs `signoff run signoff/rom256x8.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is covered by a row of `signoff/pending`, and nothing under such a row is signed off.
+
+The configuration sets ngspice's KLU solver for every simulation that signoff runs (`[spice] options`), and the pattern bench and the optimiser's decks set it in the deck for the project's own runs too. On the pattern bench of the 16x16 schematic at tt 27 C (`signoff sim ... pattern --schematic`) it cut the CPU time from 94 s to 57 s with the same reads. The decoder check keeps the default solver, because with KLU the first operating point of the 16x16 decoder failed dynamic gmin stepping.
 
 ## Requirements
 
