@@ -17,6 +17,7 @@ build:
 	$(PYTHON) cells/rom_bittile.py
 	$(PYTHON) -m goarom.build
 	$(PYTHON) -m goarom.rom.netlist rom/rom16x16.toml rom/rom256x8.toml
+	$(PYTHON) -m goarom.rom.macro rom/rom16x16.toml rom/rom256x8.toml
 	$(PYTHON) -m goarom.rom.pattern deck
 
 # cell benches run on the netlists that signoff extracts
@@ -24,13 +25,16 @@ cell-benches:
 	signoff extract signoff/rom256x8.toml $(BENCH_CELLS)
 	$(PYTHON) -m goarom.characterise
 
+# the tests share the cores, one ngspice thread each
+TEST_WORKERS ?= 2
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS)
 
 checks:
 	$(PYTHON) -m goarom.checks.rings
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
-	$(PYTHON) -m goarom.checks.decoder rom/rom16x16.toml rom/rom256x8.toml
+	$(PYTHON) -m goarom.checks.decoder rom/rom256x8.toml --layout build/gds
+	$(PYTHON) -m goarom.rom.dump rom/rom16x16.toml build/gds/rom16x16.gds --check
 	$(PYTHON) -m goarom.opt.resim
 	$(PYTHON) -m goarom.opt.hand
 

@@ -71,12 +71,12 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A decoder check requiring one address per wordline fails a correct macro with ``M`` = 2, and dropping that clause lets tied mux selects through.
      - medium
      - Each address maps to a (block, wordline, mux path) triple, and all 256 triples must be distinct.
-     - ``goarom/checks/decoder.py`` runs on the ``rom_decoder`` and 16x16 decoder schematics in ``make checks``. In ``tests/test_decoder_check.py``, ``test_tied_predecoder_outputs_fail`` ties two predecoder outputs of a copy of the netlist and ``test_tied_mux_selects_fail`` ties two mux selects, and both must fail; ``test_shared_wordline_and_path_fail`` and ``test_swapped_rows_fail_the_address_map`` fail repeated and misplaced triples, ``test_two_wordlines_up_fail_in_either_order`` and ``test_highest_wordline_is_the_one_judged`` take unequal levels in both orders, the 90% and 10% bounds are tested on each side, and a missing or garbled netlist fails. ``test_other_geometries_decode`` passes a correct decoder at ``M`` = 2 and other legal geometries. The check moves to the extracted ``rom_decoder`` and the ``tied_predecoder`` fault comes with its layout.
+     - ``goarom/checks/decoder.py`` runs in ``make checks`` on the devices that Magic extracts from the built ``rom_decoder`` layout, named by its top-cell labels. The ``tied_predecoder`` fault routes the predecoder outputs G1P0 and G1P1 of ``rom_decoder`` on one channel track, and signoff requires the check to fail and to name the wordline of the first address that loses it ("WL0_0 of the address map"). In ``tests/test_decoder_check.py``, ``test_tied_predecoder_outputs_fail`` ties two predecoder outputs of a copy of the netlist and ``test_tied_mux_selects_fail`` ties two mux selects, and both must fail; ``test_shared_wordline_and_path_fail`` and ``test_swapped_rows_fail_the_address_map`` fail repeated and misplaced triples, ``test_two_wordlines_up_fail_in_either_order`` and ``test_highest_wordline_is_the_one_judged`` take unequal levels in both orders, the 90% and 10% bounds are tested on each side, and a missing or garbled netlist fails. ``test_other_geometries_decode`` passes a correct decoder schematic at ``M`` = 2 and other legal geometries.
    * - 13
      - A NAND row decoder followed by a two-inverter driver gives an active-low wordline.
      - medium
      - The wordline is active high, with an even number of inversions from the decoded AND to the wordline.
-     - ``rom_rowdec`` is a NAND and an inverter and ``rom_wldrv`` a NAND with the block clock and an inverter, so two inversions lie between the decoded AND and the wordline. ``tests/test_decoder_logic.py`` drives all sixteen input states of the extracted pair and requires WL high exactly when the AND and the clock are. The decoder check holds exactly one wordline high per address on the decoder schematic, and the ``pattern`` bench reads every word of the 16x16 array schematic; both move to the extracted blocks with their layouts.
+     - ``rom_rowdec`` is a NAND and an inverter and ``rom_wldrv`` a NAND with the block clock and an inverter, so two inversions lie between the decoded AND and the wordline. ``tests/test_decoder_logic.py`` drives all sixteen input states of the extracted pair and requires WL high exactly when the AND and the clock are. The decoder check holds exactly one wordline high per address on the extracted ``rom_decoder``, and the ``pattern`` bench reads every word of the extracted ``rom16x16``, with resistance, at all 15 corners (row ``pattern_errors``).
    * - 14
      - A guard-ring check that only looks at rings it finds cannot fail on a deleted ring.
      - medium
@@ -168,3 +168,28 @@ The first screening runs of the optimiser on the full schematic macro gave read 
      - high
      - The precharge clock is sized with its load. The leaf ``rom_blocken`` drives sixteen columns of ten fingers through inverters of four and sixteen fingers, and the netlister gives a block with more precharge fingers a sized copy, ``rom_blocken_pN``, with one driver finger for every ten precharge fingers in steps of four after a first inverter of the square root of that. An interlock that holds ``BCLK`` low until ``PCB`` is high was drawn with three-input gates of minimum size and was DRC and LVS clean in signoff, but on the extracted cell it delayed ``BCLK`` from 1.49 ns to 3.74 ns at ss, 1.14 V, 85 C, so it was not kept.
      - The ``blocken`` cell bench shows ``PCB`` rising before ``BCLK`` at tt 27 C and at ss, 1.14 V, 85 C (``reports/cell_benches.md``). With the sized copy the same point, M = 8, B = 1 with ten precharge fingers and a one-finger driver, reads 1.52 pJ in the optimiser's screening table (``reports/optimiser.md``). The layout of the sized copies comes with the decoder layout; the generator takes the finger count.
+
+Found while laying out the 16x16 block
+--------------------------------------
+
+The first runs of the ``pattern`` bench on the extracted ``rom16x16`` read wrong words although the layout matched its schematic. The faults behind them continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - With ``MEN`` high the sense node of a 1 is held only by the pass nfet of its multiplexer, which clamps it at ``VDD`` minus a threshold, close to the 672 mV trip point of the sense inverter. In the first floorplan the eight sense cells stood in the periphery row and their sense-node lines ran side by side: 31 of the 32 words read wrong at tt 27 C, where ``CLKB`` also rose in about 2.5 ns on its 240 um line. With the sense cells stacked beside the array, 15 words still read wrong, each a 1 read as 0. The sense node of output bit 2 had 6.3 fF of its 9.1 fF of wiring to other sense nodes, and fell from 1.2 V to 0.60 V when its neighbours fell on a 0. The run folders of these three runs were not kept.
+     - high
+     - The sense cells are stacked beside the array, so that the control lines stay short. The sense-node lines never take neighbouring channel tracks and stand three tracks apart beside the stack. ``rom_sense`` holds its sense node with a weak keeper, a pfet of W = 0.48 um and L = 2 um gated by the sense output, so that a node left high is held at ``VDD``.
+     - The ``pattern`` bench on the extracted ``rom16x16`` at all 15 corners (row ``pattern_errors``), and the ``margin`` bench of the critical path when it is built. The report "Pattern bench on the 16x16 layout" gives the coupling of each sense node.
+   * - 27
+     - On the extracted ``rom16x16`` at tt 27 C, in the first 12 ns of the pattern deck, wordline 0 crossed half the supply 1.27 ns after ``CLK`` and the precharge clock ``PCB`` only 1.71 ns after it, and ``PCB`` was at 0.32 V when the wordline reached 1.1 V. So the contacted cells of the selected row draw current against the precharge for about 0.4 ns at every rising edge. This is finding 20 again, with the wiring of ``PCB`` and ``CLKB`` added. The reads are right, but the energy and the access time pay for it.
+     - medium
+     - Not fixed yet. The block enable's sizing is to be checked on the extracted macro.
+     - Open. The ``energy`` and ``access`` benches of ``rom256x8`` measure its cost.

@@ -18,7 +18,8 @@ def rom_bittile(layout):
     return bit_tile(layout, read_bits(CELLS / "rom_bittile.bits"))
 
 
-BUILDERS = dict(SAMPLES, rom_bittile=rom_bittile, rom_predec=decoder.predec, rom_rowdec=decoder.rowdec,
+BUILDERS = dict(SAMPLES, rom_bittile=rom_bittile, rom_predec=decoder.predec, rom_predec3=decoder.predec3,
+                rom_rowdec=decoder.rowdec,
                 rom_rowdec2=lambda layout: decoder.rowdec(layout, inputs=2, name="rom_rowdec2"),
                 rom_wldrv=decoder.wldrv, rom_selbuf=decoder.selbuf, rom_precharge=precharge, rom_ctrl=control.ctrl,
                 rom_blocken=control.blocken, rom_sense=control.sense,

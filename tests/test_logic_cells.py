@@ -62,6 +62,31 @@ def test_selbuf_spice_is_two_inverters_of_two_fingers(layout):
     assert found == expected
 
 
+def test_predec3_spice_matches_its_schematic(layout):
+    drawn = decoder.predec3(layout)
+    assert drawn.spice.splitlines()[0] == ".subckt rom_predec3 A0 A1 A2 P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS"
+    lines = devices(drawn.spice)
+    nfet, pfet = tech.DEVICES["nfet"], tech.DEVICES["pfet"]
+    found = Counter((line[5], line[2], *line[6:]) for line in lines)
+    expected = Counter()
+    for kind, size in ((nfet, ("w=0.42", "l=0.15")), (pfet, ("w=0.48", "l=0.35"))):
+        for bit in range(3):
+            expected[(kind, f"A{bit}", *size)] += 6
+            expected[(kind, f"A{bit}B", *size)] += 4
+        for word in range(8):
+            expected[(kind, f"Q{word}", *size)] += 4
+    assert found == expected
+
+    # nand stacks decode their words
+    for word in range(8):
+        stack = [line[2] for line in lines if line[0].startswith(f"Xnnand{word}")]
+        assert stack == [f"A{bit}" if word >> bit & 1 else f"A{bit}B" for bit in range(3)]
+
+
+def test_predec3_is_a_whole_number_of_bit_rows_high(layout):
+    assert decoder.predec3(layout).height == 6 * PITCH_Y
+
+
 def test_wldrv_sizes(layout):
     lines = devices(decoder.wldrv(layout, fingers=6, name="wldrv6").spice)
     pull_ups = [line for line in lines if line[2] == "X" and "pfet" in line[5]]

@@ -54,17 +54,18 @@ def bit(layout, value):
     return sketch.realise(layout, f"rom_bit{value}", frame, schematic(value))
 
 
-def strap(layout):
+def strap(layout, width=STRAP_WIDTH):
     """A column that ties the source lines to a vertical metal 1 ground."""
     sketch = Sketch()
-    x = STRAP_WIDTH // 2
-    sketch.rect("nsdm", 0, 0, STRAP_WIDTH, PITCH_Y)
-    sketch.rect("lvtn", 0, 0, STRAP_WIDTH, PITCH_Y)
-    sketch.rect("li", 0, -CONTACT // 2, STRAP_WIDTH, CONTACT // 2)
+    x = width // 2 // tech.GRID * tech.GRID
+    sketch.rect("nsdm", 0, 0, width, PITCH_Y)
+    sketch.rect("lvtn", 0, 0, width, PITCH_Y)
+    sketch.rect("li", 0, -CONTACT // 2, width, CONTACT // 2)
     sketch.centred("mcon", x, 0, CONTACT)
-    sketch.rect("poly", 0, GATE_BOTTOM, STRAP_WIDTH, GATE_TOP)
+    sketch.rect("poly", 0, GATE_BOTTOM, width, GATE_TOP)
     sketch.port("VSS", "met1", sketch.rect("met1", x - STRAP // 2, 0, x + STRAP // 2, PITCH_Y))
-    return sketch.realise(layout, "rom_bitstrap", kdb.Box(0, 0, STRAP_WIDTH, PITCH_Y), "")
+    name = "rom_bitstrap" if width == STRAP_WIDTH else f"rom_bitstrap_w{width}"
+    return sketch.realise(layout, name, kdb.Box(0, 0, width, PITCH_Y), "")
 
 
 # poly contact pads of the two wordlines of a pair, staggered so that they clear each other

@@ -3,7 +3,9 @@
 import math
 
 from goarom import tech
-from goarom.cells.logic import gate_row, inverter, nand, pull_up
+from goarom.cells.logic import Gate, Stage, gate_row, inverter, nand
+
+KEEPER_LENGTH = 2000
 
 
 def ctrl(layout, name="rom_ctrl"):
@@ -55,7 +57,11 @@ def sense(layout, name="rom_sense"):
     is high, so Q changes once, after the falling edge. Q equals SN's logic level: a
     discharged bitline reads as 0.
     """
-    stages = [pull_up("pre", "MEN", "SN"),
+    # the keeper holds a sense node left high by its bitline, which the pass nfet clamps only at VDD - Vt,
+    # against the neighbouring sense lines that fall on a 0
+    pull_ups = Stage("pre", [Gate("MEN", "left", "low"), Gate("SO", "right", "low", p_length=KEEPER_LENGTH)], None,
+                     ["VDD", "SN", "VDD"], "SN")
+    stages = [pull_ups,
               inverter("inv_sense", "SN", "SO"),
               nand("nand_s", ["SO", "MEN"], "SM", level=["track", "low"]),
               nand("nand_r", ["SM", "MEN"], "RM", level=["track", "low"]),

@@ -1,6 +1,7 @@
-"""Predecoder, row decoder, wordline driver and select buffer, each a gate row four bit rows high."""
+"""Predecoders, row decoder, wordline driver and select buffer, each a gate row four bit rows high but the 3-to-8
+predecoder, which is six."""
 
-from goarom.cells.logic import gate_row, inverter, nand
+from goarom.cells.logic import RowStyle, gate_row, inverter, nand
 
 # standby-off pull-ups on no timing path are drawn long
 LONG = 500
@@ -35,6 +36,20 @@ def predec(layout, fingers=4, name="rom_predec"):
         stages += [nand(f"nand{word}", [low, high], f"Q{word}"), inverter(f"drv{word}", f"Q{word}", f"P{word}", fingers)]
     outputs = [f"P{word}" for word in words]
     return gate_row(layout, name, stages, ["A0", "A1"] + outputs + ["VDD", "VSS"])
+
+
+def predec3(layout, fingers=4, name="rom_predec3"):
+    """3-to-8 predecoder: P<w> is high for the input word w = A2 A1 A0.
+
+    Six true and inverted inputs cross the row on metal 3, one track each, so the row
+    is six bit rows high where the others are four.
+    """
+    stages = [inverter(f"inv{bit}", f"A{bit}", f"A{bit}B", fingers=2) for bit in range(3)]
+    for word in range(8):
+        nets = [f"A{bit}" if word >> bit & 1 else f"A{bit}B" for bit in range(3)]
+        stages += [nand(f"nand{word}", nets, f"Q{word}"), inverter(f"drv{word}", f"Q{word}", f"P{word}", fingers)]
+    ports = ["A0", "A1", "A2"] + [f"P{word}" for word in range(8)] + ["VDD", "VSS"]
+    return gate_row(layout, name, stages, ports, style=RowStyle(rows=6))
 
 
 def selbuf(layout, fingers=2, name="rom_selbuf"):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from goarom import characterise
+from goarom.checks import extract
 from goarom.rom import netlist
 
 ROOT = netlist.ROOT
@@ -139,19 +140,34 @@ def netlist_files(geometry, folder):
     return [own if own.is_file() else Path(folder) / f"{geometry.name}.spice"] + netlist.leaf_files()
 
 
+def layout_netlist(geometry, layouts, folder):
+    """The decoder's devices as Magic extracts them from its built layout, whether or not it matches the schematic."""
+    cell = geometry.decoder
+    text = extract.extract(Path(layouts) / f"{cell}.gds", cell, netlist.decoder_ports(geometry), folder)
+    own = Path(folder) / f"{cell}.spice"
+    own.write_text(text)
+    return own
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("geometry", nargs="+", type=Path)
     parser.add_argument("--spice", default=ROOT / "build" / "spice", type=Path, help="folder of the block netlists")
+    parser.add_argument("--layout", type=Path, help="folder of built layouts: the decoder is extracted from its GDS")
     parser.add_argument("--work", default=ROOT / "build" / "checks" / "decoder", type=Path)
     args = parser.parse_args(argv)
     failed = False
     for path in args.geometry:
         try:
             geometry = netlist.load(path)
-            levels, vdd = simulate(geometry, netlist_files(geometry, args.spice), args.work / geometry.name)
+            work = args.work / geometry.name
+            if args.layout:
+                files = [layout_netlist(geometry, args.layout, work.with_name(f"{geometry.name}_extract"))]
+            else:
+                files = netlist_files(geometry, args.spice)
+            levels, vdd = simulate(geometry, files, work)
             failures = judge(geometry, levels, vdd)
-        except (DecoderError, netlist.NetlistError, characterise.BenchError) as error:
+        except (DecoderError, netlist.NetlistError, characterise.BenchError, extract.ExtractError) as error:
             print(f"FAIL {path}: {error}")
             failed = True
             continue

@@ -29,6 +29,8 @@ class Need:
 RINGED = {
     "prim_ring_p": (Need("ptap"),),
     "prim_ring_n": (Need("ntap"),),
+    "rom_decoder": (Need("ptap"),),
+    "rom16x16": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10")),
 }
 
 NAMES = {"ptap": "p-tap", "ntap": "n-tap"}

@@ -2,7 +2,8 @@ import klayout.db as kdb
 
 from goarom import tech
 from goarom.primitives.draw import Sketch, subckt
-from goarom.primitives.mos import CONTACT, CONTACT_PITCH
+from goarom.primitives.mos import CONTACT
+from goarom.primitives.taps import TAP_PITCH
 
 R = tech.RULES
 TAP = CONTACT + 2 * R["licon.5c"]
@@ -16,17 +17,18 @@ def ring_margin(kind):
 
 def _side_contacts(length):
     """Contact centres along one side, the first and last a corner's."""
-    count = max(1, (length - CONTACT) // CONTACT_PITCH)
+    count = max(1, (length - CONTACT) // TAP_PITCH)
     step = (length - CONTACT) // count // tech.GRID * tech.GRID if count else 0
     return [CONTACT // 2 + n * step for n in range(count)] + [length - CONTACT // 2]
 
 
-def guard_ring(layout, kind, inner_width, inner_height, name=None, kit=tech.KIT):
+def guard_ring(layout, kind, inner_width, inner_height, name=None, rail="met1", kit=tech.KIT):
     """A closed ring of substrate (ptap) or n-well (ntap) taps around a clear inner area.
 
-    The ring is a tap ring with contacts all round under closed local interconnect and
-    metal 1 rings. An ntap ring sits in an n-well that fills the whole frame, so the ring
-    ties the well of everything inside it. inner is the clear area, in the ring's frame.
+    The ring is a tap ring with contacts all round under closed local interconnect and,
+    with rail "met1", a closed metal 1 ring; with rail "li" metal 1 may cross it. An ntap
+    ring sits in an n-well that fills the whole frame, so the ring ties the well of
+    everything inside it. inner is the clear area, in the ring's frame.
     """
     tech.check_kit(kit)
     if kind not in ("ptap", "ntap"):
@@ -34,7 +36,9 @@ def guard_ring(layout, kind, inner_width, inner_height, name=None, kit=tech.KIT)
     for size in (inner_width, inner_height):
         if size < R["difftap.3"] or not tech.on_grid(size):
             raise tech.TechError(f"ring inner size {size} nm must be on the grid and at least {R['difftap.3']} nm")
-    name = name or f"ring_{kind}_{inner_width}x{inner_height}"
+    if rail not in ("met1", "li"):
+        raise tech.TechError(f"unknown ring rail {rail!r}: use met1 or li")
+    name = name or f"ring_{kind}_{inner_width}x{inner_height}" + ("_li" if rail == "li" else "")
     margin = ring_margin(kind)
     outer_w, outer_h = inner_width + 2 * TAP, inner_height + 2 * TAP
     width, height = outer_w + 2 * margin, outer_h + 2 * margin
@@ -49,7 +53,8 @@ def guard_ring(layout, kind, inner_width, inner_height, name=None, kit=tech.KIT)
                                      (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)):
         sketch.rect("tap", left, bottom, right, top)
         band(implant, R["psd.5a"], left, bottom, right, top)
-        sketch.rect("met1", left, bottom, right, top)
+        if rail == "met1":
+            sketch.rect("met1", left, bottom, right, top)
         band("li", R["li.5"] - (TAP - CONTACT) // 2, left, bottom, right, top)
     if kind == "ntap":
         sketch.rect("nwell", 0, 0, width, height)
@@ -62,9 +67,10 @@ def guard_ring(layout, kind, inner_width, inner_height, name=None, kit=tech.KIT)
     centres |= {(x, y0 + offset + y) for y in along_y[1:-1] for x in (x0 + TAP // 2, x1 - TAP // 2)}
     for x, y in sorted(centres):
         sketch.centred("licon", x, y, CONTACT)
-        sketch.centred("mcon", x, y, CONTACT)
+        if rail == "met1":
+            sketch.centred("mcon", x, y, CONTACT)
 
-    sketch.port("RING", "met1", kdb.Box(x0, y0, x1, y0 + TAP))
+    sketch.port("RING", rail, kdb.Box(x0, y0, x1, y0 + TAP))
     frame = kdb.Box(0, 0, width, height)
     drawn = sketch.realise(layout, name, frame, subckt(name, ["RING"], []))
     drawn.kind = kind

@@ -7,6 +7,9 @@ from goarom.primitives.mos import CONTACT, CONTACT_PITCH
 R = tech.RULES
 TAP_HEIGHT = CONTACT + 2 * R["licon.5c"]
 RAIL = TAP_HEIGHT
+# a contact every four contact pitches: a tap per 1.36 um is ample, and every contact is a node of the
+# resistance extraction that the blocks' benches simulate
+TAP_PITCH = 4 * CONTACT_PITCH
 
 
 def strip_height(kind):
@@ -46,12 +49,12 @@ def tap_strip(layout, kind, length, rail="met1", name=None, height=None, kit=tec
     if kind == "ntap":
         sketch.rect("nwell", 0, 0, length, height)
 
-    count = room // CONTACT_PITCH + 1
-    span = CONTACT + (count - 1) * CONTACT_PITCH
+    count = room // TAP_PITCH + 1
+    span = CONTACT + (count - 1) * TAP_PITCH
     first = (length - span) // 2 // tech.GRID * tech.GRID
     y = bottom + TAP_HEIGHT // 2
     for n in range(count):
-        x = first + n * CONTACT_PITCH + CONTACT // 2
+        x = first + n * TAP_PITCH + CONTACT // 2
         sketch.centred("licon", x, y, CONTACT)
         if rail == "met1":
             sketch.centred("mcon", x, y, CONTACT)

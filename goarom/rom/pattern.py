@@ -17,7 +17,9 @@ PERIOD_NS = 10
 # address changes this long after the falling edge, inside the hold window
 HOLD_NS = 0.5
 EDGE_PS = 50
-STEP_PS = 100
+# a coarse step, which the error control refines at the edges; on the extracted block at tt 27 C a step of
+# 100 ps read the same words, with strobe levels within 1.3 mV
+STEP_PS = 1000
 # a strobe is sampled this long before the falling edge that ends its word
 EARLY_PS = 50
 HIGH = 0.8

@@ -1,0 +1,1123 @@
+"""Tiles and routes a ROM block, or its decoder alone, from its geometry file."""
+
+import argparse
+import dataclasses
+import itertools
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from goarom import tech
+from goarom.cells import bitcell, control, decoder
+from goarom.cells.colmux import colmux
+from goarom.cells.precharge import column as precharge_column
+from goarom.primitives.draw import Sketch, new_layout
+from goarom.primitives.mos import CONTACT
+from goarom.primitives.rings import guard_ring, ring_margin, TAP as RING_TAP
+from goarom.primitives.taps import tap_strip
+from goarom.rom import netlist
+
+R = tech.RULES
+ROOT = netlist.ROOT
+PITCH_X, PITCH_Y = bitcell.PITCH_X, bitcell.PITCH_Y
+GATE_ROW = 4 * PITCH_Y
+MUX_LEVELS = {2: 1, 4: 2, 8: 3}
+
+# vias and the metal around them
+VIA1, VIA2 = R["via.1a"], R["via2.1a"]
+M1_VIA = (VIA1 + 2 * R["via.5a"], VIA1 + 2 * R["via.4a"] + 2 * tech.GRID)
+LANDING = (VIA2 + 2 * 85, VIA1 + 2 * 70)
+M3_WIRE = VIA2 + 2 * R["m3.4"]
+M3_PITCH = M3_WIRE + R["m3.2"]
+M3_LEAST = tech.snap_up(R["m3.6"] // M3_WIRE + 1)
+M2_WIRE = R["m2.1"]
+M2_STRAP = 600
+M1_STRAP = 600
+
+# metal 2 tracks of a decode row, in the row's own frame: the inputs land at the low pad level
+PAD_LEVEL = 1110
+WORD_TRACKS = {False: (325, 680, 1895, 2250), True: (2250, 1895, 680, 325)}
+SELECT_TRACK = 1540
+# the first input's riser steps right, clear of the wordline stub of the slot before
+A_RISER = 600
+# risers in the channel: a landing, the metal 2 gap and the next landing
+RISER_SPACING = LANDING[0] + R["m2.2"]
+CHANNEL_MARGIN = 500
+# the ring's implant reaches in by psd.5a, and must keep psd.2 from the implants inside
+RING_CLEAR = R["psd.5a"] + R["psd.2"] + 20
+
+
+class MacroError(Exception):
+    pass
+
+
+def box(x0, y0, x1, y1):
+    return kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Wiring:
+    """Wires and vias drawn into one sketch."""
+
+    def __init__(self, sketch):
+        self.sketch = sketch
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return self.sketch.rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def via1(self, x, y, pad=True):
+        if pad:
+            self.sketch.centred("met1", x, y, *M1_VIA)
+        self.sketch.centred("via", x, y, VIA1)
+        self.sketch.centred("met2", x, y, *LANDING)
+
+    def via2(self, x, y):
+        self.sketch.centred("met2", x, y, *LANDING)
+        self.sketch.centred("via2", x, y, VIA2)
+        self.sketch.centred("met3", x, y, M3_WIRE)
+
+    def vertical(self, layer, x, y0, y1, width):
+        low, high = min(y0, y1), max(y0, y1)
+        if layer == "met3" and high - low + width < M3_LEAST:
+            grow = (M3_LEAST - (high - low + width)) // 2 // tech.GRID * tech.GRID + tech.GRID
+            low, high = low - grow, high + grow
+        half = width // 2
+        return self.rect(layer, x - half, low - half, x + half, high + half)
+
+    def horizontal(self, layer, y, x0, x1, width):
+        half = width // 2
+        return self.rect(layer, min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
+
+
+def placed_box(drawn, trans, port):
+    metal, piece = drawn.ports[port][0]
+    return metal, piece.transformed(trans)
+
+
+def cell_region(drawn, trans, layer):
+    layout = drawn.cell.layout()
+    region = kdb.Region(drawn.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[layer])))
+    return region.transformed(trans)
+
+
+@dataclasses.dataclass
+class Pin:
+    """A net reaching the channel: from below (a cell of the periphery row) or from above."""
+
+    net: str
+    x: int
+    side: str
+
+
+class Channel:
+    """Metal 3 tracks between the periphery row and what stands above it; risers are metal 2.
+
+    A riser from above that stands over one from below must reach a higher track, so the
+    nets are taken in that order; a cycle is an error.
+    """
+
+    def __init__(self, pins, straps=(), quiet=()):
+        self.pins = pins
+        self.straps = list(straps)
+        self.quiet = set(quiet)
+
+    def check_spacing(self):
+        for side in ("top", "bottom"):
+            risers = sorted((pin.x, pin.net) for pin in self.pins if pin.side == side)
+            for (x0, net0), (x1, net1) in zip(risers, risers[1:]):
+                if net0 != net1 and x1 - x0 < RISER_SPACING:
+                    raise MacroError(f"channel risers of {net0} and {net1} from the {side} are {x1 - x0} nm apart")
+        for x in self.straps:
+            for pin in self.pins:
+                if abs(pin.x - x) < (M2_STRAP + LANDING[0]) // 2 + R["m2.2"]:
+                    raise MacroError(f"channel riser of {pin.net} at {pin.x} nm meets the supply strap at {x} nm")
+
+    def assign(self):
+        self.check_spacing()
+        nets = sorted({pin.net for pin in self.pins})
+        below = {net: set() for net in nets}
+        for top in (pin for pin in self.pins if pin.side == "top"):
+            for bottom in (pin for pin in self.pins if pin.side == "bottom"):
+                if top.net != bottom.net and abs(top.x - bottom.x) < RISER_SPACING:
+                    below[top.net].add(bottom.net)
+        order, state = [], {}
+
+        def visit(net, path):
+            if state.get(net) == "done":
+                return
+            if state.get(net) == "open":
+                raise MacroError(f"channel nets {' over '.join(path + [net])} form a cycle")
+            state[net] = "open"
+            for other in sorted(below[net]):
+                visit(other, path + [net])
+            state[net] = "done"
+            order.append(net)
+
+        for net in nets:
+            visit(net, [])
+        tracks, used = {}, []
+        for net in order:
+            xs = [pin.x for pin in self.pins if pin.net == net]
+            span = (min(xs) - M3_WIRE, max(xs) + M3_WIRE)
+            track = max([tracks[other] + 1 for other in below[net]] or [0])
+            while True:
+                while len(used) <= track + 1:
+                    used.append([])
+                free = all(span[1] + R["m3.2"] <= left or right + R["m3.2"] <= span[0] for left, right, _ in used[track])
+                # a net that must stay quiet has no such neighbour on the tracks beside its own
+                beside = [item for n in (track - 1, track + 1) if n >= 0 for item in used[n]]
+                clash = net in self.quiet and any(other in self.quiet and left < span[1] and span[0] < right
+                                                  for left, right, other in beside)
+                if free and not clash:
+                    break
+                track += 1
+            used[track].append((*span, net))
+            tracks[net] = track
+        self.tracks = tracks
+        self.count = max(tracks.values(), default=0) + 1
+        return tracks
+
+    @property
+    def height(self):
+        return 2 * CHANNEL_MARGIN + (self.count - 1) * M3_PITCH + M3_WIRE
+
+    def track_y(self, bottom, net):
+        return bottom + CHANNEL_MARGIN + M3_WIRE // 2 + self.tracks[net] * M3_PITCH
+
+    def draw(self, wiring, bottom):
+        top = bottom + self.height
+        for net, track in self.tracks.items():
+            y = self.track_y(bottom, net)
+            xs = sorted(pin.x for pin in self.pins if pin.net == net)
+            if len(xs) > 1 or True:
+                wiring.horizontal("met3", y, xs[0], xs[-1], M3_WIRE)
+            for pin in self.pins:
+                if pin.net != net:
+                    continue
+                wiring.via2(pin.x, y)
+                end = top if pin.side == "top" else bottom
+                wiring.vertical("met2", pin.x, y, end, M2_WIRE)
+        return top
+
+
+class Row:
+    """Gate-row cells placed left to right on one baseline."""
+
+    def __init__(self, sketch, x, y):
+        self.sketch, self.x, self.y = sketch, x, y
+        self.placed = []
+
+    def add(self, drawn, gap=0):
+        self.x += gap
+        trans = kdb.Trans(self.x, self.y)
+        self.sketch.place(drawn, trans)
+        self.placed.append((drawn, trans))
+        self.x += drawn.width
+        return drawn, trans
+
+
+def riser(wiring, drawn, trans, port, top, avoid=()):
+    """Brings a port of a periphery cell up to the row's top on metal 2; returns its x."""
+    metal, piece = placed_box(drawn, trans, port)
+    blocked = cell_region(drawn, trans, "met2")
+    y = piece.center().y
+    half = LANDING[0] // 2
+    candidates = range(piece.left + half, piece.right - half + 1, tech.GRID) if piece.width() > LANDING[0] else [piece.center().x]
+    centre = piece.center().x
+    for x in sorted(candidates, key=lambda value: abs(value - centre)):
+        x = x // tech.GRID * tech.GRID
+        path = kdb.Region(box(x - half - R["m2.2"], y - LANDING[1] // 2 - R["m2.2"], x + half + R["m2.2"], top))
+        if not (path & blocked).is_empty():
+            continue
+        if any(abs(x - other) < RISER_SPACING for other in avoid):
+            continue
+        if metal == "met1":
+            if piece.height() < M1_VIA[1]:
+                wiring.rect("met1", piece.left, y - M1_VIA[1] // 2, piece.right, y + M1_VIA[1] // 2)
+                wiring.via1(x, y, pad=False)
+            else:
+                wiring.via1(x, y)
+        elif metal == "met3":
+            wiring.via2(x, y)
+        else:
+            raise MacroError(f"{drawn.name}.{port}: no riser from {metal}")
+        wiring.vertical("met2", x, y, top, M2_WIRE)
+        return x
+    raise MacroError(f"{drawn.name}.{port}: no clear place for a riser")
+
+
+def sense_column(sense, port):
+    """A column over the port's metal 3 track where the sense cell has no metal 2, for a line down the stack."""
+    _, track = placed_box(sense, kdb.Trans(), port)
+    _, node = placed_box(sense, kdb.Trans(), "SN")
+    blocked = cell_region(sense, kdb.Trans(), "met2").sized(R["m2.2"] + LANDING[0] // 2, 0)
+    half = LANDING[0] // 2
+    # right of the sense node, whose line leaves to the left on metal 2
+    start = max(track.left, node.right + LANDING[0]) + half + 100
+    for x in range(start, track.right - half - 100, 50):
+        column = kdb.Region(box(x - 1, sense.frame.bottom - GATE_ROW, x + 1, sense.frame.top + GATE_ROW))
+        if (column & blocked).is_empty():
+            return x
+    raise MacroError(f"{sense.name}: no column clear of metal 2 over its {port} track")
+
+
+@dataclasses.dataclass
+class Parts:
+    """The drawn cells that a geometry needs."""
+
+    rowdec: object
+    driver: object
+    predecoders: list
+    selbuf: object
+    enable: object
+
+    @property
+    def slot(self):
+        return self.rowdec.width + self.driver.width
+
+
+def parts(layout, geometry):
+    driver_name, _ = netlist.driver_cell(geometry)
+    if geometry.driver_fingers == netlist.LEAF_DRIVER_FINGERS:
+        driver = decoder.wldrv(layout)
+    else:
+        driver = decoder.wldrv(layout, fingers=geometry.driver_fingers, name=driver_name)
+    enable_name, _ = netlist.enable_cell(geometry)
+    first, fingers = netlist.enable_sizes(geometry)
+    if enable_name == "rom_blocken":
+        enable = control.blocken(layout)
+    else:
+        enable = control.blocken(layout, clock_fingers=4, precharge_fingers=fingers, name=enable_name)
+    builders = {2: decoder.predec, 3: decoder.predec3}
+    predecoders = [builders[len(bits)](layout) for bits in geometry.groups()]
+    return Parts(decoder.rowdec(layout, inputs=2, name="rom_rowdec2"), driver, predecoders, decoder.selbuf(layout),
+                 enable)
+
+
+class DecodeColumn:
+    """Row decoders and drivers four abreast beside the rows they drive.
+
+    Slot k of decode row g drives wordline 4g + k. The slot's first select line runs down
+    the column on metal 3, the second is one metal 2 track per row from a trunk on the
+    left, and each wordline leaves on a metal 2 track to the right.
+    """
+
+    def __init__(self, sketch, geometry, cells, x, base, block):
+        if geometry.rows % 4:
+            raise MacroError(f"{geometry.name}: {geometry.rows} rows do not fill rows of four")
+        if len(geometry.groups()) != 2:
+            raise MacroError(f"{geometry.name}: the decode column takes two predecode groups")
+        self.sketch, self.geometry, self.cells, self.block = sketch, geometry, cells, block
+        self.wiring = Wiring(sketch)
+        self.rows = geometry.rows // 4
+        self.trunks = 2 ** len(geometry.groups()[1])
+        self.trunk_left = x
+        self.straps = (x + M2_STRAP // 2, x + 3 * M2_STRAP // 2 + R["m2.2"] + 200)
+        self.slots_left = x + 2 * M2_STRAP + R["m2.2"] + 400 + self.trunks * M3_PITCH + A_RISER
+        self.base = base
+        self.right = self.slots_left + 4 * cells.slot
+        self.wordlines = {}
+        self.tops = []
+
+    def trunk_x(self, index):
+        return self.slots_left - A_RISER - M3_PITCH // 2 - index * M3_PITCH
+
+    def draw(self):
+        cells, wiring = self.cells, self.wiring
+        slot = cells.slot
+        rowdec, driver = cells.rowdec, cells.driver
+        top = self.base + self.rows * GATE_ROW
+        for g in range(self.rows):
+            mirrored = g % 2 == 1
+            y0 = self.base + g * GATE_ROW
+
+            def at(y):
+                return y0 + (GATE_ROW - y if mirrored else y)
+
+            for k in range(4):
+                x = self.slots_left + k * slot
+                for drawn, dx in ((rowdec, 0), (driver, rowdec.width)):
+                    trans = kdb.Trans(kdb.Trans.M0, x + dx, y0 + GATE_ROW) if mirrored else kdb.Trans(x + dx, y0)
+                    self.sketch.place(drawn, trans)
+                # decoded row to the driver
+                _, out = placed_box(rowdec, kdb.Trans(x, 0), "X")
+                _, into = placed_box(driver, kdb.Trans(x + rowdec.width, 0), "X")
+                wiring.rect("met1", out.right - 100, at(out.bottom), into.left + 100, at(out.top))
+
+                # first select: landing, a step right and up onto the column's line
+                a = x + rowdec.ports["A"][0][1].center().x
+                wiring.via1(a, at(PAD_LEVEL), pad=False)
+                wiring.horizontal("met2", at(PAD_LEVEL), a, x + A_RISER, LANDING[1])
+                wiring.via2(x + A_RISER, at(PAD_LEVEL))
+
+                # second select: stub up to the row's track
+                b = x + rowdec.ports["B"][0][1].center().x
+                wiring.via1(b, at(PAD_LEVEL), pad=False)
+                wiring.via2(b, at(PAD_LEVEL))
+                wiring.vertical("met3", b, at(PAD_LEVEL), at(SELECT_TRACK), M3_WIRE)
+                wiring.via2(b, at(SELECT_TRACK))
+
+                # block clock from the column's line
+                clock = x + rowdec.width + driver.ports["CLK"][0][1].center().x
+                wiring.via1(clock, at(PAD_LEVEL), pad=False)
+                wiring.via2(clock, at(PAD_LEVEL))
+
+                # wordline: drop to the pad level, stub to its track, then right
+                _, line = placed_box(driver, kdb.Trans(x + rowdec.width, 0), "WL")
+                drop = line.right - M1_VIA[0] // 2
+                wiring.rect("met1", line.right - M1_VIA[0], at(PAD_LEVEL - M1_VIA[1] // 2), line.right, at(line.top))
+                wiring.via1(drop, at(PAD_LEVEL))
+                wiring.via2(drop, at(PAD_LEVEL))
+                track = at(WORD_TRACKS[mirrored][k])
+                wiring.vertical("met3", drop, at(PAD_LEVEL), track, M3_WIRE)
+                wiring.via2(drop, track)
+                wiring.horizontal("met2", track, drop, self.right, M2_WIRE)
+                self.wordlines[4 * g + k] = (track, drop)
+
+            # second select track from its trunk
+            y = at(SELECT_TRACK)
+            trunk = self.trunk_x(g)
+            wiring.horizontal("met2", y, trunk, self.slots_left + 3 * slot + rowdec.ports["B"][0][1].center().x,
+                              M2_WIRE)
+            wiring.via2(trunk, y)
+
+        # column lines and trunks, down to the channel
+        self.lines = []
+        for k in range(4):
+            x = self.slots_left + k * slot
+            self.lines.append((f"G0P{k}", x + A_RISER, top))
+            self.lines.append((f"BCLK{self.block}", x + rowdec.width + driver.ports["CLK"][0][1].center().x, top))
+        for g in range(self.trunks):
+            self.lines.append((f"G1P{g}", self.trunk_x(g), self.base + g * GATE_ROW + GATE_ROW))
+        self.supplies(top)
+        return top
+
+    def lines_down(self, bottom):
+        """Runs each column line down to the channel's top, where a riser takes it on; returns the pins."""
+        pins = []
+        for net, x, top in self.lines:
+            self.wiring.vertical("met3", x, bottom + LANDING[1], top, M3_WIRE)
+            self.wiring.via2(x, bottom + LANDING[1])
+            self.wiring.vertical("met2", x, bottom, bottom + LANDING[1], M2_WIRE)
+            pins.append(Pin(net, x, "top"))
+        return pins
+
+    def supplies(self, top):
+        """Extends every rail left to the two supply straps."""
+        for g in range(self.rows + 1):
+            y = self.base + g * GATE_ROW
+            self.wiring.rect("met1", self.trunk_left, y - 145, self.slots_left, y + 145)
+            net = "VSS" if g % 2 == 0 else "VDD"
+            x = self.straps[0] if net == "VSS" else self.straps[1]
+            self.wiring.via1(x, y, pad=False)
+
+
+# the mux's gate poly runs to its right edge, so neighbours stand a poly space apart
+MUX_GAP = R["poly.2"] - 105
+# layers that the mux carries to both edges, filled across the gap between neighbours
+MUX_FILL = {"nwell": [(0, 1925)], "nsdm": [(180, 720), (2495, 3930)], "psdm": [(720, 2495)],
+            "lvtn": [(720, 1925), (2495, 3930)], "met1": [(305, 595), (2065, 2355)]}
+# pads of the two-input mux, in its own frame
+MUX_OUT_VIA = 1700
+MUX_PCB_LINE = 1215
+
+
+JOG_PITCH = 500
+SENSE_SIDE = 600
+# a sense node floats high while its neighbours fall on a 0, so sense-node lines keep three tracks apart
+SENSE_PITCH = 3 * M3_PITCH
+# pairs of sense rows share a supply rail; their ground strips abut, so the rows' metal 3 tracks clear
+SENSE_GAP = 570
+# room beside a predecoder taller than the rest of its row, for the jumper between their supply rails
+TALL_GAP = 2000
+
+
+def jog_shapes(net, jog, start):
+    track, y, pad_x = net
+    half = M2_WIRE // 2
+    return [box(start, track - half, jog + half, track + half), box(jog - half, track - half, jog + half, y + half),
+            box(jog - half, y - half, pad_x, y + half),
+            box(pad_x - LANDING[0] // 2, y - LANDING[1] // 2, pad_x + LANDING[0] // 2, y + LANDING[1] // 2)]
+
+
+def jog_order(nets, jogs, start):
+    """Jog places for the wordlines of one decode row that keep every metal 2 run apart from the others'."""
+    for order in itertools.permutations(jogs):
+        regions = [kdb.Region(jog_shapes(net, jog, start)) for net, jog in zip(nets, order)]
+        if all(region.separation_check(other, R["m2.2"]).is_empty() and (region & other).is_empty()
+               for n, region in enumerate(regions) for other in regions[n + 1:]):
+            return order
+    raise MacroError("no order of wordline jogs keeps the metal 2 runs apart")
+
+
+class Block:
+    """One block: decode column, array, precharge row, column multiplexers and the periphery row."""
+
+    def __init__(self, geometry, layout):
+        if geometry.split.blocks != 1:
+            raise MacroError(f"{geometry.name}: the block tiler draws one block; {geometry.split.blocks} asked")
+        if geometry.split.split != 2:
+            raise MacroError(f"{geometry.name}: the block tiler draws a split of 2, not {geometry.split.split}")
+        self.geometry, self.layout = geometry, layout
+        self.sketch = Sketch(layout)
+        self.wiring = Wiring(self.sketch)
+        self.cells = parts(layout, geometry)
+        self.mux = colmux(layout, MUX_LEVELS[geometry.split.split], netlist.MUX[geometry.split.split])
+        self.pitch = self.mux.width + MUX_GAP
+        self.labels = {}
+
+    def label(self, net, metal, piece):
+        self.labels.setdefault(net, (metal, piece))
+
+    # periphery row
+    def periphery(self, x0):
+        cells, geometry = self.cells, self.geometry
+        row = Row(self.sketch, x0, 0)
+        self.predecoders = [row.add(drawn) for drawn in cells.predecoders]
+        self.selects = [row.add(cells.selbuf) for _ in range(geometry.split.mux_bits)]
+        self.enable = row.add(cells.enable)
+        self.control = row.add(control.ctrl(self.layout))
+        self.row_left, self.row_right = x0, row.x
+        return row
+
+    def draw_senses(self, x0, y0, channel_top):
+        """Sense cells stacked a gate row each, output bit 0 lowest, left of them a metal 3 line per sense node.
+
+        The master enable and the inverted clock run down the stack on metal 2 where no cell has metal 2.
+        Returns the pins that reach the channel from above.
+        """
+        geometry, wiring = self.geometry, self.wiring
+        sense = control.sense(self.layout)
+        self.senses = []
+        pins = []
+        lines = [x0 - SENSE_SIDE - j * SENSE_PITCH for j in range(geometry.bits)]
+        for j in range(geometry.bits):
+            mirrored = j % 2 == 1
+            y = y0 + j * GATE_ROW + j // 2 * SENSE_GAP
+            trans = kdb.Trans(kdb.Trans.M0, x0, y + GATE_ROW) if mirrored else kdb.Trans(x0, y)
+            self.sketch.place(sense, trans)
+            self.senses.append((sense, trans))
+            _, node = placed_box(sense, trans, "SN")
+            x, level = node.center().x // 10 * 10, node.center().y // 10 * 10
+            wiring.rect("met1", node.left, level - M1_VIA[1] // 2, node.right, level + M1_VIA[1] // 2)
+            wiring.via1(x, level, pad=False)
+            wiring.horizontal("met2", level, x, lines[j], M2_WIRE)
+            wiring.via2(lines[j], level)
+            wiring.vertical("met3", lines[j], channel_top + LANDING[1], level, M3_WIRE)
+            wiring.via2(lines[j], channel_top + LANDING[1])
+            wiring.vertical("met2", lines[j], channel_top, channel_top + LANDING[1], M2_WIRE)
+            pins.append(Pin(f"SN{j}", lines[j], "top"))
+            for net in ("MEN", "CLKB"):
+                _, track = placed_box(sense, trans, net)
+                wiring.via2(x0 + sense_column(sense, net), track.center().y)
+        top = y0 + geometry.bits * GATE_ROW + (geometry.bits - 1) // 2 * SENSE_GAP
+        for net, column in (("MEN", sense_column(sense, "MEN")), ("CLKB", sense_column(sense, "CLKB"))):
+            wiring.vertical("met2", x0 + column, channel_top, top - 100, M2_WIRE)
+            pins.append(Pin(net, x0 + column, "top"))
+        self.sense_rails = []
+        for j in range(geometry.bits):
+            y = y0 + j * GATE_ROW + j // 2 * SENSE_GAP
+            self.sense_rails += [(y, "VSS" if j % 2 == 0 else "VDD"), (y + GATE_ROW, "VDD" if j % 2 == 0 else "VSS")]
+        self.sense_rails = sorted(set(self.sense_rails))
+        # ground rails of neighbouring pairs, a gap apart, are one bar
+        for p in range(1, (geometry.bits + 1) // 2):
+            y = y0 + 2 * p * GATE_ROW + (p - 1) * SENSE_GAP
+            wiring.rect("met1", x0, y - 145, x0 + sense.width, y + SENSE_GAP + 145)
+        self.sense_box = kdb.Box(x0, y0, x0 + sense.width, top)
+        return pins
+
+    def bottom_pins(self, top):
+        """Risers of the periphery row into the channel, with the nets that they carry."""
+        geometry = self.geometry
+        wanted = []
+        for g, (drawn, trans) in enumerate(self.predecoders):
+            for w in range(2 ** len(geometry.groups()[g])):
+                wanted.append((f"G{g}P{w}", drawn, trans, f"P{w}"))
+        for n, (drawn, trans) in enumerate(self.selects):
+            wanted += [(f"CS{n}", drawn, trans, "S"), (f"CS{n}B", drawn, trans, "SB")]
+        drawn, trans = self.enable
+        wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"),
+                   ("BCLK0", drawn, trans, "BCLK"), ("PCB0", drawn, trans, "PCB")]
+        drawn, trans = self.control
+        wanted += [("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"), ("ENL", drawn, trans, "ENL"),
+                   ("MEN", drawn, trans, "MEN")]
+        pins, taken = [], []
+        for net, drawn, trans, port in wanted:
+            x = riser(self.wiring, drawn, trans, port, top, avoid=taken + self.strap_xs())
+            taken.append(x)
+            pins.append(Pin(net, x, "bottom"))
+        return pins
+
+    def tie_enable_lines(self):
+        """A single block's enable decodes no block bits: both address lines go to the supply."""
+        drawn, trans = self.enable
+        for port in ("BA", "BB"):
+            _, pad = placed_box(drawn, trans, port)
+            x = pad.center().x
+            self.wiring.via1(x, pad.center().y, pad=False)
+            self.wiring.vertical("met2", x, pad.center().y, GATE_ROW, M2_WIRE)
+            self.wiring.via1(x, GATE_ROW, pad=False)
+
+    def strap_xs(self):
+        return list(getattr(self, "straps", ()))[:2]
+
+    # array section
+    def columns_x(self, x_mux):
+        inputs = [self.mux.ports[f"IN{m}"][0][1].center().x for m in range(self.geometry.split.split)]
+        return [x_mux + (c // len(inputs)) * self.pitch + inputs[c % len(inputs)] for c in range(self.geometry.columns)]
+
+    def draw_array(self, x_mux, base):
+        geometry, layout = self.geometry, self.layout
+        columns, rows, split = geometry.columns, geometry.rows, geometry.split.split
+        _, matrices = netlist.rom_contents.partition(geometry.contents, split, 1)
+        matrix = matrices[0]
+        xs = self.columns_x(x_mux)
+        cells = {str(value): bitcell.bit(layout, value) for value in (0, 1)}
+        gap = self.pitch - split * PITCH_X
+        strap = bitcell.strap(layout, gap)
+        contacts = bitcell.wordline_contacts(layout)
+        strap_lefts = [xs[j * split] - PITCH_X // 2 - gap for j in range(geometry.bits)]
+        left = strap_lefts[0] - contacts.width
+        right = xs[-1] + PITCH_X // 2
+        for r in range(rows):
+            y = base + r * PITCH_Y
+
+            def trans(x):
+                return kdb.Trans(kdb.Trans.M0, x, y + PITCH_Y) if r % 2 == 0 else kdb.Trans(x, y)
+
+            for c in range(columns):
+                self.sketch.place(cells[matrix[r][c]], trans(xs[c] - PITCH_X // 2))
+            for x in strap_lefts:
+                self.sketch.place(strap, trans(x))
+        self.word_pads = {}
+        for pair in range(rows // 2):
+            trans = kdb.Trans(left, base + pair * contacts.height)
+            self.sketch.place(contacts, trans)
+            for n in range(2):
+                self.word_pads[2 * pair + n] = contacts.ports[f"WL{n}"][0][1].transformed(trans)
+        top = base + rows * PITCH_Y
+
+        # ground: a metal 1 tap rail above the array, straps up into it; the lower strip leaves metal 1 to the bitlines
+        upper = tap_strip(layout, "ptap", right - left)
+        self.sketch.place(upper, kdb.Trans(left, top))
+        lower = tap_strip(layout, "ptap", right - left, rail="li")
+        self.sketch.place(lower, kdb.Trans(left, base - lower.height))
+        rail = upper.ports["TAP"][0][1].moved(left, top)
+        strap_x = gap // 2 // tech.GRID * tech.GRID
+        for x in strap_lefts:
+            self.wiring.rect("met1", x + strap_x - 115, top - PITCH_Y // 2, x + strap_x + 115, rail.top)
+        self.array_box = kdb.Box(left, base - lower.height, right, top + upper.height)
+        self.ground_rail = rail
+        self.bitlines = xs
+        return xs
+
+    def draw_precharge(self, xs, bottom):
+        """Precharge units on every bitline in an n-tap ring, fed from a metal 2 rail below them."""
+        geometry, layout, wiring = self.geometry, self.layout, self.wiring
+        split = geometry.split.split
+        unit = precharge_column(layout, geometry.precharge_fingers)
+        margin = ring_margin("ntap") + RING_TAP
+        inner_bottom = bottom + margin
+        rail_y = inner_bottom + R["m2.2"] + LANDING[1] // 2 + 200
+        y_unit = rail_y + LANDING[1] // 2 + 400
+        lefts = [x - PITCH_X // 2 for x in xs]
+        for x in lefts:
+            self.sketch.place(unit, kdb.Trans(x, y_unit))
+
+        # gates across the gaps and to the strap on the left
+        groups = [lefts[j * split:(j + 1) * split] for j in range(geometry.bits)]
+        for before, after in zip(groups, groups[1:]):
+            for g0, g1 in unit.gates:
+                wiring.rect("poly", before[-1] + PITCH_X, y_unit + g0, after[0], y_unit + g1)
+        edges = [(group[0], -1) for group in groups] + [(group[-1] + PITCH_X, 1) for group in groups]
+        half_gap = (self.pitch - split * PITCH_X) // 2 // tech.GRID * tech.GRID
+        vias = sorted({x + side * half_gap for x, side in edges})
+        pcb_x = vias[0] - LANDING[0] // 2 - R["m2.2"] - 600
+        first, last = y_unit + unit.gates[0][0], y_unit + unit.gates[-1][1]
+        pad = (CONTACT + 2 * R["licon.8"], CONTACT + 2 * R["licon.8a"])
+        wiring.rect("poly", pcb_x - pad[0] // 2, first, lefts[0], last)
+        pcb_y = (first + last) // 2
+        self.sketch.centred("poly", pcb_x, pcb_y, *pad)
+        self.sketch.centred("licon", pcb_x, pcb_y, CONTACT)
+        self.sketch.centred("li", pcb_x, pcb_y, CONTACT, CONTACT + 2 * R["li.5"])
+        self.sketch.centred("mcon", pcb_x, pcb_y, CONTACT)
+        self.sketch.centred("npc", pcb_x, pcb_y, CONTACT + 2 * R["licon.15"])
+        wiring.via1(pcb_x, pcb_y)
+
+        # supply: outer straps of each group down and out to the rail
+        for x, side in edges:
+            wiring.rect("met1", x - 70, rail_y - 70, x + 70, y_unit + 100)
+            wiring.horizontal("met1", rail_y, x, x + side * half_gap, M1_VIA[1])
+        for x in vias:
+            wiring.via1(x, rail_y)
+        well = kdb.Box(pcb_x - 400, rail_y - 400, lefts[-1] + PITCH_X + half_gap + 400, y_unit + unit.height + 200)
+        inner = kdb.Box(well.left - 140, inner_bottom, well.right + 140, well.top + 140)
+        ring = guard_ring(layout, "ntap", tech.snap_up(inner.width()), tech.snap_up(inner.height()), rail="li")
+        ring_left = inner.left - margin
+        self.sketch.place(ring, kdb.Trans(ring_left, bottom))
+        self.sketch.rect("nwell", well.left, well.bottom, well.right, well.top)
+        ring_right = ring_left + ring.width - margin + RING_TAP // 2 - RING_TAP
+        # the rail meets the ring's right side through a contact stack
+        side_x = ring_left + ring.tap_box.right - RING_TAP // 2
+        self.sketch.centred("mcon", side_x, rail_y, CONTACT)
+        wiring.via1(side_x, rail_y)
+        self.supply_rail = (rail_y, vias[0], side_x)
+        self.pcb = (pcb_x, pcb_y)
+        self.precharge_box = kdb.Box(ring_left, bottom, ring_left + ring.width, bottom + ring.height)
+        # bitlines through the rail region down to the ring's bottom, and up from the units to the ring's top
+        for x in xs:
+            wiring.rect("met1", x - 70, bottom, x + 70, y_unit + 200)
+        return bottom + ring.height, y_unit, unit
+
+    def draw_muxes(self, x_mux, y_mux):
+        geometry, wiring = self.geometry, self.wiring
+        mux = self.mux
+        for j in range(geometry.bits):
+            self.sketch.place(mux, kdb.Trans(x_mux + j * self.pitch, y_mux))
+            if j:
+                gap_left = x_mux + j * self.pitch - MUX_GAP
+                for layer, spans in MUX_FILL.items():
+                    for low, high in spans:
+                        self.sketch.rect(layer, gap_left, y_mux + low, gap_left + MUX_GAP, y_mux + high)
+        pins = []
+        s0 = s0b = pcb = None
+        for j in range(geometry.bits):
+            x0 = x_mux + j * self.pitch
+
+            def centre(port):
+                return mux.ports[port][0][1].center().moved(x0, y_mux)
+
+            point = centre("S0")
+            wiring.via1(point.x, point.y, pad=False)
+            wiring.via2(point.x, point.y)
+            s0 = s0 or point
+            point = centre("S0B")
+            wiring.via1(point.x, point.y, pad=False)
+            s0b = s0b or point
+            point = centre("PCB")
+            wiring.via1(point.x, point.y, pad=False)
+            pcb = pcb or point
+            out = centre("OUT")
+            wiring.via2(out.x, y_mux + MUX_OUT_VIA)
+            pins.append((f"SN{j}", out.x, y_mux + MUX_OUT_VIA))
+        right = x_mux + geometry.bits * self.pitch
+        self.s0_x, self.s0b_x = right + 400, right + 400 + M3_PITCH + 200
+        wiring.horizontal("met3", s0.y, s0.x, self.s0_x, M3_WIRE)
+        wiring.via2(self.s0_x, s0.y)
+        wiring.horizontal("met2", s0b.y, s0b.x, self.s0b_x, M2_WIRE)
+        wiring.via2(self.s0b_x, s0b.y)
+        wiring.horizontal("met2", y_mux + MUX_PCB_LINE, self.pcb[0], x_mux + (geometry.bits - 1) * self.pitch + pcb.x - x_mux,
+                          M2_WIRE)
+        self.mux_rails = {"VDD": y_mux + 450, "VSS": y_mux + 2210}
+        self.mux_right = right
+        self.selects_down = [("CS0", self.s0_x, s0.y, "met2"), ("CS0B", self.s0b_x, s0b.y, "met3")]
+        return pins
+
+    def draw(self):
+        geometry, wiring = self.geometry, self.wiring
+        cells = self.cells
+
+        # decode column on the left, its straps feed the periphery row below it
+        probe = DecodeColumn(self.sketch, geometry, cells, 0, 0, 0)
+        column = DecodeColumn(self.sketch, geometry, cells, -(probe.right - probe.trunk_left) - 2000, 0, 0)
+        self.straps = list(column.straps)
+        self.periphery(self.straps[1] + M2_STRAP)
+        self.tie_enable_lines()
+
+        # array section right of the decode column and its wordline jogs, the sense stack right of that
+        jog_left = column.right + 600
+        x_mux = jog_left + 3 * JOG_PITCH + 400 + bitcell.WLCONT_WIDTH + (self.pitch - 2 * PITCH_X) - (self.columns_x(0)[0] - PITCH_X // 2)
+        right = x_mux + geometry.bits * self.pitch
+        vdd_right = right + 400 + 2 * M3_PITCH + 800
+        vss_right = vdd_right + M2_STRAP + 600
+        self.straps += [vdd_right, vss_right]
+        x_sense = vss_right + M2_STRAP // 2 + 600 + SENSE_SIDE + (geometry.bits - 1) * SENSE_PITCH + M3_WIRE
+
+        # channel: the row's risers from below, the lines of everything above
+        channel_bottom = GATE_ROW + 145 + 300
+        bottom = self.bottom_pins(channel_bottom)
+        top_pins = [Pin(f"G0P{k}", column.slots_left + k * cells.slot + A_RISER, "top") for k in range(4)]
+        top_pins += [Pin("BCLK0", column.slots_left + k * cells.slot + cells.rowdec.width
+                         + cells.driver.ports["CLK"][0][1].center().x, "top") for k in range(4)]
+        top_pins += [Pin(f"G1P{g}", column.trunk_x(g), "top") for g in range(column.trunks)]
+        mux_out = [x_mux + j * self.pitch + self.mux.ports["OUT"][0][1].center().x for j in range(geometry.bits)]
+        top_pins += [Pin(f"SN{j}", x, "top") for j, x in enumerate(mux_out)]
+        pcb_x = (x_mux + self.columns_x(0)[0] - PITCH_X // 2 - (self.pitch - 2 * PITCH_X) // 2 // tech.GRID * tech.GRID
+                 - LANDING[0] // 2 - R["m2.2"] - 600)
+        self.pcb = (pcb_x, None)
+        top_pins += [Pin("PCB0", pcb_x, "top"), Pin("CS0", right + 400, "top"),
+                     Pin("CS0B", right + 400 + M3_PITCH + 200, "top")]
+        sense_pins = [Pin(f"SN{j}", x_sense - SENSE_SIDE - j * SENSE_PITCH, "top") for j in range(geometry.bits)]
+        sense = control.sense(self.layout)
+        sense_pins += [Pin(net, x_sense + sense_column(sense, net), "top") for net in ("MEN", "CLKB")]
+        channel = Channel(bottom + top_pins + sense_pins, straps=self.straps[:2],
+                          quiet=[f"SN{j}" for j in range(geometry.bits)])
+        channel.assign()
+        channel_top = channel.draw(wiring, channel_bottom)
+
+        # mux row, precharge ring and array above the channel
+        y_mux = channel_top + 600
+        mux_pins = self.draw_muxes(x_mux, y_mux)
+        ring_bottom = y_mux + self.mux.height + 600
+        xs = self.columns_x(x_mux)
+        ring_top, y_unit, unit = self.draw_precharge(xs, ring_bottom)
+        base = ring_top + tap_strip(self.layout, "ptap", 1000, rail="li").height
+        self.draw_array(x_mux, base)
+        for x in xs:
+            wiring.rect("met1", x - 70, y_mux + self.mux.height - 200, x + 70, ring_bottom + 200)
+            wiring.rect("met1", x - 70, y_unit + unit.height - 200, x + 70, base + 200)
+        drawn_pins = self.draw_senses(x_sense, y_mux, channel_top)
+        if sorted((pin.net, pin.x) for pin in drawn_pins) != sorted((pin.net, pin.x) for pin in sense_pins):
+            raise MacroError(f"{geometry.name}: the sense stack's lines moved after the channel was routed")
+
+        # risers from above down to the channel
+        for net, x, y in mux_pins:
+            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+            wiring.via2(x, channel_top + LANDING[1])
+            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        wiring.vertical("met2", self.pcb[0], channel_top, self.pcb[1], M2_WIRE)
+        for net, x, y, metal in self.selects_down:
+            if metal == "met2":
+                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
+            else:
+                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+                wiring.via2(x, channel_top + LANDING[1])
+                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+
+        # decode column beside the array, its lines down to the channel
+        column.base = base
+        column.draw()
+        column.lines_down(channel_top)
+        self.route_wordlines(column, jog_left)
+
+        self.supplies(column, channel_top)
+        return self.finish(column)
+
+    def route_wordlines(self, column, jog_left):
+        """Each wordline track steps on metal 2 to its contact pad's height, then runs into the pad."""
+        wiring = self.wiring
+        jogs = [jog_left + n * JOG_PITCH for n in range(4)]
+        for g in range(column.rows):
+            nets = []
+            for k in range(4):
+                row = 4 * g + k
+                track, _ = column.wordlines[row]
+                pad = self.word_pads[row]
+                nets.append((track, pad.center().y, pad.center().x))
+            order = jog_order(nets, jogs, column.right)
+            for (track, y, x), jog in zip(nets, order):
+                wiring.horizontal("met2", track, column.right, jog, M2_WIRE)
+                wiring.vertical("met2", jog, track, y, M2_WIRE)
+                wiring.horizontal("met2", y, jog, x, M2_WIRE)
+                wiring.via1(x, y)
+
+    def supplies(self, column, channel_top):
+        """Left straps feed the decode rows, the periphery row and the mux rails; right straps rise from the mux rails."""
+        wiring = self.wiring
+        vss_left, vdd_left, vdd_right, vss_right = self.straps
+        for x in (vss_left, vdd_left):
+            wiring.rect("met2", x - M2_STRAP // 2, -145, x + M2_STRAP // 2, column.base + column.rows * GATE_ROW + 145)
+        for y in (0, GATE_ROW):
+            wiring.rect("met1", vss_left - M2_STRAP, y - 145, self.row_left, y + 145)
+        wiring.via1(vss_left, 0, pad=False)
+        wiring.via1(vdd_left, GATE_ROW, pad=False)
+        for y, net in self.sense_rails:
+            wiring.rect("met1", vdd_right - M2_STRAP // 2, y - 145, self.sense_box.left + 100, y + 145)
+            wiring.via1(vdd_right if net == "VDD" else vss_right, y, pad=False)
+        for net, y in self.mux_rails.items():
+            left, right = (vdd_left, vdd_right) if net == "VDD" else (vss_left, vss_right)
+            wiring.rect("met1", vss_left - M2_STRAP, y - 145, vss_right + M2_STRAP // 2, y + 145)
+            wiring.via1(left, y, pad=False)
+            wiring.via1(right, y, pad=False)
+        rail_y, rail_left, _ = self.supply_rail
+        low = self.sense_box.bottom - 145
+        wiring.rect("met2", vdd_right - M2_STRAP // 2, low, vdd_right + M2_STRAP // 2,
+                    max(rail_y, self.sense_box.top) + 145)
+        wiring.horizontal("met2", rail_y, rail_left, vdd_right, LANDING[1])
+        wiring.rect("met2", vss_right - M2_STRAP // 2, low, vss_right + M2_STRAP // 2,
+                    max(self.ground_rail.top, self.sense_box.top + 145))
+        wiring.rect("met1", self.ground_rail.right, self.ground_rail.bottom, vss_right + M2_STRAP // 2, self.ground_rail.top)
+        wiring.via1(vss_right, self.ground_rail.center().y, pad=False)
+
+    def finish(self, column):
+        geometry = self.geometry
+        # pins
+        for n, (drawn, trans) in enumerate(self.predecoders):
+            bits = geometry.groups()[n]
+            for m, bit in enumerate(bits):
+                self.label(f"A{bit}", *placed_box(drawn, trans, f"A{m}"))
+        row_bits = geometry.split.row_bits
+        for n, (drawn, trans) in enumerate(self.selects):
+            self.label(f"A{row_bits + n}", *placed_box(drawn, trans, "A"))
+        drawn, trans = self.control
+        self.label("CLK", *placed_box(drawn, trans, "CLK"))
+        self.label("EN", *placed_box(drawn, trans, "EN"))
+        for j, (drawn, trans) in enumerate(self.senses):
+            self.label(f"Q{geometry.bits - 1 - j}", *placed_box(drawn, trans, "Q"))
+        vss, vdd = self.straps[0], self.straps[1]
+        self.label("VSS", "met2", kdb.Box(vss - M2_STRAP // 2, 300, vss + M2_STRAP // 2, 900))
+        self.label("VDD", "met2", kdb.Box(vdd - M2_STRAP // 2, GATE_ROW + 300, vdd + M2_STRAP // 2, GATE_ROW + 900))
+
+        # p ring round the whole block
+        inside = kdb.Box()
+        for layer in ("nwell", "diff", "tap", "met1", "met2", "met3", "poly", "nsdm", "psdm"):
+            inside += self.sketch_bbox(layer)
+        ring = guard_ring(self.layout, "ptap", tech.snap_up(inside.width() + 2 * RING_CLEAR),
+                          tech.snap_up(inside.height() + 2 * RING_CLEAR))
+        margin = ring_margin("ptap") + RING_TAP
+        origin = ((inside.left - RING_CLEAR - margin) // tech.GRID * tech.GRID,
+                  (inside.bottom - RING_CLEAR - margin) // tech.GRID * tech.GRID)
+        self.sketch.place(ring, kdb.Trans(*origin))
+        # the left ground strap reaches down onto the ring
+        vss_left = self.straps[0]
+        ring_top_of_bottom = origin[1] + margin
+        self.wiring.rect("met2", vss_left - M2_STRAP // 2, ring_top_of_bottom - RING_TAP // 2, vss_left + M2_STRAP // 2, 0)
+        self.wiring.via1(vss_left, ring_top_of_bottom - RING_TAP // 2, pad=False)
+
+        for net, (metal, piece) in self.labels.items():
+            self.sketch.port(net, metal, piece)
+        frame = kdb.Box(origin[0], origin[1], origin[0] + ring.width, origin[1] + ring.height)
+        ports = netlist.block_ports(geometry)
+        missing = [port for port in ports if port not in self.labels]
+        if missing:
+            raise MacroError(f"{geometry.name}: no label for {', '.join(missing)}")
+        drawn = self.sketch.realise(self.layout, geometry.name, frame, "", labels=True)
+        return drawn
+
+    def sketch_bbox(self, layer):
+        result = kdb.Box()
+        for name, piece in self.sketch.shapes:
+            if name == layer:
+                result += piece
+        for child, trans in self.sketch.children:
+            layout = child.cell.layout()
+            index = layout.layer(*tech.LAYERS[layer])
+            result += child.cell.dbbox_per_layer(index).to_itype(layout.dbu).transformed(trans) \
+                if not child.cell.bbox_per_layer(index).empty() else kdb.Box()
+        return result
+
+
+class Decoder:
+    """The decode of a macro alone: a decode column per block over one channel and a periphery row."""
+
+    def __init__(self, geometry, layout):
+        self.geometry, self.layout = geometry, layout
+        self.sketch = Sketch(layout)
+        self.wiring = Wiring(self.sketch)
+        self.cells = parts(layout, geometry)
+        self.labels = {}
+
+    def label(self, net, metal, piece):
+        self.labels.setdefault(net, (metal, piece))
+
+    def periphery(self):
+        """Predecoders, select buffers and block enables; a taller predecoder stands last, a gap before it."""
+        cells, split = self.cells, self.geometry.split
+        row = Row(self.sketch, 0, 0)
+        short = [drawn for drawn in cells.predecoders if drawn.height == GATE_ROW]
+        tall = [drawn for drawn in cells.predecoders if drawn.height != GATE_ROW]
+        self.predecoders = {}
+        for drawn in short:
+            self.predecoders[cells.predecoders.index(drawn)] = row.add(drawn)
+        self.selects = [row.add(cells.selbuf) for _ in range(split.mux_bits + split.block_bits)]
+        self.enables = [row.add(cells.enable) for _ in range(split.blocks)]
+        self.short_right = row.x
+        for drawn in tall:
+            self.predecoders[cells.predecoders.index(drawn)] = row.add(drawn, gap=TALL_GAP)
+        self.row_right = row.x
+        self.row_top = max(drawn.height for drawn in cells.predecoders + [cells.enable])
+        return row
+
+    def bottom_pins(self, top, avoid):
+        geometry, split = self.geometry, self.geometry.split
+        wanted = []
+        for g, (drawn, trans) in sorted(self.predecoders.items()):
+            for w in range(2 ** len(geometry.groups()[g])):
+                wanted.append((f"G{g}P{w}", drawn, trans, f"P{w}"))
+        for n, (drawn, trans) in enumerate(self.selects[split.mux_bits:]):
+            wanted += [(f"BS{n}", drawn, trans, "S"), (f"BS{n}B", drawn, trans, "SB")]
+        for block, (drawn, trans) in enumerate(self.enables):
+            lines = netlist.block_lines(geometry, block)
+            for port, net in zip(("BA", "BB"), lines):
+                if net != "VDD":
+                    wanted.append((net, drawn, trans, port))
+            wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"),
+                       (f"BCLK{block}", drawn, trans, "BCLK")]
+        pins, taken = [], []
+        for net, drawn, trans, port in wanted:
+            x = riser(self.wiring, drawn, trans, port, top, avoid=taken + avoid)
+            taken.append(x)
+            pins.append(Pin(net, x, "bottom"))
+        return pins
+
+    def draw(self):
+        geometry, wiring, cells = self.geometry, self.wiring, self.cells
+        split = geometry.split
+        if split.block_bits > 2:
+            raise MacroError(f"{geometry.name}: the decoder tiler takes up to four blocks")
+        self.periphery()
+        for block, (drawn, trans) in enumerate(self.enables):
+            for port, net in zip(("BA", "BB"), netlist.block_lines(geometry, block)):
+                if net == "VDD":
+                    _, pad = placed_box(drawn, trans, port)
+                    x = pad.center().x
+                    wiring.via1(x, pad.center().y, pad=False)
+                    wiring.vertical("met2", x, pad.center().y, GATE_ROW, M2_WIRE)
+                    wiring.via1(x, GATE_ROW, pad=False)
+        self.join_tall()
+
+        # decode columns side by side, the first one's straps left of the row
+        probe = DecodeColumn(self.sketch, geometry, cells, 0, 0, 0)
+        width = probe.right - probe.trunk_left
+        columns = [DecodeColumn(self.sketch, geometry, cells, -2000 - width + n * (width + 2000), 0, n)
+                   for n in range(split.blocks)]
+        self.straps = list(columns[0].straps)
+
+        channel_bottom = self.row_top + 145 + 300
+        bottom = self.bottom_pins(channel_bottom, self.straps)
+        top_pins = []
+        for column in columns:
+            for k in range(4):
+                x = column.slots_left + k * cells.slot
+                top_pins.append(Pin(f"G0P{k}", x + A_RISER, "top"))
+                top_pins.append(Pin(f"BCLK{column.block}", x + cells.rowdec.width
+                                    + cells.driver.ports["CLK"][0][1].center().x, "top"))
+            top_pins += [Pin(f"G1P{g}", column.trunk_x(g), "top") for g in range(column.trunks)]
+        channel = Channel(bottom + top_pins, straps=self.straps)
+        channel.assign()
+        channel_top = channel.draw(wiring, channel_bottom)
+
+        base = channel_top + 1500
+        for column in columns:
+            column.base = base
+            column.draw()
+            column.lines_down(channel_top)
+        top = base + columns[0].rows * GATE_ROW
+        # rails across the gaps between columns
+        for before, after in zip(columns, columns[1:]):
+            for g in range(before.rows + 1):
+                y = base + g * GATE_ROW
+                wiring.rect("met1", before.right - 100, y - 145, after.trunk_left + 100, y + 145)
+        self.supplies(columns[0], top)
+        self.finish(columns)
+        return self.realise()
+
+    def join_tall(self):
+        """The taller predecoder's supply rail meets the row's through metal 2; the ground rails share a height."""
+        if self.row_right == self.short_right:
+            return
+        wiring = self.wiring
+        tall_left = self.short_right + TALL_GAP
+        wiring.rect("met1", self.short_right - 100, -145, tall_left + 100, 145)
+        low, high = self.short_right - 400, tall_left + 600
+        wiring.via1(low, GATE_ROW, pad=False)
+        wiring.via1(high, self.row_top, pad=False)
+        wiring.vertical("met2", low, GATE_ROW, self.row_top, LANDING[1])
+        wiring.horizontal("met2", self.row_top, low, high, LANDING[1])
+
+    def supplies(self, column, top):
+        wiring = self.wiring
+        vss, vdd = self.straps
+        for x in (vss, vdd):
+            wiring.rect("met2", x - M2_STRAP // 2, -145, x + M2_STRAP // 2, top + 145)
+        for y in (0, GATE_ROW):
+            wiring.rect("met1", vss - M2_STRAP, y - 145, 0, y + 145)
+        wiring.via1(vss, 0, pad=False)
+        wiring.via1(vdd, GATE_ROW, pad=False)
+
+    def finish(self, columns):
+        geometry, split = self.geometry, self.geometry.split
+        groups = geometry.groups()
+        for g, (drawn, trans) in sorted(self.predecoders.items()):
+            for m, bit in enumerate(groups[g]):
+                self.label(f"A{bit}", *placed_box(drawn, trans, f"A{m}"))
+        names = [f"CS{n}" for n in range(split.mux_bits)] + [f"BS{n}" for n in range(split.block_bits)]
+        for n, ((drawn, trans), name) in enumerate(zip(self.selects, names)):
+            self.label(f"A{split.row_bits + n}", *placed_box(drawn, trans, "A"))
+            self.label(name, *placed_box(drawn, trans, "S"))
+            self.label(f"{name}B", *placed_box(drawn, trans, "SB"))
+        for block, (drawn, trans) in enumerate(self.enables):
+            self.label(f"PCB{block}", *placed_box(drawn, trans, "PCB"))
+            for port in ("CLK", "CLKB", "ENL"):
+                self.label(port, *placed_box(drawn, trans, port))
+        for column in columns:
+            for row, (track, _) in column.wordlines.items():
+                self.label(f"WL{column.block}_{row}", "met2",
+                           box(column.right - 600, track - M2_WIRE // 2, column.right, track + M2_WIRE // 2))
+        vss, vdd = self.straps
+        self.label("VSS", "met2", kdb.Box(vss - M2_STRAP // 2, 300, vss + M2_STRAP // 2, 900))
+        self.label("VDD", "met2", kdb.Box(vdd - M2_STRAP // 2, GATE_ROW + 300, vdd + M2_STRAP // 2, GATE_ROW + 900))
+
+    def realise(self):
+        geometry = self.geometry
+        frame = ring_round(self)
+        ports = netlist.decoder_ports(geometry)
+        missing = [port for port in ports if port not in self.labels]
+        if missing:
+            raise MacroError(f"{geometry.decoder}: no label for {', '.join(missing)}")
+        for net, (metal, piece) in self.labels.items():
+            self.sketch.port(net, metal, piece)
+        return self.sketch.realise(self.layout, geometry.decoder, frame, "", labels=True)
+
+
+def ring_round(owner):
+    """A p-tap ring round everything drawn, tied to the left ground strap; returns the frame."""
+    inside = kdb.Box()
+    for layer in ("nwell", "diff", "tap", "met1", "met2", "met3", "poly", "nsdm", "psdm"):
+        inside += sketch_bbox(owner.sketch, layer)
+    ring = guard_ring(owner.layout, "ptap", tech.snap_up(inside.width() + 2 * RING_CLEAR),
+                      tech.snap_up(inside.height() + 2 * RING_CLEAR))
+    margin = ring_margin("ptap") + RING_TAP
+    origin = ((inside.left - RING_CLEAR - margin) // tech.GRID * tech.GRID,
+              (inside.bottom - RING_CLEAR - margin) // tech.GRID * tech.GRID)
+    owner.sketch.place(ring, kdb.Trans(*origin))
+    vss = owner.straps[0]
+    side = origin[1] + margin - RING_TAP // 2
+    owner.wiring.rect("met2", vss - M2_STRAP // 2, side, vss + M2_STRAP // 2, 0)
+    owner.wiring.via1(vss, side, pad=False)
+    return kdb.Box(origin[0], origin[1], origin[0] + ring.width, origin[1] + ring.height)
+
+
+def sketch_bbox(sketch, layer):
+    result = kdb.Box()
+    for name, piece in sketch.shapes:
+        if name == layer:
+            result += piece
+    for child, trans in sketch.children:
+        layout = child.cell.layout()
+        index = layout.layer(*tech.LAYERS[layer])
+        if not child.cell.bbox_per_layer(index).empty():
+            result += child.cell.bbox_per_layer(index).transformed(trans)
+    return result
+
+
+def write(drawn, layout, out):
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.select_cell(drawn.cell.cell_index())
+    layout.write(str(out / "gds" / f"{drawn.name}.gds"), options)
+    print(f"{drawn.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("geometry", nargs="+", type=Path)
+    parser.add_argument("--out", default=ROOT / "build", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        for path in args.geometry:
+            geometry = netlist.load(path)
+            layout = new_layout()
+            if geometry.decoder != f"{geometry.name}_decoder":
+                write(Decoder(geometry, layout).draw(), layout, args.out)
+                layout = new_layout()
+            if geometry.split.blocks == 1:
+                write(Block(geometry, layout).draw(), layout, args.out)
+    except (MacroError, netlist.NetlistError, tech.TechError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,7 +23,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_predec` | `cells/rom_predec.spice` (hand-written) | 2-to-4 predecoder; true and inverted inputs reach the NAND gates on metal 3 |
 | `rom_rowdec` | `cells/rom_rowdec.spice` (hand-written) | NAND3 and inverter, the AND of one line from each predecode group |
 | `rom_rowdec2` | `cells/rom_rowdec2.spice` (hand-written) | NAND2 and inverter, the row decoder for two predecode groups |
-| `rom_predec3` | `cells/rom_predec3.spice` (hand-written) | 3-to-8 predecoder with a hand-written schematic only. It is not drawn, because no signed-off geometry uses it. |
+| `rom_predec3` | `cells/rom_predec3.spice` (hand-written) | 3-to-8 predecoder, a gate row six bit rows (4.14 um) high, because its six true and inverted inputs need six metal 3 tracks |
 | `rom_wldrv` | `cells/rom_wldrv.spice` (hand-written) | small NAND2 of X and the block clock, then a four-finger inverter; WL is active high |
 | `rom_precharge` | `cells/rom_precharge.spice` (hand-written) | four columns of ten 0.42 um by 0.35 um pfet fingers stacked along each bitline, over an n-well tap strip |
 | `rom_selbuf` | `cells/rom_selbuf.spice` (hand-written) | select buffer of one address bit in a gate row, a two-finger inverter from A to SB and another from SB to S |
@@ -31,7 +31,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
 | `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low; gives the latched enable ENL, CLKB and the master enable MEN = CLK and ENL |
 | `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
-| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
+| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, a weak keeper (W = 0.48 um, L = 2 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
 The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
@@ -52,9 +52,9 @@ A geometry file in `rom/` names the contents, the split `M`, the block count `B`
 
 The last block, its last row and its last column are the farthest from the periphery, so the layouts place the precharge and multiplexers at the row-0 end of the bitlines and the drivers at the column-0 end of the wordlines. The critical path `rom256x8_path` keeps the whole periphery of `rom256x8` but only two lines of bits in the farthest block: its last row, contacted in every column, and its last column, contacted in every row but the second last. It reads a 0 at address 255 and a 1 at address 254, and brings out that column's bitline as `BL_TP` and its sense node as `SENSE_TP`.
 
-The decoder check, `python3 -m goarom.checks.decoder GEOMETRY...` (`make checks`), solves one operating point per address at tt, 27 C on the decoder schematic. It requires exactly one wordline above 90% of `VDD`, the one that the address map gives, every other wordline below 10%, one conducting path through each column and block multiplexer, and a distinct (block, wordline, mux path) for every address, and fails naming each address that breaks a rule. Today it runs on the schematics of `rom_decoder` and `rom16x16_decoder`; it moves to the extracted `rom_decoder` with its layout.
+The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build/gds]` (`make checks`), solves one operating point per address at tt, 27 C. It requires exactly one wordline above 90% of `VDD`, the one that the address map gives, every other wordline below 10%, one conducting path through each column and block multiplexer, and a distinct (block, wordline, mux path) for every address, and fails naming each address that breaks a rule. With `--layout` it runs on the devices that Magic extracts from the built GDS of the decoder (`goarom/checks/extract.py`), named by the top cell's labels alone, so that it judges a layout that does not match its schematic too; `make checks` runs it so on `rom_decoder`. Without it, it runs on the schematic, as the unit tests do. The 16x16 block has no decoder cell of its own, and the `pattern` bench reads every address of its layout.
 
-The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. The rom16x16 layout is not drawn yet, so signoff cannot run the bench on it; its figures on the schematic are in the report "Pattern bench on the 16x16 schematic".
+The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults.
 
 The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
 
@@ -73,13 +73,39 @@ No point of the search comes near the stretch row of standby at ff 85 C: the bes
 
 `python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. Times `VDD` squared, plus the standby current over the period, it gives 0.978 pJ for the chosen point, 25.8% under the simulated 1.318 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
 
-The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry. Today these are `prim_ring_p` with a p-tap ring and `prim_ring_n` with an n-tap ring. The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
+The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry: `prim_ring_p` and `rom_decoder` with a p-tap ring, `prim_ring_n` with an n-tap ring, and `rom16x16` with a p-tap ring and an n-tap ring around the wells of its precharge columns (`rom_precharge_col_f10`). The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
 The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
 
 Besides the locked rows, `signoff/rom256x8.toml` holds the row `enable_change_errors`: the bench `benches/enable.sp` changes `EN` while `CLK` is high and counts the reads and wordline clocks that go wrong, at every corner.
 
 The plan of the whole macro, the cells still to come and the open items are listed in `signoff/pending`.
+
+## Block layout
+
+`python3 -m goarom.rom.macro GEOMETRY...` (part of `make`) draws each block from its geometry file into `build/gds/`: `rom16x16` from `rom/rom16x16.toml`, and `rom_decoder`, the decode of `rom256x8` alone, from `rom/rom256x8.toml`. The four blocks of `rom256x8` and its critical path are not drawn yet. The tiler takes the rows, columns, split and device sizes from the geometry, and refuses a block of more than one block or a split other than 2 (the only split that a signed-off geometry uses).
+
+The block stands on one periphery row of gate cells (predecoders, select buffers, block enable and control), with a routing channel above it. Over the channel stand, from left to right:
+
+| group | layout |
+|---|---|
+| decode column | four row decoders with their drivers abreast in each gate row of four bit rows, slot k of row g driving wordline 4g + k. The first predecode line of a slot and its block clock run down the column on metal 3, the second predecode line of a row is a metal 2 track from a trunk of metal 3 lines on the left, and each wordline leaves on a metal 2 track of its own. Gate rows alternate in mirror, and their rails reach two metal 2 supply straps left of the trunk. |
+| wordline steps | each wordline track steps on metal 2 to the height of its poly contact pad; the order of the steps is searched so that no two runs come within the metal 2 spacing. |
+| array | bit cells in groups of `M` columns at the multiplexer pitch of 2.05 um, with a ground strap column of 0.67 um between groups, poly contact pads at the left, a substrate tap strip with a metal 1 rail above and one with a local interconnect rail below, so that the bitlines pass on metal 1. |
+| precharge | a column of ten pfet fingers under every bitline, the gates joined across the gaps and to a poly contact on the left, the sources fed from a metal 2 rail below the columns, all inside an n-tap ring of local interconnect that the bitlines cross on metal 1. |
+| column multiplexers | `rom_colmux2` cells a poly space apart, the well, implants and rails filled across the gaps; the selects run on metal 3 and metal 2 to the right, the precharge gate on metal 2 to the left. |
+| sense stack | eight `rom_sense` rows, output bit 0 lowest, in pairs that share a supply rail; each sense node leaves on a metal 3 line of its own left of the stack, and the master enable and inverted clock run down the stack on metal 2. |
+
+The channel carries every net between the row and what stands above it on horizontal metal 3 tracks, with metal 2 risers. A net whose riser comes down from above over one that rises from below takes a higher track, and a cycle is an error. The sense nodes float high while a neighbouring sense line falls on a 0, so no two of them take neighbouring tracks, and their lines beside the stack stand three tracks apart. A closed p-tap ring with a metal 1 band encloses the whole block. Pins are labelled on metal in the top cell: the address bits on the predecoders' metal 3 tracks and the select buffer's pad, `CLK` and `EN` on the control, `Q` on the sense outputs, `VDD` and `VSS` on the left straps. `rom_decoder` uses the same decode column, once for each block, over one channel and one periphery row; its taller 3-to-8 predecoder stands at the end of the row, 2 um apart, its supply rail joined through metal 2.
+
+| block | size | area | signoff |
+|---|---|---|---|
+| `rom16x16` | 118.115 x 45.405 um | 5363 um2 | drc, lvs, pex (with resistance) |
+| `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
+
+The 256 bit cells of `rom16x16` take 122 um2 of its area; the decode column is 45 um wide, and the periphery row and channel 11 um high.
+
+`python3 -m goarom.rom.dump GEOMETRY GDS [--check]` reads the contents back from the drain contacts of a built layout. It takes a 420 nm by 1110 nm diffusion crossed by exactly two horizontal gates, with one source contact between them, as a bit pair, reads a contacted drain as 0, sorts the pairs into blocks of the geometry's rows and columns, and fails on any other contact in a pair, an incomplete grid or a layout with no bit pairs. With `--check` it fails, naming the first differing word and bit, unless the contents equal the geometry's; `make checks` runs it on `rom16x16`.
 
 ## Use
 
@@ -93,6 +119,9 @@ The cell benches in `benches/cells` run on the netlists that `signoff extract` w
 | `deleted_ring` | the call that places the guard ring of the ringed primitive samples is deleted | the guard-ring enclosure check, with "ring missing" |
 | `device_outside_ring` | a second copy of each ringed sample's device is placed just outside its intact ring | the guard-ring enclosure check, with "outside the ring" |
 | `cut_spacing` | the contacts across a finger of `prim_nfet` are stacked 40 nm closer than their pitch | `drc:prim_nfet`, which signoff cannot credit yet (its pending row gives the reason) |
+| `missing_contact_lvs`, `missing_contact_read` | the stored 0 of `rom16x16` at row 5, column 0 (word 5, `Q7`) is drawn without its drain contact | `lvs:rom16x16`, and `spec:pattern_errors_tt` |
+| `wordline_short_lvs`, `wordline_short_read` | wordlines 4 and 5 of `rom16x16`, whose words differ, are joined by metal 1 between their contact pads | `lvs:rom16x16`, and `spec:pattern_errors_tt` |
+| `tied_predecoder` | the predecoder outputs G1P0 and G1P1 of `rom_decoder` are routed on one channel track | the decoder check on the layout, naming wordline WL0_0 of address 0 |
 
 ## Sign-off
 
