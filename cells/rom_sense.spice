@@ -3,7 +3,7 @@
 * SN is pulled to VDD whenever MEN is low: every low phase and all of standby
 XPRE SN MEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 * a weak keeper holds SN high while the sense output is low
-XKEEP SN SO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=2
+XKEEP SN SO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=1
 XN0 SO SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XP0 SO SN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 * master: nand latch open while MEN is high

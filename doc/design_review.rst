@@ -186,7 +186,7 @@ The first runs of the ``pattern`` bench on the extracted ``rom16x16`` read wrong
    * - 26
      - With ``MEN`` high the sense node of a 1 is held only by the pass nfet of its multiplexer, which clamps it at ``VDD`` minus a threshold, close to the 672 mV trip point of the sense inverter. In the first floorplan the eight sense cells stood in the periphery row and their sense-node lines ran side by side: 31 of the 32 words read wrong at tt 27 C, where ``CLKB`` also rose in about 2.5 ns on its 240 um line. With the sense cells stacked beside the array, 15 words still read wrong, each a 1 read as 0. The sense node of output bit 2 had 6.3 fF of its 9.1 fF of wiring to other sense nodes, and fell from 1.2 V to 0.60 V when its neighbours fell on a 0. The run folders of these three runs were not kept.
      - high
-     - The sense cells are stacked beside the array, so that the control lines stay short. The sense-node lines never take neighbouring channel tracks and stand three tracks apart beside the stack. ``rom_sense`` holds its sense node with a weak keeper, a pfet of W = 0.48 um and L = 2 um gated by the sense output, so that a node left high is held at ``VDD``.
+     - The sense cells are stacked beside the array, so that the control lines stay short. The sense-node lines never take neighbouring channel tracks and stand three tracks apart beside the stack. ``rom_sense`` holds its sense node with a weak keeper, a pfet of W = 0.48 um and L = 1 um gated by the sense output, so that a node left high is held at ``VDD``. The keeper's gate loads the sense inverter, so its length was chosen by the optimiser's re-simulation of the chosen point: the access time there rose by 5.43% with L = 2 um and by 9.41% with L = 4 um, over the 5% that the re-simulation allows, and by 4.27% with L = 1 um, with the energy 0.34% higher.
      - The ``pattern`` bench on the extracted ``rom16x16`` at all 15 corners (row ``pattern_errors``), and the ``margin`` bench of the critical path when it is built. The report "Pattern bench on the 16x16 layout" gives the coupling of each sense node.
    * - 27
      - On the extracted ``rom16x16`` at tt 27 C, in the first 12 ns of the pattern deck, wordline 0 crossed half the supply 1.27 ns after ``CLK`` and the precharge clock ``PCB`` only 1.71 ns after it, and ``PCB`` was at 0.32 V when the wordline reached 1.1 V. So the contacted cells of the selected row draw current against the precharge for about 0.4 ns at every rising edge. This is finding 20 again, with the wiring of ``PCB`` and ``CLKB`` added. The reads are right, but the energy and the access time pay for it.

@@ -70,3 +70,12 @@ def test_missing_kit_fails(selbuf, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(extract.ExtractError, match="PDK_ROOT"):
         extract.extract(path, "rom_selbuf", ["A"], tmp_path / "work")
+
+
+def test_decoder_check_without_a_layout_fails(tmp_path, capsys):
+    from goarom.checks import decoder
+    from goarom.rom import netlist
+
+    geometry = netlist.ROOT / "rom" / "rom256x8.toml"
+    assert decoder.main([str(geometry), "--layout", str(tmp_path), "--work", str(tmp_path / "work")]) == 1
+    assert "no layout" in capsys.readouterr().out

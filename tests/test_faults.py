@@ -59,8 +59,8 @@ def test_cut_spacing_moves_contacts_of_prim_nfet(tmp_path):
                                          ("device_outside_ring.patch", "outside the ring")])
 def test_ring_faults_fail_the_ring_check(tmp_path, patch, says):
     out = built(tmp_path, ["prim_ring_n", "prim_ring_p"], patch)
-    done = subprocess.run([sys.executable, "-m", "goarom.checks.rings", "--gds", "out/gds"], cwd=tmp_path,
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "goarom.checks.rings", "prim_ring_n", "prim_ring_p", "--gds", "out/gds"],
+                          cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 1
     failed = [line for line in done.stdout.splitlines() if line.startswith("FAIL")]
     assert {line.split(":")[0] for line in failed} == {"FAIL prim_ring_n", "FAIL prim_ring_p"}

@@ -124,3 +124,9 @@ def test_jog_order_fails_when_runs_cannot_part():
     nets = [(500, 500, 5000), (560, 560, 5540)]
     with pytest.raises(macro.MacroError, match="jogs"):
         macro.jog_order(nets, [1000, 1500], 0)
+
+
+def test_net_of_one_pin_fails():
+    channel = macro.Channel(pins(("A", 0, "bottom"), ("A", 2000, "top"), ("B", 9000, "bottom")))
+    with pytest.raises(macro.MacroError, match="single pin"):
+        channel.assign()

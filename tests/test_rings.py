@@ -80,7 +80,23 @@ def test_device_in_its_ring_passes(tmp_path, kind, needs):
 
 def test_built_samples_pass(tmp_path):
     build(["prim_ring_n", "prim_ring_p"], tmp_path)
-    assert rings.main(["--gds", str(tmp_path / "gds")]) == 0
+    assert rings.main(["prim_ring_n", "prim_ring_p", "--gds", str(tmp_path / "gds")]) == 0
+
+
+def test_block_without_its_precharge_ring_fails(tmp_path):
+    from goarom.primitives.draw import new_layout
+    from goarom.rom import macro, netlist
+
+    geometry = netlist.load(netlist.ROOT / "rom" / "rom16x16.toml")
+    layout = new_layout()
+    block = macro.Block(geometry, layout)
+    drawn = block.draw()
+    rings_placed = [inst for inst in drawn.cell.each_inst() if layout.cell(inst.cell_index).name.startswith("ring_ntap")]
+    assert len(rings_placed) == 1
+    rings_placed[0].delete()
+    macro.write(drawn, layout, tmp_path)
+    problems = rings.check_cell(tmp_path / "gds", "rom16x16")
+    assert problems and all("n-tap ring" in line for line in problems)
 
 
 @pytest.mark.parametrize("kind, needs", [("ptap", P_RING), ("ntap", N_RING)])
@@ -298,5 +314,6 @@ def test_command_fails_on_a_named_cell_off_the_list(tmp_path, capsys):
     assert "FAIL prim_nfet: not on the list of ringed cells" in capsys.readouterr().out
 
 
-def test_the_list_holds_the_ringed_samples():
-    assert rings.RINGED == {"prim_ring_p": (Need("ptap"),), "prim_ring_n": (Need("ntap"),)}
+def test_the_list_holds_the_ringed_cells():
+    assert rings.RINGED == {"prim_ring_p": (Need("ptap"),), "prim_ring_n": (Need("ntap"),), "rom_decoder": (Need("ptap"),),
+                            "rom16x16": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10"))}

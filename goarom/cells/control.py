@@ -5,7 +5,7 @@ import math
 from goarom import tech
 from goarom.cells.logic import Gate, Stage, gate_row, inverter, nand
 
-KEEPER_LENGTH = 2000
+KEEPER_LENGTH = 1000
 
 
 def ctrl(layout, name="rom_ctrl"):

@@ -56,7 +56,7 @@ def flatten(gds, cell, out):
     layout.write(str(out))
 
 
-def extract(gds, cell, ports, folder, timeout=600):
+def extract(gds, cell, ports, folder):
     """A subcircuit of the layout's devices with the given ports, each a labelled net of the top cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -66,11 +66,9 @@ def extract(gds, cell, ports, folder, timeout=600):
     (folder / "extract.tcl").write_text(SCRIPT.format(gds=flat.resolve(), cell=cell, spice=spice.resolve()))
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "extract.tcl"], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
+                              capture_output=True, text=True)
     except FileNotFoundError:
         raise ExtractError("magic is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"Magic took more than {timeout} s to extract {cell}") from None
     log = done.stdout + done.stderr
     (folder / "extract.log").write_text(log)
     if done.returncode or "EXTRACTED" not in log or not spice.is_file():

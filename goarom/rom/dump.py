@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from goarom import tech
+from goarom.checks import open_layout
 from goarom.cells.bitcell import DIFF_TOP, GATE_BOTTOM, GATE_TOP, LENGTH, PITCH_Y, WIDTH
 from goarom.primitives.mos import CONTACT
 from goarom.rom import contents as rom_contents
@@ -37,6 +38,8 @@ def um(x, y):
 
 
 def open_top(gds, cell=None):
+    if cell is not None:
+        return open_layout(gds, cell, DumpError)
     path = Path(gds)
     if not path.is_file():
         raise DumpError(f"no layout {path}")
@@ -45,11 +48,6 @@ def open_top(gds, cell=None):
         layout.read(str(path))
     except RuntimeError as reason:
         raise DumpError(f"unreadable layout {path}: {reason}") from None
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise DumpError(f"{path} holds no cell {cell}")
-        return layout, top
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(top.name for top in tops) or "none"

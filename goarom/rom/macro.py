@@ -135,6 +135,9 @@ class Channel:
     def assign(self):
         self.check_spacing()
         nets = sorted({pin.net for pin in self.pins})
+        lone = [net for net in nets if sum(pin.net == net for pin in self.pins) < 2]
+        if lone:
+            raise MacroError(f"channel net {lone[0]} has a single pin")
         below = {net: set() for net in nets}
         for top in (pin for pin in self.pins if pin.side == "top"):
             for bottom in (pin for pin in self.pins if pin.side == "bottom"):
@@ -189,8 +192,7 @@ class Channel:
         for net, track in self.tracks.items():
             y = self.track_y(bottom, net)
             xs = sorted(pin.x for pin in self.pins if pin.net == net)
-            if len(xs) > 1 or True:
-                wiring.horizontal("met3", y, xs[0], xs[-1], M3_WIRE)
+            wiring.horizontal("met3", y, xs[0], xs[-1], M3_WIRE)
             for pin in self.pins:
                 if pin.net != net:
                     continue
@@ -858,43 +860,15 @@ class Block:
         self.label("VSS", "met2", kdb.Box(vss - M2_STRAP // 2, 300, vss + M2_STRAP // 2, 900))
         self.label("VDD", "met2", kdb.Box(vdd - M2_STRAP // 2, GATE_ROW + 300, vdd + M2_STRAP // 2, GATE_ROW + 900))
 
-        # p ring round the whole block
-        inside = kdb.Box()
-        for layer in ("nwell", "diff", "tap", "met1", "met2", "met3", "poly", "nsdm", "psdm"):
-            inside += self.sketch_bbox(layer)
-        ring = guard_ring(self.layout, "ptap", tech.snap_up(inside.width() + 2 * RING_CLEAR),
-                          tech.snap_up(inside.height() + 2 * RING_CLEAR))
-        margin = ring_margin("ptap") + RING_TAP
-        origin = ((inside.left - RING_CLEAR - margin) // tech.GRID * tech.GRID,
-                  (inside.bottom - RING_CLEAR - margin) // tech.GRID * tech.GRID)
-        self.sketch.place(ring, kdb.Trans(*origin))
-        # the left ground strap reaches down onto the ring
-        vss_left = self.straps[0]
-        ring_top_of_bottom = origin[1] + margin
-        self.wiring.rect("met2", vss_left - M2_STRAP // 2, ring_top_of_bottom - RING_TAP // 2, vss_left + M2_STRAP // 2, 0)
-        self.wiring.via1(vss_left, ring_top_of_bottom - RING_TAP // 2, pad=False)
-
+        frame = ring_round(self)
         for net, (metal, piece) in self.labels.items():
             self.sketch.port(net, metal, piece)
-        frame = kdb.Box(origin[0], origin[1], origin[0] + ring.width, origin[1] + ring.height)
         ports = netlist.block_ports(geometry)
         missing = [port for port in ports if port not in self.labels]
         if missing:
             raise MacroError(f"{geometry.name}: no label for {', '.join(missing)}")
         drawn = self.sketch.realise(self.layout, geometry.name, frame, "", labels=True)
         return drawn
-
-    def sketch_bbox(self, layer):
-        result = kdb.Box()
-        for name, piece in self.sketch.shapes:
-            if name == layer:
-                result += piece
-        for child, trans in self.sketch.children:
-            layout = child.cell.layout()
-            index = layout.layer(*tech.LAYERS[layer])
-            result += child.cell.dbbox_per_layer(index).to_itype(layout.dbu).transformed(trans) \
-                if not child.cell.bbox_per_layer(index).empty() else kdb.Box()
-        return result
 
 
 class Decoder:

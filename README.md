@@ -31,7 +31,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
 | `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low; gives the latched enable ENL, CLKB and the master enable MEN = CLK and ENL |
 | `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
-| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, a weak keeper (W = 0.48 um, L = 2 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
+| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, a weak keeper (W = 0.48 um, L = 1 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
 The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
@@ -54,7 +54,7 @@ The last block, its last row and its last column are the farthest from the perip
 
 The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build/gds]` (`make checks`), solves one operating point per address at tt, 27 C. It requires exactly one wordline above 90% of `VDD`, the one that the address map gives, every other wordline below 10%, one conducting path through each column and block multiplexer, and a distinct (block, wordline, mux path) for every address, and fails naming each address that breaks a rule. With `--layout` it runs on the devices that Magic extracts from the built GDS of the decoder (`goarom/checks/extract.py`), named by the top cell's labels alone, so that it judges a layout that does not match its schematic too; `make checks` runs it so on `rom_decoder`. Without it, it runs on the schematic, as the unit tests do. The 16x16 block has no decoder cell of its own, and the `pattern` bench reads every address of its layout.
 
-The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults.
+The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults. Its `tran` step is 1 ns, which read the same words as a 100 ps step, and a run on the netlist extracted with resistance takes five to six CPU minutes (report "Pattern bench on the 16x16 layout").
 
 The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
 
@@ -100,10 +100,10 @@ The channel carries every net between the row and what stands above it on horizo
 
 | block | size | area | signoff |
 |---|---|---|---|
-| `rom16x16` | 118.115 x 45.405 um | 5363 um2 | drc, lvs, pex (with resistance) |
+| `rom16x16` | 117.115 x 45.405 um | 5318 um2 | drc, lvs, pex (with resistance) |
 | `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
 
-The 256 bit cells of `rom16x16` take 122 um2 of its area; the decode column is 45 um wide, and the periphery row and channel 11 um high.
+The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
 
 `python3 -m goarom.rom.dump GEOMETRY GDS [--check]` reads the contents back from the drain contacts of a built layout. It takes a 420 nm by 1110 nm diffusion crossed by exactly two horizontal gates, with one source contact between them, as a bit pair, reads a contacted drain as 0, sorts the pairs into blocks of the geometry's rows and columns, and fails on any other contact in a pair, an incomplete grid or a layout with no bit pairs. With `--check` it fails, naming the first differing word and bit, unless the contents equal the geometry's; `make checks` runs it on `rom16x16`.
 
@@ -127,7 +127,9 @@ The cell benches in `benches/cells` run on the netlists that `signoff extract` w
 
 The project needs the `signoff` command, which must be on the PATH; it is installed on the design machine and is not part of this repository. `make signoff` runs `signoff run signoff/rom256x8.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is covered by a row of `signoff/pending`, and nothing under such a row is signed off.
 
-The configuration sets ngspice's KLU solver for every simulation that signoff runs (`[spice] options`), and the pattern bench and the optimiser's decks set it in the deck for the project's own runs too. On the pattern bench of the 16x16 schematic at tt 27 C (`signoff sim ... pattern --schematic`) it cut the CPU time from 94 s to 57 s with the same reads. The decoder check keeps the default solver, because with KLU the first operating point of the 16x16 decoder failed dynamic gmin stepping.
+The configuration sets ngspice's KLU solver for every simulation that signoff runs (`[spice] options`), and the pattern bench and the optimiser's decks set it in the deck for the project's own runs too. On the pattern bench of the 16x16 schematic at tt 27 C (`signoff sim ... pattern --schematic`) it cut the CPU time from 94 s to 57 s with the same reads. The decoder check keeps the default solver, because with KLU the first operating point of the 16x16 decoder schematic failed dynamic gmin stepping. On the devices extracted from the `rom_decoder` layout KLU was tried again: the sweep started dynamic gmin stepping at every point and it failed at address 112, while the default solver passed all 256 addresses in 230 s.
+
+The pattern bench on the 16x16 layout dominates the sign-off's cost. A whole `signoff run` on an eight-core machine on 2026-12-25 took 23.5 minutes of wall time and 122 CPU minutes: the 15 pattern runs about 83 CPU minutes, the faults 7 minutes of wall time (two of them read the pattern at tt 27 C, and `tied_predecoder` runs the decoder check). On the two cores of CI that is about an hour for signoff alone, so `.ci/run` exceeds its 60-minute budget; the levers used are KLU, the 1 ns `tran` step, tap contacts every 1.36 um, and the unit tests on both cores (`make test` runs pytest-xdist with `TEST_WORKERS`, 2 by default).
 
 ## Requirements
 
