@@ -407,8 +407,3 @@ def nand(name, nets, output, level="low", p_lengths=None):
     n_nets = ["VSS"] + [None] * (count - 1) + [output]
     p_nets = ["VDD" if n % 2 == count % 2 else output for n in range(count + 1)]
     return Stage(name, gates, n_nets, p_nets, output)
-
-
-def pull_up(name, net, output, p_length=P_LENGTH, pad="left", level="low"):
-    """A lone pfet from the supply to output, gated by net."""
-    return Stage(name, [Gate(net, pad, level, p_length)], None, ["VDD", output], output)

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from goarom import tech
-from goarom.checks import open_layout
+from goarom.checks import open_layout, read_layout
 from goarom.cells.bitcell import DIFF_TOP, GATE_BOTTOM, GATE_TOP, LENGTH, PITCH_Y, WIDTH
 from goarom.primitives.mos import CONTACT
 from goarom.rom import contents as rom_contents
@@ -41,13 +41,7 @@ def open_top(gds, cell=None):
     if cell is not None:
         return open_layout(gds, cell, DumpError)
     path = Path(gds)
-    if not path.is_file():
-        raise DumpError(f"no layout {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as reason:
-        raise DumpError(f"unreadable layout {path}: {reason}") from None
+    layout = read_layout(path, DumpError)
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(top.name for top in tops) or "none"
