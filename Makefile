@@ -35,6 +35,7 @@ checks:
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 	$(PYTHON) -m goarom.checks.decoder rom/rom256x8.toml --layout build/gds
 	$(PYTHON) -m goarom.rom.dump rom/rom16x16.toml build/gds/rom16x16.gds --check
+	$(PYTHON) -m goarom.rom.dump rom/rom256x8.toml build/gds/rom256x8.gds --check
 	$(PYTHON) -m goarom.opt.resim
 	$(PYTHON) -m goarom.opt.hand
 

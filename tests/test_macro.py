@@ -58,7 +58,84 @@ def test_decoder_labels_every_port(tmp_path):
 def test_several_blocks_are_refused():
     geometry = netlist.load(ROOT / "rom" / "rom256x8.toml")
     with pytest.raises(macro.MacroError, match="one block"):
-        macro.Block(geometry, new_layout())
+        macro.Block(geometry, new_layout()).draw()
+
+
+def test_macro_of_one_block_is_refused():
+    geometry = netlist.load(ROOT / "rom" / "rom16x16.toml")
+    with pytest.raises(macro.MacroError, match="four blocks"):
+        macro.Macro(geometry, new_layout())
+
+
+@pytest.fixture(scope="module")
+def macros(tmp_path_factory):
+    geometry = netlist.load(ROOT / "rom" / "rom256x8.toml")
+    folder = tmp_path_factory.mktemp("macro")
+    drawn = {}
+    for path in (False, True):
+        layout = new_layout()
+        tiler = macro.Macro(geometry, layout, path=path)
+        cell = tiler.draw()
+        macro.write(cell, layout, folder)
+        drawn[path] = (layout, cell, tiler)
+    return geometry, drawn, folder / "gds"
+
+
+def test_macro_and_path_label_every_port(macros):
+    geometry, drawn, _ = macros
+    for path, (_, cell, _) in drawn.items():
+        assert labels(cell) == set(netlist.block_ports(geometry, path))
+
+
+def test_macro_reads_back_its_contents(macros):
+    _, _, folder = macros
+    assert dump.main([str(ROOT / "rom" / "rom256x8.toml"), str(folder / "rom256x8.gds"), "--check",
+                      "--out", str(folder / "rom256x8.rom")]) == 0
+
+
+def test_macro_and_path_carry_their_rings(macros):
+    _, _, folder = macros
+    assert rings.check_cell(folder, "rom256x8") == []
+    assert rings.check_cell(folder, "rom256x8_path") == []
+
+
+def instances(drawn, name):
+    layout = drawn.cell.layout()
+    return sum(1 for found in drawn.cell.each_inst() if layout.cell(found.cell_index).name == name)
+
+
+def test_path_keeps_the_cells_of_its_schematic(macros):
+    geometry, drawn, _ = macros
+    text = netlist.block(geometry, path=True)
+    _, cell, _ = drawn[True]
+    for value in (0, 1):
+        assert instances(cell, f"rom_bit{value}") == text.count(f" rom_bit{value}\n")
+    _, whole, _ = drawn[False]
+    assert instances(whole, "rom_bitblank") == 0
+    assert instances(cell, "rom_bitblank") + instances(cell, "rom_bit0") + instances(cell, "rom_bit1") == \
+        geometry.words * geometry.bits
+
+
+def test_path_labels_its_probes_on_the_far_column(macros):
+    geometry, drawn, _ = macros
+    _, cell, tiler = drawn[True]
+    found = {}
+    for index in cell.cell.layout().layer_indexes():
+        for shape in cell.cell.shapes(index).each():
+            if shape.is_text() and shape.text.string in ("SENSE_TP", "BL_TP"):
+                found[shape.text.string] = shape.text.x
+    far_block, far_column, _, _ = geometry.farthest()
+    assert abs(found["BL_TP"] - tiler.sections[far_block].bitlines[far_column]) < 100
+    assert abs(found["SENSE_TP"] - tiler.sense_lines_x[far_column // geometry.split.split]) < 200
+
+
+def test_edge_fill_takes_spans_on_both_edges():
+    sketch = macro.Sketch(new_layout())
+    sketch.rect("nwell", 0, 100, 1000, 400)
+    sketch.rect("nwell", 0, 600, 300, 900)
+    sketch.rect("met1", 700, 600, 1000, 900)
+    drawn = sketch.realise(sketch.layout, "edges", kdb.Box(0, 0, 1000, 1000), "")
+    assert macro.edge_fill(drawn, ("nwell", "met1", "psdm")) == {"nwell": [(100, 400)], "met1": [], "psdm": []}
 
 
 def test_other_split_is_refused():
@@ -130,3 +207,22 @@ def test_net_of_one_pin_fails():
     channel = macro.Channel(pins(("A", 0, "bottom"), ("A", 2000, "top"), ("B", 9000, "bottom")))
     with pytest.raises(macro.MacroError, match="single pin"):
         channel.assign()
+
+
+def test_quiet_nets_of_one_group_keep_a_track_apart():
+    specs = (("A", 0, "bottom"), ("A", 5000, "top"), ("B", 1000, "bottom"), ("B", 6000, "top"))
+    apart = macro.Channel(pins(*specs), quiet={"A": 0, "B": 0})
+    apart.assign()
+    assert abs(apart.tracks["A"] - apart.tracks["B"]) > 1
+    beside = macro.Channel(pins(*specs), quiet={"A": 0, "B": 1})
+    beside.assign()
+    assert abs(beside.tracks["A"] - beside.tracks["B"]) == 1
+
+
+def test_close_risers_of_one_net_share_a_via():
+    layout = new_layout()
+    sketch = macro.Sketch(layout)
+    channel = macro.Channel(pins(("A", 0, "bottom"), ("A", 210, "top")))
+    channel.assign()
+    channel.draw(macro.Wiring(sketch), 0)
+    assert sum(1 for name, _ in sketch.shapes if name == "via2") == 1

@@ -132,10 +132,12 @@ def test_path_keeps_one_row_and_one_column():
     geometry = netlist.load(ROOT / "rom" / "rom256x8.toml")
     text = netlist.cells_of(geometry)[geometry.path]
     zeros, ones = bit_counts(text)
-    # a full row of contacted cells and a column with one open cell, sharing one
+    # a full row of contacted cells and a column with one open cell, sharing one; the open cell's row is
+    # kept whole and open, since it shares its source contacts with the full row
     columns, rows = geometry.columns, geometry.rows
-    assert (zeros, ones) == (columns + rows - 2, 1)
+    assert (zeros, ones) == (columns + rows - 2, columns)
     assert re.search(rf"^XB{rows - 2}_{columns - 1} BL{columns - 1} WL{rows - 2} VSS rom_bit1$", text, re.M)
+    assert re.search(rf"^XB{rows - 2}_0 BL0 WL{rows - 2} VSS rom_bit1$", text, re.M)
     assert re.search(rf"^XB{rows - 1}_0 BL0 WL{rows - 1} VSS rom_bit0$", text, re.M)
     ports = text.split(f".subckt {geometry.path} ")[1].splitlines()[0].split()
     assert ports[-4:] == ["SENSE_TP", "BL_TP", "VDD", "VSS"]
@@ -153,7 +155,7 @@ def test_path_of_every_legal_geometry_has_its_ports():
         geometry = geometry_of(256, 8, split, blocks)
         text = netlist.cells_of(geometry)[geometry.path]
         zeros, ones = bit_counts(text)
-        assert (zeros, ones) == (geometry.columns + geometry.rows - 2, 1)
+        assert (zeros, ones) == (geometry.columns + geometry.rows - 2, geometry.columns)
         assert "BL_TP" in text and "SENSE_TP" in text
 
 

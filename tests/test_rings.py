@@ -316,4 +316,6 @@ def test_command_fails_on_a_named_cell_off_the_list(tmp_path, capsys):
 
 def test_the_list_holds_the_ringed_cells():
     assert rings.RINGED == {"prim_ring_p": (Need("ptap"),), "prim_ring_n": (Need("ntap"),), "rom_decoder": (Need("ptap"),),
-                            "rom16x16": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10"))}
+                            "rom16x16": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10")),
+                            "rom256x8": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10")),
+                            "rom256x8_path": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10"))}

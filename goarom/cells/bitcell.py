@@ -54,6 +54,17 @@ def bit(layout, value):
     return sketch.realise(layout, f"rom_bit{value}", frame, schematic(value))
 
 
+def blank(layout):
+    """A place left empty in a trimmed array: the wordline, source line and bitline run on without a device."""
+    sketch = Sketch()
+    sketch.rect("nsdm", 0, 0, PITCH_X, PITCH_Y)
+    sketch.rect("lvtn", 0, 0, PITCH_X, PITCH_Y)
+    sketch.rect("li", 0, -CONTACT // 2, PITCH_X, CONTACT // 2)
+    sketch.rect("poly", 0, GATE_BOTTOM, PITCH_X, GATE_TOP)
+    sketch.port("BL", "met1", sketch.rect("met1", BITLINE[0], 0, BITLINE[1], PITCH_Y))
+    return sketch.realise(layout, "rom_bitblank", kdb.Box(0, 0, PITCH_X, PITCH_Y), "")
+
+
 def strap(layout, width=STRAP_WIDTH):
     """A column that ties the source lines to a vertical metal 1 ground."""
     sketch = Sketch()

@@ -31,6 +31,8 @@ RINGED = {
     "prim_ring_n": (Need("ntap"),),
     "rom_decoder": (Need("ptap"),),
     "rom16x16": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10")),
+    "rom256x8": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10")),
+    "rom256x8_path": (Need("ptap"), Need("ntap", around="rom_precharge_col_f10")),
 }
 
 NAMES = {"ptap": "p-tap", "ntap": "n-tap"}

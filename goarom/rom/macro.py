@@ -119,7 +119,8 @@ class Channel:
     def __init__(self, pins, straps=(), quiet=()):
         self.pins = pins
         self.straps = list(straps)
-        self.quiet = set(quiet)
+        # quiet nets of one group never lie on neighbouring tracks
+        self.quiet = dict(quiet) if isinstance(quiet, dict) else {net: 0 for net in quiet}
 
     def check_spacing(self):
         for side in ("top", "bottom"):
@@ -169,7 +170,8 @@ class Channel:
                 free = all(span[1] + R["m3.2"] <= left or right + R["m3.2"] <= span[0] for left, right, _ in used[track])
                 # a net that must stay quiet has no such neighbour on the tracks beside its own
                 beside = [item for n in (track - 1, track + 1) if n >= 0 for item in used[n]]
-                clash = net in self.quiet and any(other in self.quiet and left < span[1] and span[0] < right
+                clash = net in self.quiet and any(self.quiet.get(other, -1) == self.quiet[net]
+                                                  and left < span[1] and span[0] < right
                                                   for left, right, other in beside)
                 if free and not clash:
                     break
@@ -193,10 +195,17 @@ class Channel:
             y = self.track_y(bottom, net)
             xs = sorted(pin.x for pin in self.pins if pin.net == net)
             wiring.horizontal("met3", y, xs[0], xs[-1], M3_WIRE)
+            vias = []
             for pin in self.pins:
                 if pin.net != net:
                     continue
-                wiring.via2(pin.x, y)
+                # a riser too close to another of its net for a second via joins that one's landing
+                near = [x for x in vias if abs(x - pin.x) < VIA2 + R["via2.2"] + 2 * R["via2.4"]]
+                if near:
+                    wiring.horizontal("met2", y, near[0], pin.x, LANDING[1])
+                else:
+                    wiring.via2(pin.x, y)
+                    vias.append(pin.x)
                 end = top if pin.side == "top" else bottom
                 wiring.vertical("met2", pin.x, y, end, M2_WIRE)
         return top
@@ -416,9 +425,8 @@ class DecodeColumn:
 
 # the mux's gate poly runs to its right edge, so neighbours stand a poly space apart
 MUX_GAP = R["poly.2"] - 105
-# layers that the mux carries to both edges, filled across the gap between neighbours
-MUX_FILL = {"nwell": [(0, 1925)], "nsdm": [(180, 720), (2495, 3930)], "psdm": [(720, 2495)],
-            "lvtn": [(720, 1925), (2495, 3930)], "met1": [(305, 595), (2065, 2355)]}
+# layers that a mux carries to both edges, filled across the gap between neighbours
+MUX_FILL = ("nwell", "nsdm", "psdm", "lvtn", "met1")
 # pads of the two-input mux, in its own frame
 MUX_OUT_VIA = 1700
 MUX_PCB_LINE = 1215
@@ -456,8 +464,6 @@ class Block:
     """One block: decode column, array, precharge row, column multiplexers and the periphery row."""
 
     def __init__(self, geometry, layout):
-        if geometry.split.blocks != 1:
-            raise MacroError(f"{geometry.name}: the block tiler draws one block; {geometry.split.blocks} asked")
         if geometry.split.split != 2:
             raise MacroError(f"{geometry.name}: the block tiler draws a split of 2, not {geometry.split.split}")
         self.geometry, self.layout = geometry, layout
@@ -482,17 +488,19 @@ class Block:
         self.row_left, self.row_right = x0, row.x
         return row
 
-    def draw_senses(self, x0, y0, channel_top):
+    def draw_senses(self, x0, y0, channel_top, lines=None, line_bottom=None):
         """Sense cells stacked a gate row each, output bit 0 lowest, left of them a metal 3 line per sense node.
 
-        The master enable and the inverted clock run down the stack on metal 2 where no cell has metal 2.
-        Returns the pins that reach the channel from above.
+        The lines run down to the channel, or to line_bottom where the caller lands them. The
+        master enable and the inverted clock run down the stack on metal 2 where no cell has
+        metal 2. Returns the pins that reach the channel from above.
         """
         geometry, wiring = self.geometry, self.wiring
         sense = control.sense(self.layout)
         self.senses = []
+        self.sense_lines = []
         pins = []
-        lines = [x0 - SENSE_SIDE - j * SENSE_PITCH for j in range(geometry.bits)]
+        lines = lines or [x0 - SENSE_SIDE - j * SENSE_PITCH for j in range(geometry.bits)]
         for j in range(geometry.bits):
             mirrored = j % 2 == 1
             y = y0 + j * GATE_ROW + j // 2 * SENSE_GAP
@@ -505,10 +513,14 @@ class Block:
             wiring.via1(x, level, pad=False)
             wiring.horizontal("met2", level, x, lines[j], M2_WIRE)
             wiring.via2(lines[j], level)
-            wiring.vertical("met3", lines[j], channel_top + LANDING[1], level, M3_WIRE)
-            wiring.via2(lines[j], channel_top + LANDING[1])
-            wiring.vertical("met2", lines[j], channel_top, channel_top + LANDING[1], M2_WIRE)
-            pins.append(Pin(f"SN{j}", lines[j], "top"))
+            if line_bottom is None:
+                wiring.vertical("met3", lines[j], channel_top + LANDING[1], level, M3_WIRE)
+                wiring.via2(lines[j], channel_top + LANDING[1])
+                wiring.vertical("met2", lines[j], channel_top, channel_top + LANDING[1], M2_WIRE)
+                pins.append(Pin(f"SN{j}", lines[j], "top"))
+            else:
+                wiring.vertical("met3", lines[j], line_bottom, level, M3_WIRE)
+            self.sense_lines.append(box(lines[j] - M3_WIRE // 2, line_bottom or channel_top, lines[j] + M3_WIRE // 2, level))
             for net in ("MEN", "CLKB"):
                 _, track = placed_box(sense, trans, net)
                 wiring.via2(x0 + sense_column(sense, net), track.center().y)
@@ -568,13 +580,13 @@ class Block:
         inputs = [self.mux.ports[f"IN{m}"][0][1].center().x for m in range(self.geometry.split.split)]
         return [x_mux + (c // len(inputs)) * self.pitch + inputs[c % len(inputs)] for c in range(self.geometry.columns)]
 
-    def draw_array(self, x_mux, base):
+    def draw_array(self, x_mux, base, matrix):
+        """Bit cells of a block's matrix; a place that holds None gets a blank."""
         geometry, layout = self.geometry, self.layout
         columns, rows, split = geometry.columns, geometry.rows, geometry.split.split
-        _, matrices = netlist.rom_contents.partition(geometry.contents, split, 1)
-        matrix = matrices[0]
         xs = self.columns_x(x_mux)
         cells = {str(value): bitcell.bit(layout, value) for value in (0, 1)}
+        cells[None] = bitcell.blank(layout)
         gap = self.pitch - split * PITCH_X
         strap = bitcell.strap(layout, gap)
         contacts = bitcell.wordline_contacts(layout)
@@ -671,14 +683,16 @@ class Block:
             wiring.rect("met1", x - 70, bottom, x + 70, y_unit + 200)
         return bottom + ring.height, y_unit, unit
 
-    def draw_muxes(self, x_mux, y_mux):
+    def draw_muxes(self, x_mux, y_mux, outputs=None):
         geometry, wiring = self.geometry, self.wiring
+        outputs = outputs or [f"SN{j}" for j in range(geometry.bits)]
         mux = self.mux
+        fill = edge_fill(mux, MUX_FILL)
         for j in range(geometry.bits):
             self.sketch.place(mux, kdb.Trans(x_mux + j * self.pitch, y_mux))
             if j:
                 gap_left = x_mux + j * self.pitch - MUX_GAP
-                for layer, spans in MUX_FILL.items():
+                for layer, spans in fill.items():
                     for low, high in spans:
                         self.sketch.rect(layer, gap_left, y_mux + low, gap_left + MUX_GAP, y_mux + high)
         pins = []
@@ -701,7 +715,7 @@ class Block:
             pcb = pcb or point
             out = centre("OUT")
             wiring.via2(out.x, y_mux + MUX_OUT_VIA)
-            pins.append((f"SN{j}", out.x, y_mux + MUX_OUT_VIA))
+            pins.append((outputs[j], out.x, y_mux + MUX_OUT_VIA))
         right = x_mux + geometry.bits * self.pitch
         self.s0_x, self.s0b_x = right + 400, right + 400 + M3_PITCH + 200
         wiring.horizontal("met3", s0.y, s0.x, self.s0_x, M3_WIRE)
@@ -718,6 +732,8 @@ class Block:
     def draw(self):
         geometry, wiring = self.geometry, self.wiring
         cells = self.cells
+        if geometry.split.blocks != 1:
+            raise MacroError(f"{geometry.name}: the block tiler draws one block; {geometry.split.blocks} asked")
 
         # decode column on the left, its straps feed the periphery row below it
         probe = DecodeColumn(self.sketch, geometry, cells, 0, 0, 0)
@@ -764,7 +780,8 @@ class Block:
         xs = self.columns_x(x_mux)
         ring_top, y_unit, unit = self.draw_precharge(xs, ring_bottom)
         base = ring_top + tap_strip(self.layout, "ptap", 1000, rail="li").height
-        self.draw_array(x_mux, base)
+        _, matrices = netlist.rom_contents.partition(geometry.contents, geometry.split.split, 1)
+        self.draw_array(x_mux, base, matrices[0])
         for x in xs:
             wiring.rect("met1", x - 70, y_mux + self.mux.height - 200, x + 70, ring_bottom + 200)
             wiring.rect("met1", x - 70, y_unit + unit.height - 200, x + 70, base + 200)
@@ -869,6 +886,432 @@ class Block:
             raise MacroError(f"{geometry.name}: no label for {', '.join(missing)}")
         drawn = self.sketch.realise(self.layout, geometry.name, frame, "", labels=True)
         return drawn
+
+
+# blocks stand this far apart, right straps to the next decode column
+BLOCK_GAP = 1000
+# the block multiplexers stand flipped, inputs down to the channel, their output bars up to the sense lines
+BMUX_OUT_VIA = 3600
+STACK_GAP = 1000
+# select lines of the flipped four-input mux: pad port, line metal and line height in the row's frame;
+# the pads stand too close for one metal, so three lines step away on metal 2
+BMUX_SELECTS = (("S0B", "BS0B", "met3", 150), ("S0", "BS0", "met3", 965), ("S1B", "BS1B", "met3", 1600),
+                ("S1", "BS1", "met3", 2405), ("PCB", "CLK", "met2", 4400))
+BMUX_PAD_X = 260
+SELECT_STEP = 700
+
+
+def edge_fill(drawn, layers):
+    """Spans of each layer that meet both side edges of a cell, to fill the gap between neighbours."""
+    layout = drawn.cell.layout()
+    fill = {}
+    for layer in layers:
+        region = kdb.Region(drawn.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
+        sides = []
+        for x in (0, drawn.width - 1):
+            touch = region & kdb.Region(kdb.Box(x, -10 ** 6, x + 1, 10 ** 6))
+            sides.append(kdb.Region([kdb.Box(0, piece.bbox().bottom, 1, piece.bbox().top) for piece in touch.each()]).merged())
+        both = (sides[0] & sides[1]).merged()
+        fill[layer] = [(piece.bbox().bottom, piece.bbox().top) for piece in both.each()]
+    return fill
+
+
+@dataclasses.dataclass
+class Section:
+    """Where one block of a macro stands: its decode column, jogs, muxes and right straps."""
+
+    block: int
+    column: DecodeColumn
+    jog_left: int
+    x_mux: int
+    right: int
+    vdd_right: int
+    vss_right: int
+
+
+class Macro(Block):
+    """Blocks side by side over one channel, the block multiplexers and sense stack between the halves.
+
+    With path set, the bit arrays are trimmed as the schematic of the critical path is: the
+    farthest block keeps its full rows and column, and every other place holds a blank that
+    carries the wordline, source line and bitline on.
+    """
+
+    def __init__(self, geometry, layout, path=False):
+        super().__init__(geometry, layout)
+        if geometry.split.blocks != 4:
+            raise MacroError(f"{geometry.name}: the macro tiler draws four blocks, not {geometry.split.blocks}")
+        self.path = path
+        self.name = geometry.path if path else geometry.name
+        self.bmux = colmux(layout, MUX_LEVELS[geometry.split.blocks], netlist.MUX[geometry.split.blocks])
+        self.sense = control.sense(layout)
+
+    def matrices(self):
+        geometry = self.geometry
+        split = geometry.split
+        _, matrices = netlist.rom_contents.partition(geometry.contents, split.split, split.blocks)
+        if not self.path:
+            return matrices
+        far_block, far_column, zero_row, one_row = geometry.farthest()
+        trimmed = [[[None] * geometry.columns for _ in range(geometry.rows)] for _ in range(split.blocks)]
+        bits = trimmed[far_block]
+        bits[zero_row] = ["0"] * geometry.columns
+        bits[one_row] = ["1"] * geometry.columns
+        for row in range(geometry.rows):
+            bits[row][far_column] = "1" if row == one_row else "0"
+        return trimmed
+
+    def bitline_net(self, block, column):
+        far_block, far_column, _, _ = self.geometry.farthest()
+        if self.path and (block, column) == (far_block, far_column):
+            return "BL_TP"
+        return f"BL{block}_{column}"
+
+    def sense_net(self, j):
+        _, far_column, _, _ = self.geometry.farthest()
+        if self.path and j == far_column // self.geometry.split.split:
+            return "SENSE_TP"
+        return f"SN{j}"
+
+    # floor plan
+    def plan(self):
+        geometry, cells = self.geometry, self.cells
+        blocks = geometry.split.blocks
+        probe = DecodeColumn(self.sketch, geometry, cells, 0, 0, 0)
+        width = probe.right - probe.trunk_left
+        self.sections = []
+        x = 0
+        for block in range(blocks):
+            if block == blocks // 2:
+                x = self.plan_middle(x)
+            column = DecodeColumn(self.sketch, geometry, cells, x, 0, block)
+            jog_left = column.right + 600
+            x_mux = (jog_left + 3 * JOG_PITCH + 400 + bitcell.WLCONT_WIDTH + (self.pitch - 2 * PITCH_X)
+                     - (self.columns_x(0)[0] - PITCH_X // 2))
+            right = x_mux + geometry.bits * self.pitch
+            vdd_right = right + 400 + 2 * M3_PITCH + 800
+            vss_right = vdd_right + M2_STRAP + 600
+            self.sections.append(Section(block, column, jog_left, x_mux, right, vdd_right, vss_right))
+            x = vss_right + M2_STRAP // 2 + BLOCK_GAP
+        self.straps = [strap for section in self.sections for strap in section.column.straps]
+        return width
+
+    def plan_middle(self, x):
+        """Block multiplexers flipped in a row, each output under its sense line, the sense stack right of them."""
+        bits = self.geometry.bits
+        bmux = self.bmux
+        self.bmux_pitch = bmux.width + MUX_GAP
+        self.out_x = bmux.ports["OUT"][0][1].center().x
+        self.x_sense = x + 600 + self.out_x + SENSE_SIDE + (bits - 1) * self.bmux_pitch
+        self.sense_lines_x = [self.x_sense - SENSE_SIDE - j * self.bmux_pitch for j in range(bits)]
+        bmux_right = self.sense_lines_x[0] - self.out_x + bmux.width
+        self.select_xs = [bmux_right + 600 + n * SELECT_STEP for n in range(len(BMUX_SELECTS))]
+        return self.x_sense + self.sense.width + 600
+
+    # periphery row
+    def periphery(self, x0):
+        """Predecoders, select buffers, block enables and control; the row steps over the straps of each block."""
+        cells, split = self.cells, self.geometry.split
+        gaps = [(section.column.trunk_left - 400, section.column.straps[1] + M2_STRAP // 2 + 400)
+                for section in self.sections[1:]]
+        short = [drawn for drawn in cells.predecoders if drawn.height == GATE_ROW]
+        tall = [drawn for drawn in cells.predecoders if drawn.height != GATE_ROW]
+        order = [("pre", drawn) for drawn in short] + [("sel", cells.selbuf)] * (split.mux_bits + split.block_bits)
+        order += [("ctrl", control.ctrl(self.layout))] + [("en", cells.enable)] * split.blocks
+        order += [("pre", drawn) for drawn in tall]
+        x, placed = x0, []
+        for kind, drawn in order:
+            if drawn.height != GATE_ROW:
+                x += TALL_GAP
+            for left, right in gaps:
+                if x < right and left < x + drawn.width:
+                    x = right
+            trans = kdb.Trans(x, 0)
+            self.sketch.place(drawn, trans)
+            placed.append((kind, drawn, trans))
+            x += drawn.width
+        self.placed_row = placed
+        self.predecoders = {cells.predecoders.index(drawn): (drawn, trans) for kind, drawn, trans in placed
+                            if kind == "pre"}
+        self.selects = [(drawn, trans) for kind, drawn, trans in placed if kind == "sel"]
+        self.enables = [(drawn, trans) for kind, drawn, trans in placed if kind == "en"]
+        self.control = next((drawn, trans) for kind, drawn, trans in placed if kind == "ctrl")
+        self.row_left = x0
+        self.row_top = max(drawn.height for _, drawn, _ in placed)
+
+        # rails across the gaps; a taller cell's supply rail steps up to its height in the gap before it
+        for (_, before, t0), (_, after, t1) in zip(placed, placed[1:]):
+            left, right = t0.disp.x + before.width, t1.disp.x
+            if right > left:
+                self.wiring.rect("met1", left - 100, -145, right + 100, 145)
+                if before.height == after.height:
+                    self.wiring.rect("met1", left - 100, GATE_ROW - 145, right + 100, GATE_ROW + 145)
+                elif before.height == GATE_ROW:
+                    step = right - 600
+                    self.wiring.rect("met1", left - 100, GATE_ROW - 145, step + 300, GATE_ROW + 145)
+                    self.wiring.rect("met1", step, GATE_ROW - 145, step + 300, after.height + 145)
+                    self.wiring.rect("met1", step, after.height - 145, right + 100, after.height + 145)
+
+        # rails on past the row's end to the straps of the blocks beyond it
+        _, last, trans = placed[-1]
+        end = trans.disp.x + last.width
+        reach = max(strap for section in self.sections for strap in section.column.straps) + M2_STRAP
+        if reach > end:
+            self.wiring.rect("met1", end - 100, -145, reach, 145)
+            self.wiring.rect("met1", end - 100, last.height - 145, end + 600, last.height + 145)
+            self.wiring.rect("met1", end + 300, GATE_ROW - 145, end + 600, last.height + 145)
+            self.wiring.rect("met1", end + 300, GATE_ROW - 145, reach, GATE_ROW + 145)
+
+        # enable lines: block bits, or the supply where none is decoded
+        for block, (drawn, trans) in enumerate(self.enables):
+            for port, net in zip(("BA", "BB"), netlist.block_lines(self.geometry, block)):
+                if net == "VDD":
+                    _, pad = placed_box(drawn, trans, port)
+                    x = pad.center().x
+                    self.wiring.via1(x, pad.center().y, pad=False)
+                    self.wiring.vertical("met2", x, pad.center().y, GATE_ROW, M2_WIRE)
+                    self.wiring.via1(x, GATE_ROW, pad=False)
+
+    def bottom_pins(self, top):
+        geometry, split = self.geometry, self.geometry.split
+        wanted = []
+        for g, (drawn, trans) in sorted(self.predecoders.items()):
+            for w in range(2 ** len(geometry.groups()[g])):
+                wanted.append((f"G{g}P{w}", drawn, trans, f"P{w}"))
+        names = [f"CS{n}" for n in range(split.mux_bits)] + [f"BS{n}" for n in range(split.block_bits)]
+        for name, (drawn, trans) in zip(names, self.selects):
+            wanted += [(name, drawn, trans, "S"), (f"{name}B", drawn, trans, "SB")]
+        for block, (drawn, trans) in enumerate(self.enables):
+            for port, net in zip(("BA", "BB"), netlist.block_lines(geometry, block)):
+                if net != "VDD":
+                    wanted.append((net, drawn, trans, port))
+            wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"),
+                       (f"BCLK{block}", drawn, trans, "BCLK"), (f"PCB{block}", drawn, trans, "PCB")]
+        drawn, trans = self.control
+        wanted += [("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"), ("ENL", drawn, trans, "ENL"),
+                   ("MEN", drawn, trans, "MEN")]
+        pins, taken = [], []
+        for net, drawn, trans, port in wanted:
+            x = riser(self.wiring, drawn, trans, port, top, avoid=taken + self.straps)
+            taken.append(x)
+            pins.append(Pin(net, x, "bottom"))
+        return pins
+
+    def top_pins(self):
+        geometry, cells = self.geometry, self.cells
+        pins = []
+        for section in self.sections:
+            column, block = section.column, section.block
+            for k in range(4):
+                x = column.slots_left + k * cells.slot
+                pins.append(Pin(f"G0P{k}", x + A_RISER, "top"))
+                pins.append(Pin(f"BCLK{block}", x + cells.rowdec.width + cells.driver.ports["CLK"][0][1].center().x,
+                                "top"))
+            pins += [Pin(f"G1P{g}", column.trunk_x(g), "top") for g in range(column.trunks)]
+            out = self.mux.ports["OUT"][0][1].center().x
+            pins += [Pin(f"MO{block}_{j}", section.x_mux + j * self.pitch + out, "top") for j in range(geometry.bits)]
+            pins += [Pin(f"PCB{block}", self.pcb_x(section), "top"), Pin("CS0", section.right + 400, "top"),
+                     Pin("CS0B", section.right + 400 + M3_PITCH + 200, "top")]
+        for j in range(geometry.bits):
+            left = self.sense_lines_x[j] - self.out_x
+            for block in range(geometry.split.blocks):
+                pins.append(Pin(f"MO{block}_{j}", left + self.bmux.ports[f"IN{block}"][0][1].center().x, "top"))
+        pins += [Pin(net, x, "top") for (_, net, _, _), x in zip(BMUX_SELECTS, self.select_xs)]
+        pins += [Pin(net, self.x_sense + sense_column(self.sense, net), "top") for net in ("MEN", "CLKB")]
+        return pins
+
+    def pcb_x(self, section):
+        return (section.x_mux + self.columns_x(0)[0] - PITCH_X // 2 - (self.pitch - 2 * PITCH_X) // 2 // tech.GRID
+                * tech.GRID - LANDING[0] // 2 - R["m2.2"] - 600)
+
+    def draw(self):
+        geometry, wiring = self.geometry, self.wiring
+        self.plan()
+        first = self.sections[0].column
+        self.periphery(first.straps[1] + M2_STRAP)
+
+        channel_bottom = self.row_top + 145 + 300
+        bottom = self.bottom_pins(channel_bottom)
+        quiet = {f"MO{block}_{j}": block for block in range(geometry.split.blocks) for j in range(geometry.bits)}
+        channel = Channel(bottom + self.top_pins(), straps=self.straps, quiet=quiet)
+        channel.assign()
+        channel_top = channel.draw(wiring, channel_bottom)
+        self.channel = channel
+
+        y_mux = channel_top + 600
+        matrices = self.matrices()
+        top = 0
+        for section in self.sections:
+            top = max(top, self.draw_block(section, y_mux, channel_top, matrices[section.block]))
+        self.draw_middle(y_mux, channel_top)
+        for section in self.sections:
+            self.block_supplies(section)
+        return self.finish_macro()
+
+    def draw_block(self, section, y_mux, channel_top, matrix):
+        geometry, wiring = self.geometry, self.wiring
+        block, x_mux = section.block, section.x_mux
+        self.pcb = (self.pcb_x(section), None)
+        mux_pins = self.draw_muxes(x_mux, y_mux, [f"MO{block}_{j}" for j in range(geometry.bits)])
+        ring_bottom = y_mux + self.mux.height + 600
+        xs = self.columns_x(x_mux)
+        ring_top, y_unit, unit = self.draw_precharge(xs, ring_bottom)
+        if self.pcb[0] != self.pcb_x(section):
+            raise MacroError(f"{geometry.name}: the precharge gate of block {block} moved after the channel was routed")
+        base = ring_top + tap_strip(self.layout, "ptap", 1000, rail="li").height
+        self.draw_array(x_mux, base, matrix)
+        for x in xs:
+            wiring.rect("met1", x - 70, y_mux + self.mux.height - 200, x + 70, ring_bottom + 200)
+            wiring.rect("met1", x - 70, y_unit + unit.height - 200, x + 70, base + 200)
+        for net, x, y in mux_pins:
+            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+            wiring.via2(x, channel_top + LANDING[1])
+            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        wiring.vertical("met2", self.pcb[0], channel_top, self.pcb[1], M2_WIRE)
+        for net, x, y, metal in self.selects_down:
+            if metal == "met2":
+                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
+            else:
+                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+                wiring.via2(x, channel_top + LANDING[1])
+                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+
+        column = section.column
+        column.base = base
+        column.draw()
+        column.lines_down(channel_top)
+        self.route_wordlines(column, section.jog_left)
+
+        # what the supplies and labels of the block need later
+        section.mux_rails = dict(self.mux_rails)
+        section.supply_rail = self.supply_rail
+        section.ground_rail = self.ground_rail
+        section.bitlines = xs
+        section.mux_top = y_mux + self.mux.height
+        return self.array_box.top
+
+    def draw_middle(self, y_mux, channel_top):
+        """The block multiplexer row, its select lines, and the sense stack above it."""
+        geometry, wiring, bmux = self.geometry, self.wiring, self.bmux
+        lefts = [x - self.out_x for x in self.sense_lines_x]
+        top = y_mux + bmux.height
+        fill = edge_fill(bmux, MUX_FILL)
+        for j, left in enumerate(lefts):
+            trans = kdb.Trans(kdb.Trans.M0, left, top)
+            self.sketch.place(bmux, trans)
+            if j:
+                gap_left = left + bmux.width
+                for layer, spans in fill.items():
+                    for low, high in spans:
+                        self.sketch.rect(layer, gap_left, top - high, gap_left + MUX_GAP, top - low)
+
+            # inputs from the channel, one per block
+            for block in range(geometry.split.blocks):
+                _, pin = placed_box(bmux, trans, f"IN{block}")
+                x = pin.center().x
+                wiring.vertical("met2", x, channel_top, pin.center().y, M2_WIRE)
+                wiring.via1(x, pin.center().y)
+
+            # output bar up to the sense line
+            wiring.via2(self.sense_lines_x[j], y_mux + BMUX_OUT_VIA)
+
+        # select lines along the row, down to the channel on the right
+        for (port, net, metal, level), x_down in zip(BMUX_SELECTS, self.select_xs):
+            y = y_mux + level
+            for left in lefts:
+                _, pad = placed_box(bmux, kdb.Trans(kdb.Trans.M0, left, top), port)
+                x = left + BMUX_PAD_X
+                wiring.via1(x, pad.center().y, pad=False)
+                if y != pad.center().y:
+                    wiring.vertical("met2", x, pad.center().y, y, LANDING[0])
+                if metal == "met3":
+                    wiring.via2(x, y)
+            if metal == "met3":
+                wiring.horizontal("met3", y, lefts[-1] + BMUX_PAD_X, x_down, M3_WIRE)
+                wiring.via2(x_down, y)
+            else:
+                wiring.horizontal("met2", y, lefts[-1] + BMUX_PAD_X, x_down, M2_WIRE)
+            wiring.vertical("met2", x_down, channel_top, y, M2_WIRE)
+
+        rails = {"VDD": top - bmux.ports["VDD"][0][1].center().y, "VSS": top - bmux.ports["VSS"][0][1].center().y}
+        self.bmux_rails = rails
+        self.bmux_box = kdb.Box(lefts[-1], y_mux, lefts[0] + bmux.width, top)
+
+        pins = self.draw_senses(self.x_sense, top + STACK_GAP, channel_top, lines=self.sense_lines_x,
+                                line_bottom=y_mux + BMUX_OUT_VIA)
+        planned = sorted((net, self.x_sense + sense_column(self.sense, net)) for net in ("MEN", "CLKB"))
+        if sorted((pin.net, pin.x) for pin in pins) != planned:
+            raise MacroError(f"{geometry.name}: the sense stack's lines moved after the channel was routed")
+
+    def block_supplies(self, section):
+        """Left straps down to the periphery row, mux rails across the block, right straps to the precharge and array."""
+        wiring = self.wiring
+        column = section.column
+        vss_left, vdd_left = column.straps
+        vdd_right, vss_right = section.vdd_right, section.vss_right
+        for x in (vss_left, vdd_left):
+            wiring.rect("met2", x - M2_STRAP // 2, -145, x + M2_STRAP // 2, column.base + column.rows * GATE_ROW + 145)
+        wiring.via1(vss_left, 0, pad=False)
+        wiring.via1(vdd_left, GATE_ROW, pad=False)
+        if section.block == 0:
+            for y in (0, GATE_ROW):
+                wiring.rect("met1", vss_left - M2_STRAP, y - 145, self.row_left, y + 145)
+        for net, y in section.mux_rails.items():
+            left, right = (vdd_left, vdd_right) if net == "VDD" else (vss_left, vss_right)
+            wiring.rect("met1", vss_left - M2_STRAP, y - 145, vss_right + M2_STRAP // 2, y + 145)
+            wiring.via1(left, y, pad=False)
+            wiring.via1(right, y, pad=False)
+        low = min(section.mux_rails.values()) - 145
+        high = max(section.supply_rail[0], section.ground_rail.top) + 145
+        if section.block == self.geometry.split.blocks // 2 - 1:
+            # the left half's last block feeds the block multiplexers and the sense stack
+            for y, net in self.sense_rails:
+                wiring.rect("met1", vdd_right - M2_STRAP // 2, y - 145, self.sense_box.left + 100, y + 145)
+                wiring.via1(vdd_right if net == "VDD" else vss_right, y, pad=False)
+            for net, y in self.bmux_rails.items():
+                wiring.rect("met1", vdd_right - M2_STRAP // 2, y - 145, self.bmux_box.left + 100, y + 145)
+                wiring.via1(vdd_right if net == "VDD" else vss_right, y, pad=False)
+            high = max(high, self.sense_box.top + 145)
+        rail_y, rail_left, _ = section.supply_rail
+        wiring.rect("met2", vdd_right - M2_STRAP // 2, low, vdd_right + M2_STRAP // 2, high)
+        wiring.horizontal("met2", rail_y, rail_left, vdd_right, LANDING[1])
+        wiring.rect("met2", vss_right - M2_STRAP // 2, low, vss_right + M2_STRAP // 2, high)
+        ground = section.ground_rail
+        wiring.rect("met1", ground.right, ground.bottom, vss_right + M2_STRAP // 2, ground.top)
+        wiring.via1(vss_right, ground.center().y, pad=False)
+
+    def finish_macro(self):
+        geometry = self.geometry
+        for g, (drawn, trans) in sorted(self.predecoders.items()):
+            for m, bit in enumerate(geometry.groups()[g]):
+                self.label(f"A{bit}", *placed_box(drawn, trans, f"A{m}"))
+        row_bits = geometry.split.row_bits
+        for n, (drawn, trans) in enumerate(self.selects):
+            self.label(f"A{row_bits + n}", *placed_box(drawn, trans, "A"))
+        drawn, trans = self.control
+        self.label("CLK", *placed_box(drawn, trans, "CLK"))
+        self.label("EN", *placed_box(drawn, trans, "EN"))
+        for j, (drawn, trans) in enumerate(self.senses):
+            self.label(f"Q{geometry.bits - 1 - j}", *placed_box(drawn, trans, "Q"))
+        if self.path:
+            _, far_column, _, _ = geometry.farthest()
+            j = far_column // geometry.split.split
+            self.label("SENSE_TP", "met3", self.sense_lines[j])
+            section = self.sections[geometry.farthest()[0]]
+            x = section.bitlines[far_column]
+            self.label("BL_TP", "met1", kdb.Box(x - 70, section.mux_top - 200, x + 70, section.mux_top + 400))
+        vss, vdd = self.sections[0].column.straps
+        self.label("VSS", "met2", kdb.Box(vss - M2_STRAP // 2, 300, vss + M2_STRAP // 2, 900))
+        self.label("VDD", "met2", kdb.Box(vdd - M2_STRAP // 2, GATE_ROW + 300, vdd + M2_STRAP // 2, GATE_ROW + 900))
+
+        frame = ring_round(self)
+        for net, (metal, piece) in self.labels.items():
+            self.sketch.port(net, metal, piece)
+        ports = netlist.block_ports(geometry, self.path)
+        missing = [port for port in ports if port not in self.labels]
+        if missing:
+            raise MacroError(f"{self.name}: no label for {', '.join(missing)}")
+        return self.sketch.realise(self.layout, self.name, frame, "", labels=True)
 
 
 class Decoder:
@@ -1087,6 +1530,11 @@ def main(argv=None):
                 layout = new_layout()
             if geometry.split.blocks == 1:
                 write(Block(geometry, layout).draw(), layout, args.out)
+            else:
+                write(Macro(geometry, layout).draw(), layout, args.out)
+            if geometry.path:
+                layout = new_layout()
+                write(Macro(geometry, layout, path=True).draw(), layout, args.out)
     except (MacroError, netlist.NetlistError, tech.TechError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -319,7 +319,9 @@ def block(geometry, path=False, wiring=None):
 
     With path set, only the bit array is trimmed: the farthest block keeps its full row,
     all contacted, and its full column, contacted in every row but the one read as 1;
-    the other blocks keep no cells. The sense node and bitline of that column are ports.
+    the other blocks keep no cells. The row read as 1 is kept whole and open, because it
+    shares its source contacts with the full row. The sense node and bitline of that
+    column are ports.
     """
     split = geometry.split
     name = geometry.path if path else geometry.name
@@ -347,6 +349,7 @@ def block(geometry, path=False, wiring=None):
             else:
                 bits = [[None] * columns for _ in range(rows)]
                 bits[zero_row] = ["0"] * columns
+                bits[one_row] = ["1"] * columns
                 for row in range(rows):
                     bits[row][far_column] = "1" if row == one_row else "0"
         else:
