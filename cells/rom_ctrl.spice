@@ -1,6 +1,14 @@
 * clock and enable control: EN is latched while CLK is low, MEN = CLK and the latched enable
 .subckt rom_ctrl CLK EN CLKB ENL MEN VDD VSS
-X0 CLK CLKB VDD VSS rom_ctrl_inv
+* the inverted clock runs to every block enable and sense cell of a macro
+XN3 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN4 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN5 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN6 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP3 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP4 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP5 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP6 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 X1 EN ENB VDD VSS rom_ctrl_inv
 * nand latch, open while CLKB is high
 X2 ENB CLKB RB VDD VSS rom_ctrl_nand2

@@ -105,13 +105,37 @@ def test_rounding_up_to_half_a_nanosecond():
 
 def test_provisional_timing_of_the_macro(macro):
     plan = read.timing(macro)
-    assert (plan.setup_ns, plan.hold_ns, plan.high_ns, plan.low_ns) == (4.0, 0.5, 4.5, 2.5)
+    assert (plan.setup_ns, plan.hold_ns, plan.high_ns, plan.low_ns) == (4.0, 0.5, 9.0, 2.0)
     clock = plan.clock()
-    assert (clock.low_ns, clock.high_ns, clock.change_ns) == (4.5, 4.5, 0.5)
+    assert (clock.low_ns, clock.high_ns, clock.change_ns) == (4.5, 9.0, 0.5)
 
 
-def test_a_multiplexer_without_a_cell_figure_fails():
-    with pytest.raises(read.ReadError, match="no cell-bench delay for rom_colmux8"):
+def test_setup_follows_the_cell_bench_report(macro, tmp_path):
+    report = tmp_path / "cell_benches.md"
+    text = read.CELL_BENCHES.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| blocken | ss_85 | 1.14 V | enter_ps |"))
+    value = float(row.split("|")[5])
+    # 1.3 x the setup sum lands just past 4 ns, so the rounding takes it to 4.5 ns
+    report.write_text(text.replace(row, row.replace(f"| {row.split('|')[5].strip()} |", f"| {value + 100:g} |")))
+    assert read.timing(macro, report).setup_ns == 4.5
+
+
+def test_missing_or_garbled_cell_figure_fails(macro, tmp_path):
+    report = tmp_path / "cell_benches.md"
+    lines = [line for line in read.CELL_BENCHES.read_text().splitlines() if "| sense | ss_85 | 1.14 V | clk_q_ps |" not in line]
+    report.write_text("\n".join(lines))
+    with pytest.raises(read.ReadError, match="no sense clk_q_ps at ss_85"):
+        read.timing(macro, report)
+    report.write_text(read.CELL_BENCHES.read_text().replace("| precharge | ss_m40 | 1.14 V | charge_ps | 243 |",
+                                                            "| precharge | ss_m40 | 1.14 V | charge_ps | n/a |"))
+    with pytest.raises(read.ReadError, match="not a number"):
+        read.timing(macro, report)
+    with pytest.raises(read.ReadError, match="cannot read the cell-bench report"):
+        read.timing(macro, tmp_path / "none.md")
+
+
+def test_geometry_without_a_swept_high_time_fails():
+    with pytest.raises(read.ReadError, match="no high time has been swept"):
         read.timing(small("read_small", split=8, blocks=1))
 
 

@@ -14,7 +14,7 @@ def ctrl(layout, name="rom_ctrl"):
     ENL is the latched enable, CLKB the inverted clock, and MEN = CLK and ENL opens the
     master latches of the sense cells.
     """
-    stages = [inverter("inv_clk", "CLK", "CLKB"),
+    stages = [inverter("inv_clk", "CLK", "CLKB", fingers=4),
               inverter("inv_en", "EN", "ENB"),
               nand("nand_r", ["ENB", "CLKB"], "RB", level=["track", "low"]),
               nand("nand_s", ["EN", "CLKB"], "SB"),

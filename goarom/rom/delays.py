@@ -1,6 +1,7 @@
 """Clock-to-wordline and clock-to-precharge-off delays of the critical path against the whole macro, both extracted."""
 
 import argparse
+import concurrent.futures
 import heapq
 import re
 import sys
@@ -15,7 +16,7 @@ REPORT = ROOT / "reports" / "path_delays.md"
 CASES = (("tt_27", 1.2), ("ss_85", 1.14))
 PERIOD_NS = 20
 EDGE_PS = 50
-STEP_PS = 5
+STEP_PS = 50
 
 
 class DelayError(Exception):
@@ -100,12 +101,12 @@ def deck_text(geometry, cell, wordline, precharge, path):
     ])
 
 
-def measure(geometry, extracted, out):
+def measure(geometry, extracted, out, workers=1):
     """Both delays of the macro and its path at each case; returns rows of the report."""
     block = geometry.farthest()[0]
     row = geometry.farthest()[2]
     table = characterise.corners()
-    rows = []
+    runs = []
     for cell, path in ((geometry.name, False), (geometry.path, True)):
         source = Path(extracted) / f"{cell}.spice"
         try:
@@ -117,11 +118,16 @@ def measure(geometry, extracted, out):
         deck = Path(out) / f"{cell}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)
         deck.write_text(deck_text(geometry, cell, wordline.lower(), precharge.lower(), path))
-        for corner, vdd in CASES:
-            figures = characterise.run_deck(deck, table[corner], vdd, Path(out) / f"{cell}_{corner}", [source],
-                                            expected=("wordline_ps", "precharge_off_ps"))
-            rows.append((cell, corner, vdd, figures["wordline_ps"], figures["precharge_off_ps"]))
-    return rows
+        runs += [(cell, corner, vdd, deck, source) for corner, vdd in CASES]
+
+    def run(case):
+        cell, corner, vdd, deck, source = case
+        figures = characterise.run_deck(deck, table[corner], vdd, Path(out) / f"{cell}_{corner}", [source],
+                                        expected=("wordline_ps", "precharge_off_ps"))
+        return cell, corner, vdd, figures["wordline_ps"], figures["precharge_off_ps"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, runs))
 
 
 def report_text(rows, geometry):
@@ -143,10 +149,11 @@ def main(argv=None):
     parser.add_argument("--geometry", default=GEOMETRY, type=Path)
     parser.add_argument("--extracted", default=ROOT / "build" / "extracted", type=Path)
     parser.add_argument("--out", default=ROOT / "build" / "delays", type=Path)
+    parser.add_argument("--workers", default=1, type=int, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     try:
         geometry = netlist.load(args.geometry)
-        rows = measure(geometry, args.extracted, args.out)
+        rows = measure(geometry, args.extracted, args.out, args.workers)
         print(report_text(rows, geometry), end="")
     except (DelayError, characterise.BenchError, netlist.NetlistError) as error:
         print(f"delays: {error}", file=sys.stderr)

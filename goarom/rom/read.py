@@ -16,20 +16,21 @@ WAVES = "read.txt"
 TITLES = {"short": "hard words of {name} read at the setup edge, compared with its contents at the falling edge",
           "full": "every address of {name} read at the setup edge, compared with its contents at the falling edge"}
 
-# provisional timing, until the setup, hold and phase times are characterised on the extracted macro; each sum
-# is of cell-bench figures in ps at ss, 1.14 V (85 C, the precharge at -40 C) and is rounded up to ROUND_NS
-SETUP_PATH = {"rom_selbuf, address to block select": 1012,
-              "rom_blocken, block entry to precharge on": 1730,
-              "rom_precharge, 64-cell bitline from 0 V": 243}
-HIGH_PATH = {"rom_blocken, clock to block clock": 1493,
-             "rom_wldrv, rise on a row of 64 cells": 646.1}
-LOW_PATH = {"rom_blocken, clock fall to precharge on": 1637,
-            "rom_precharge, 64-cell bitline from 0 V": 243}
-MUX_PS = {"rom_colmux2": 74.5, "rom_colmux": 473.5}
-CLOCK_Q_PS = 1761
+# provisional timing, until the setup, hold and phase times are characterised on the extracted macro; the setup
+# and low sums are of cell-bench figures at ss, 1.14 V (85 C, the precharge at -40 C), each rounded up to ROUND_NS
+CELL_BENCHES = ROOT / "reports" / "cell_benches.md"
+SETUP_PATH = {"rom_selbuf, address to block select": ("selbuf", "ss_85", "delay_ps"),
+              "rom_blocken, block entry to precharge on": ("blocken", "ss_85", "enter_ps"),
+              "rom_precharge, 64-cell bitline from 0 V": ("precharge", "ss_m40", "charge_ps")}
+LOW_PATH = {"rom_blocken, clock fall to precharge on": ("blocken", "ss_85", "pcb_ps"),
+            "rom_precharge, 64-cell bitline from 0 V": ("precharge", "ss_m40", "charge_ps")}
+CLOCK_Q = ("sense", "ss_85", "clk_q_ps")
 MARGIN = 1.3
-# no cell bench times the bitline discharge, the sense inverter or the master latch, so the high time gets more
-HIGH_MARGIN = 1.5
+# the cell benches miss the macro's wiring: a high time summed from them (4.5 ns) read every 0 of the short deck
+# as 1 on the extracted rom256x8 at ss, so the high time is the shortest of a sweep of 5.5, 6.5 and 7.5 ns that
+# read every word there at 1.2 V, with a margin
+HIGH_SWEEP_NS = {"rom256x8": {"ss_m40": 6.5, "ss_85": 7.5}}
+HIGH_MARGIN = 1.2
 ROUND_NS = 0.5
 # the pattern bench's hold, not derived from any cell figure
 HOLD_NS = pattern.HOLD_NS
@@ -67,26 +68,42 @@ def _terms(path):
     return " + ".join(f"{value:g}p ({name})" for name, value in path.items())
 
 
-def timing(geometry):
-    split = geometry.split
-    high_path = dict(HIGH_PATH)
-    for count, what in ((split.split, "column"), (split.blocks, "block")):
-        if count == 1:
-            continue
-        cell = netlist.MUX[count]
-        if cell not in MUX_PS:
-            raise ReadError(f"{geometry.source}: no cell-bench delay for {cell}, the {what} multiplexer")
-        high_path[f"{cell}, {what} multiplexer"] = MUX_PS[cell]
-    setup = _rounded(sum(SETUP_PATH.values()), MARGIN)
-    high = _rounded(sum(high_path.values()), HIGH_MARGIN)
-    low = _rounded(sum(LOW_PATH.values()), MARGIN)
-    notes = (f"setup {setup:g}n >= {MARGIN:g} x ({_terms(SETUP_PATH)})",
-             f"high {high:g}n >= {HIGH_MARGIN:g} x ({_terms(high_path)})",
-             f"low {low:g}n >= {MARGIN:g} x ({_terms(LOW_PATH)}), stretched to setup + hold",
+def cell_figure(bench, corner, figure, report=CELL_BENCHES):
+    """One figure of the cell-bench report, in its own unit."""
+    try:
+        text = Path(report).read_text()
+    except OSError as error:
+        raise ReadError(f"cannot read the cell-bench report {report}: {error.strerror}") from None
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and cells[0] == bench and cells[1] == corner and cells[3] == figure:
+            try:
+                return float(cells[4])
+            except ValueError:
+                raise ReadError(f"{report}: {bench} {figure} at {corner} is {cells[4]!r}, not a number") from None
+    raise ReadError(f"{report} has no {bench} {figure} at {corner}")
+
+
+def timing(geometry, report=CELL_BENCHES):
+    setup_path = {name: cell_figure(*key, report) for name, key in SETUP_PATH.items()}
+    low_path = {name: cell_figure(*key, report) for name, key in LOW_PATH.items()}
+    clock_q = cell_figure(*CLOCK_Q, report)
+    if geometry.name not in HIGH_SWEEP_NS:
+        raise ReadError(f"{geometry.source}: no high time has been swept on the extracted {geometry.name}")
+    swept = HIGH_SWEEP_NS[geometry.name]
+    setup = _rounded(sum(setup_path.values()), MARGIN)
+    slowest = max(swept.values())
+    high = _rounded(slowest * 1000, HIGH_MARGIN)
+    low = _rounded(sum(low_path.values()), MARGIN)
+    sweep = ", ".join(f"{value:g}n at {corner}" for corner, value in swept.items())
+    notes = (f"setup {setup:g}n >= {MARGIN:g} x ({_terms(setup_path)})",
+             f"high {high:g}n >= {HIGH_MARGIN:g} x {slowest:g}n, the shortest swept high time that read every word on "
+             f"the extracted {geometry.name} ({sweep}, 1.2 V)",
+             f"low {low:g}n >= {MARGIN:g} x ({_terms(low_path)}), stretched to setup + hold",
              f"hold {HOLD_NS:g}n, the pattern bench's")
     result = Timing(setup, HOLD_NS, high, low, notes)
     clock = result.clock()
-    if CLOCK_Q_PS * MARGIN / 1000 + pattern.EARLY_PS / 1000 > clock.period_ns:
+    if clock_q * MARGIN / 1000 + pattern.EARLY_PS / 1000 > clock.period_ns:
         raise ReadError(f"a period of {clock.period_ns:g} ns leaves no valid Q before the strobe of the next word")
     return result
 

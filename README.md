@@ -83,7 +83,7 @@ The plan of the whole macro, the cells still to come and the open items are list
 
 ## Block layout
 
-`python3 -m goarom.rom.macro GEOMETRY...` (part of `make`) draws each block from its geometry file into `build/gds/`: `rom16x16` from `rom/rom16x16.toml`, and `rom_decoder`, the decode of `rom256x8` alone, from `rom/rom256x8.toml`. The four blocks of `rom256x8` and its critical path are not drawn yet. The tiler takes the rows, columns, split and device sizes from the geometry, and refuses a block of more than one block or a split other than 2 (the only split that a signed-off geometry uses).
+`python3 -m goarom.rom.macro GEOMETRY...` (part of `make`) draws each block from its geometry file into `build/gds/`: `rom16x16` from `rom/rom16x16.toml`, and `rom256x8`, its critical path `rom256x8_path` and `rom_decoder`, the decode of `rom256x8` alone, from `rom/rom256x8.toml`. The tiler takes the rows, columns, split and device sizes from the geometry. It draws a split of 2 only (the only split that a signed-off geometry uses), a single block or four of them.
 
 The block stands on one periphery row of gate cells (predecoders, select buffers, block enable and control), with a routing channel above it. Over the channel stand, from left to right:
 
@@ -102,6 +102,10 @@ The channel carries every net between the row and what stands above it on horizo
 |---|---|---|---|
 | `rom16x16` | 117.115 x 45.405 um | 5318 um2 | drc, lvs, pex (with resistance) |
 | `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
+
+`rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
+
+`rom256x8_path` is drawn by the same code from the same geometry. Only its bit arrays differ: the farthest block keeps the cells of its schematic (the full row read as 0, the row read as 1 beside it, which shares its source contacts, and the far column), and every other place holds a blank cell that carries the wordline poly, the source line and the bitline on without a device. So every wordline, bitline and control net keeps its drawn wire. The far column's bitline is labelled `BL_TP` on metal 1 above its multiplexer, and its sense line `SENSE_TP` on metal 3.
 
 The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
 
