@@ -225,3 +225,35 @@ def test_device_capacitances_refuse_a_short_listing(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "ngspice", lambda folder, deck: listing)
     with pytest.raises(trials.TrialError, match="pre"):
         hand.device_caps(tmp_path / "caps", corner, 1.2)
+
+
+def test_finalists_of_the_report_hold_the_chosen_point():
+    found = search.finalists()
+    assert len(found) == len(trials.legal_pairs())
+    assert trials.Candidate(2, 4, 10, 1) in found
+
+
+def test_finalists_of_a_missing_garbled_or_empty_table_fail(tmp_path):
+    report = tmp_path / "optimiser.md"
+    with pytest.raises(search.SearchError, match="cannot read"):
+        search.finalists(report)
+    text = search.REPORT.read_text()
+    report.write_text(text.replace(search.FINALS_HEAD, "## Other"))
+    with pytest.raises(search.SearchError, match="no table of best points"):
+        search.finalists(report)
+    first = next(line for line in text.splitlines() if line.startswith("| 2 | 1 |"))
+    report.write_text(text.replace(first, first.replace("| 2 | 1 |", "| two | 1 |", 1), 1))
+    with pytest.raises(search.SearchError, match="garbled row"):
+        search.finalists(report)
+    start, top, end, lines = search._finals_table(text, report)
+    report.write_text("\n".join(lines[:top + 2] + lines[end:]))
+    with pytest.raises(search.SearchError, match="empty"):
+        search.finalists(report)
+
+
+def test_finals_text_replaces_only_the_table_of_best_points():
+    text = search.REPORT.read_text()
+    new = search.finals_text(text, "report", "| M | B |\n|---|---|\n| 9 | 9 |\n", "A note.")
+    assert "| 9 | 9 |" in new and "A note." in new
+    assert new.split(search.FINALS_HEAD)[0] == text.split(search.FINALS_HEAD)[0]
+    assert new.split("## Screening trials")[1] == text.split("## Screening trials")[1]

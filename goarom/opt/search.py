@@ -194,6 +194,61 @@ path = "rom256x8_path"
 """
 
 
+FINALS_HEAD = "## Best point of each pair"
+
+
+def _finals_table(text, report):
+    """Start and end line of the table of best points, and its lines."""
+    lines = text.splitlines()
+    try:
+        start = next(n for n, line in enumerate(lines) if line.startswith(FINALS_HEAD))
+        top = next(n for n in range(start, len(lines)) if lines[n].startswith("| M | B |"))
+    except StopIteration:
+        raise SearchError(f"{report}: no table of best points") from None
+    end = top
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    return start, top, end, lines
+
+
+def finalists(report=REPORT):
+    """The candidates of the table of best points, in its order."""
+    try:
+        text = Path(report).read_text()
+    except OSError as error:
+        raise SearchError(f"cannot read {report}: {error.strerror}") from None
+    _, top, end, lines = _finals_table(text, report)
+    columns = [cell.strip() for cell in lines[top].strip("|").split("|")]
+    found = []
+    for line in lines[top + 2:end]:
+        cells = dict(zip(columns, (cell.strip() for cell in line.strip("|").split("|"))))
+        try:
+            found.append(trials.Candidate(int(cells["M"]), int(cells["B"]), int(cells["fingers"]),
+                                          int(cells["driver"])))
+        except (KeyError, ValueError):
+            raise SearchError(f"{report}: garbled row of best points: {line}") from None
+    if not found:
+        raise SearchError(f"{report}: the table of best points is empty")
+    return found
+
+
+def finals_text(text, report, finals_table, note):
+    """The report with its table of best points replaced and a note ahead of it."""
+    start, top, end, lines = _finals_table(text, report)
+    body = lines[:start + 1] + ["", note, ""] + finals_table.rstrip("\n").split("\n") + lines[end:]
+    return "\n".join(body) + "\n"
+
+
+def refinal(report=REPORT, out=OUT, workers=2):
+    """Runs the best point of each pair again on the full macro of the present cells."""
+    bounds = limits()
+    start = time.time()
+    records = [{"candidate": dataclasses.asdict(candidate)} for candidate in finalists(report)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        finals = list(pool.map(lambda record: full(record, out), records))
+    return finals, choose(finals, bounds)["candidate"], bounds, time.time() - start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
@@ -202,8 +257,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--geometry", type=Path, default=trials.GEOMETRY)
+    parser.add_argument("--finals", action="store_true",
+                        help="run only the best point of each pair of the report again, on the present cells")
     args = parser.parse_args(argv)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
+    if args.finals:
+        return main_finals(args)
     try:
         result = search(args.out, args.seed, args.trials, args.workers)
     except (SearchError, trials.TrialError, characterise.BenchError) as error:
@@ -216,6 +275,24 @@ def main(argv=None):
     print(finals + "\n" + screened, end="")
     args.report.write_text(report_text(result, finals, screened))
     args.geometry.write_text(geometry_text(result["chosen"]))
+    return 0
+
+
+def main_finals(args):
+    try:
+        finals, chosen, bounds, wall = refinal(args.report, args.out, args.workers)
+        text = Path(args.report).read_text()
+        rows = table(finals, bounds, chosen)
+        note = (f"The table below is from `python3 -m goarom.opt --finals`, which ran the best point of each pair "
+                f"again on the full macro of the present cells, with {args.workers} ngspice runs at once, in "
+                f"{wall / 60:.0f} minutes of wall time. The screening trials are the search's.")
+        new = finals_text(text, args.report, rows, note)
+    except (SearchError, trials.TrialError, characterise.BenchError) as error:
+        print(f"FAIL {error}")
+        return 1
+    print(rows, end="")
+    args.report.write_text(new)
+    args.geometry.write_text(geometry_text(chosen))
     return 0
 
 

@@ -1,6 +1,6 @@
 # Critical path against the macro
 
-`rom256x8_path` keeps the whole drawn load of every shared net and trims only the bit array, so its control delays must match the macro's. `python3 -m goarom.rom.delays` reads the farthest 0 (word 255, block 3, row 31) once on both extracted netlists (`signoff extract`, with resistance) and measures, from the rising edge of `CLK` at 50% of the supply, the far end of wordline `WL3_31` and of the precharge gate `PCB3` crossing 50%. The far end is the piece of the net with the most resistance from its named node (3.9 kOhm on the wordline, 3.0 kOhm on the precharge gate).
+`rom256x8_path` keeps the whole drawn load of every shared net and trims only the bit array, so its control delays must match the macro's. `python3 -m goarom.rom.delays` reads the farthest 0 (word 255, block 3, row 31) once on both extracted netlists (`signoff extract`, with resistance) and measures, from the rising edge of `CLK` at 50% of the supply, the far end of wordline `WL3_31` and of the precharge gate `PCB3` crossing 50%. The far end is the piece of the net with the most resistance from its named node (3.9 kOhm on the wordline, 3.0 kOhm on the precharge gate). The deck's step is 50 ps.
 
 | corner | supply | delay | macro (ps) | path (ps) | path against macro |
 |---|---|---|---|---|---|
@@ -9,11 +9,13 @@
 | ss_85 | 1.14 V | clock to wordline | 2480.7 | 2480.8 | +0.0% |
 | ss_85 | 1.14 V | clock to precharge off | 2009.1 | 2010.7 | +0.1% |
 
-These figures are from the run of 2026-12-25 on the layout with the four-finger `CLKB` driver in `rom_ctrl`. The first run, with the one-finger driver of the cell library, gave the same agreement (at most 0.8% apart) but turned the precharge off after the wordline rose:
+These figures are from the run of 2026-12-25 on the signed-off layout, whose `rom_ctrl` drives the inverted clock `CLKB` with four fingers. The path follows the macro within 0.1%, so the load of the shared control nets is kept (design review, finding 7), and the precharge turns off 260 ps ahead of the wordline at tt and 470 ps ahead at ss.
+
+The first run of the same day, on the layout with the one-finger `CLKB` inverter of the leaf cell, agreed as closely (at most 0.8% apart) but turned the precharge off after the wordline rose:
 
 | corner | supply | clock to wordline (ps) | clock to precharge off (ps) |
 |---|---|---|---|
 | tt_27 | 1.2 V | 1699.5 | 2450.7 |
 | ss_85 | 1.14 V | 2600.3 | 3761.4 |
 
-That is design review finding 27 on the macro. The inverted clock reaches the four block enables and the eight sense cells over about 300 um of channel, and the one-finger inverter of `rom_ctrl` took about 1 ns at tt to pull it down, so the selected row's contacted cells drew current against the precharge for 0.75 ns at tt and 1.16 ns at ss. With four fingers the precharge turns off 260 ps ahead of the wordline at tt and 470 ps ahead at ss.
+`CLKB` reaches the four block enables and the eight sense cells over about 300 um of channel. With one finger it fell in about 1 ns at tt, so the selected row's contacted cells drew current against the precharge for 0.75 ns at tt and 1.16 ns at ss (design review, finding 27). At ss 85 C it also rose too slowly for the low phase of the read bench: in a run of the short read deck at 1.2 V with a 9.5 ns high time, `CLKB` had reached only 0.55 V 3.5 ns after the falling edge, so no sense cell's slave latch opened, the precharge never turned on, and all six words read wrong.
