@@ -9,8 +9,9 @@ XN3 WL WLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN4 WL WLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN5 WL WLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN6 WL WLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XP3 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-XP4 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-XP5 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-XP6 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+* the output pull-ups take their source from CLK, which is low in standby, so they do not leak then
+XP3 WL WLB CLK VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP4 WL WLB CLK VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP5 WL WLB CLK VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP6 WL WLB CLK VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 .ends rom_wldrv

@@ -1,5 +1,6 @@
 from collections import Counter
 
+import klayout.db as kdb
 import pytest
 
 from goarom import tech
@@ -92,6 +93,58 @@ def test_wldrv_sizes(layout):
     pull_ups = [line for line in lines if line[2] == "X" and "pfet" in line[5]]
     assert [line[7] for line in pull_ups] == ["l=0.5"]
     assert len([line for line in lines if line[2] == "WLB"]) == 12
+
+
+def reached(drawn, start):
+    """Diffusion and poly contacts joined to a metal 1 box through local interconnect, mcon and metal 1."""
+    cell = drawn.cell
+    layout = cell.layout()
+    shapes = {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+              for name in ("licon", "li", "mcon", "met1")}
+    met1 = shapes["met1"].interacting(kdb.Region(start))
+    li = kdb.Region()
+    while True:
+        grown_li = shapes["li"].interacting(shapes["mcon"].interacting(met1))
+        grown_met1 = shapes["met1"].interacting(shapes["mcon"].interacting(grown_li)) + met1
+        grown_met1.merge()
+        if grown_li.count() == li.count() and grown_met1.count() == met1.count():
+            break
+        li, met1 = grown_li, grown_met1
+    return sorted((cut.bbox().center().x, cut.bbox().center().y) for cut in shapes["licon"].interacting(li).each())
+
+
+@pytest.mark.parametrize("fingers", [1, 4])
+def test_wldrv_pull_ups_take_their_source_from_the_clock(layout, fingers):
+    drawn = decoder.wldrv(layout, fingers=fingers, name=f"wldrv{fingers}")
+    pfets = [line for line in devices(drawn.spice) if line[2] == "WLB" and "pfet" in line[5]]
+    assert len(pfets) == fingers
+    assert all({line[1], line[3]} == {"WL", "CLK"} and line[4] == "VDD" for line in pfets)
+
+    # the clock pad reaches its poly contact and every pull-up source contact, nothing else
+    _, pad = drawn.ports["CLK"][0]
+    inverter = drawn.placed[1]
+    style = logic.DECODE
+    y = style.p_bottom + logic.contact_rows(style.p_width)[1] + logic.CONTACT // 2
+    assert len(inverter.sources) == fingers // 2 + 1
+    assert reached(drawn, pad) == sorted([(pad.center().x, pad.center().y)] + [(x, y) for x in inverter.sources])
+
+
+def test_source_on_a_rail_fails(layout):
+    stage = logic.inverter("i", "A", "Y", source="VSS")
+    with pytest.raises(tech.TechError, match="cannot be the pull-up source"):
+        logic.gate_row(layout, "bad", [stage], ["A", "Y", "VDD", "VSS"])
+
+
+def test_source_on_the_n_side_fails(layout):
+    stage = logic.Stage("s", [logic.Gate("A", "left")], ["CLK", "Y"], ["CLK", "Y"], "Y", source="CLK")
+    with pytest.raises(tech.TechError, match="may only hold a rail, the source or the output"):
+        logic.gate_row(layout, "bad", [stage], ["A", "Y", "VDD", "VSS"])
+
+
+def test_source_without_a_low_pad_before_fails(layout):
+    stages = [logic.nand("n", ["A", "CLK"], "YB", level="track"), logic.inverter("i", "YB", "Y", source="CLK")]
+    with pytest.raises(tech.TechError, match="cannot take CLK from a low pad"):
+        logic.gate_row(layout, "bad", stages, ["A", "CLK", "Y", "VDD", "VSS"])
 
 
 def test_nand_of_four_fails():

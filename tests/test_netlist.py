@@ -232,6 +232,7 @@ def test_sized_cells_carry_their_fingers():
     driver = text.split(".subckt rom_wldrv_f6 ")[1].split(".ends")[0]
     assert precharge.count(" BL PCB VDD VDD ") == 14
     assert driver.count("XN") == 2 + 6 and driver.count("XP") == 2 + 6
+    assert driver.count(" WL WLB CLK VDD ") == 6 and driver.count(" WL WLB VDD VDD ") == 0
     assert structure(netlist.cells_of(geometry)) == []
 
 

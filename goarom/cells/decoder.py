@@ -19,9 +19,11 @@ def wldrv(layout, fingers=4, name="rom_wldrv"):
 
     The NAND's pfet on X is off in standby for the addressed row and never times a
     wordline edge, so it is long; the one on the clock ends each wordline and is not.
+    The inverter's pull-ups take their source from the clock, which is low in standby,
+    so they do not leak then.
     """
     stages = [nand("nand", ["X", "CLK"], "WLB", level=["track", "low"], p_lengths=[LONG, 350]),
-              inverter("inv", "WLB", "WL", fingers=fingers)]
+              inverter("inv", "WLB", "WL", fingers=fingers, source="CLK")]
     return gate_row(layout, name, stages, ["X", "CLK", "WL", "VDD", "VSS"])
 
 

@@ -114,6 +114,9 @@ class Stage:
     n itself may be None for a stage of pfets alone. Regions of the output net are joined
     on a metal 1 track at the track level. A bar joins the poly of fingers whose pad is
     "none" to the one padded finger at the track level.
+
+    p regions may hold source in place of VDD, a net that the stage before has on a low
+    pad at its right. The pfets' body stays on VDD.
     """
 
     name: str
@@ -121,6 +124,7 @@ class Stage:
     n: list
     p: list
     output: str
+    source: str = "VDD"
 
     def check(self):
         sides = [self.p] + ([self.n] if self.n is not None else [])
@@ -131,9 +135,11 @@ class Stage:
             check("nfet", 0.42, gate.n_length / 1000, 1)
             if gate.pad not in ("left", "right", "on", "none") or gate.level not in ("low", "track"):
                 raise tech.TechError(f"stage {self.name}: bad pad {gate.pad!r} at level {gate.level!r}")
-        for nets in sides:
-            if set(nets) - {None, "VSS", "VDD", self.output}:
-                raise tech.TechError(f"stage {self.name}: a region may only hold a rail or the output")
+        if self.source in (None, "VSS", self.output):
+            raise tech.TechError(f"stage {self.name}: {self.source} cannot be the pull-up source")
+        for nets, extra in ((self.p, {self.source}), (self.n or [], set())):
+            if set(nets) - {None, "VSS", "VDD", self.output} - extra:
+                raise tech.TechError(f"stage {self.name}: a region may only hold a rail, the source or the output")
 
 
 @dataclasses.dataclass
@@ -149,6 +155,7 @@ class Placed:
     pads: dict
     track: kdb.Box
     feeds: tuple = None
+    sources: list = dataclasses.field(default_factory=list)
 
 
 def _fingers(stage):
@@ -194,6 +201,7 @@ def draw_stage(sketch, stage, origin, style):
     sides = [("p", stage.p, style.p_bottom, style.p_width)]
     if stage.n is not None:
         sides.append(("n", stage.n, style.n_bottom, style.n_width))
+    sources = [x for x, net in zip(regions, stage.p) if net == stage.source != "VDD"]
     for side, nets, diff_bottom, width in sides:
         for x, net in zip(regions, nets):
             if net is None:
@@ -207,6 +215,10 @@ def draw_stage(sketch, stage, origin, style):
                 sketch.rect("li", x - CONTACT // 2, 0, x + CONTACT // 2, y1 + reach)
             elif net == "VDD":
                 sketch.rect("li", x - CONTACT // 2, y0 - reach, x + CONTACT // 2, height)
+            elif side == "p" and x in sources:
+                # the first source region drops to the low level, where gate_row feeds it
+                bottom = style.low - CONTACT // 2 if x == sources[0] else y0 - reach
+                sketch.rect("li", x - CONTACT // 2, bottom, x + CONTACT // 2, y1 + reach)
             elif side == "n":
                 sketch.rect("li", x - CONTACT // 2, y0 - reach, x + CONTACT // 2, track_y + CONTACT // 2)
             else:
@@ -220,6 +232,14 @@ def draw_stage(sketch, stage, origin, style):
     track = kdb.Box(outputs[0] - CONTACT // 2 - R["m1.5"], track_y - TRACK_WIDTH // 2, right, track_y + TRACK_WIDTH // 2)
     npc = CONTACT // 2 + R["licon.15"]
     sketch.rect("npc", origin, style.low - npc, right, track_y + npc)
+
+    # source strap over the p contacts
+    if len(sources) > 1:
+        y = style.p_bottom + contact_rows(style.p_width)[1] + CONTACT // 2
+        for x in sources:
+            sketch.centred("mcon", x, y, CONTACT)
+        reach = CONTACT // 2 + R["m1.5"]
+        sketch.rect("met1", sources[0] - reach, y - TRACK_WIDTH // 2, sources[-1] + reach, y + TRACK_WIDTH // 2)
 
     # fingers: the n length over the n diffusion, the p length from the track level up
     for x, gate in zip(fingers, stage.gates):
@@ -253,7 +273,7 @@ def draw_stage(sketch, stage, origin, style):
             raise tech.TechError(f"stage {stage.name}: fingers without a pad need one padded finger at the track level")
         span = [min(bare + [padded[0][0]]), max(bare + [padded[0][0]])]
         sketch.rect("poly", span[0], track_y - R["poly.1a"] // 2, span[1], track_y + R["poly.1a"] // 2)
-    return Placed(stage, origin, right, diff_left, diff_right, fingers, regions, outputs, pads, track)
+    return Placed(stage, origin, right, diff_left, diff_right, fingers, regions, outputs, pads, track, sources=sources)
 
 
 def device_lines(stage, style):
@@ -329,8 +349,9 @@ def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
     """Stages abutted left to right between a ground rail with substrate taps and a supply rail with n-well taps.
 
     A stage whose left pad sits at the track level takes the previous stage's output on
-    the extended track. Every other net with more than one terminal, and every port that
-    is a pad net, is joined on a metal 3 track. ports lists the cell's ports in order.
+    the extended track, and a stage with a source other than VDD takes it from the low
+    pad of the stage before. Every other net with more than one terminal, and every port
+    that is a pad net, is joined on a metal 3 track. ports lists the cell's ports in order.
     """
     style.check()
     sketch = Sketch(layout)
@@ -348,6 +369,20 @@ def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
             track = before.track
             before.track = kdb.Box(track.left, track.bottom, pad.center().x, track.top)
             before.feeds = (before.stage.output, pad)
+
+    # the source feed is local interconnect because the decode column runs its own metal 2 and 3 across the row
+    for before, after in zip([None] + placed, placed):
+        if not after.sources:
+            continue
+        net = after.stage.source
+        pads = [pad for pad in (before.pads.get(net, []) if before else [])
+                if pad.center().y == style.low and pad.center().x > before.diff_right]
+        blocked = any(gate.pad == "left" and gate.level == "low" for gate in after.stage.gates)
+        if not pads or blocked or after.sources[0] != after.regions[0]:
+            raise tech.TechError(f"{name}: stage {after.stage.name} cannot take {net} from a low pad of the stage before")
+        sketch.rect("li", pads[0].center().x, style.low - CONTACT // 2, after.sources[0] + CONTACT // 2,
+                    style.low + CONTACT // 2)
+
     for done in placed:
         if done.feeds is None:
             box = done.track
@@ -383,12 +418,16 @@ def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
     return drawn
 
 
-def inverter(name, net, output, fingers=1, pad="left", level="track", p_length=P_LENGTH, n_length=N_LENGTH):
-    """An inverter of several fingers, outputs between rail regions, its fingers joined by a bar."""
+def inverter(name, net, output, fingers=1, pad="left", level="track", p_length=P_LENGTH, n_length=N_LENGTH,
+             source="VDD"):
+    """An inverter of several fingers, outputs between rail regions, its fingers joined by a bar.
+
+    source is the net of the pull-up regions.
+    """
     gates = [Gate(net, pad if n == 0 else "none", level, p_length, n_length) for n in range(fingers)]
     n_nets = ["VSS" if n % 2 == 0 else output for n in range(fingers + 1)]
-    p_nets = ["VDD" if n % 2 == 0 else output for n in range(fingers + 1)]
-    return Stage(name, gates, n_nets, p_nets, output)
+    p_nets = [source if n % 2 == 0 else output for n in range(fingers + 1)]
+    return Stage(name, gates, n_nets, p_nets, output, source)
 
 
 def nand(name, nets, output, level="low", p_lengths=None):

@@ -175,7 +175,7 @@ def driver_cell(geometry):
              f"XP1 WLB X VDD VDD {PFET} w=0.48 l=0.5",
              f"XP2 WLB CLK VDD VDD {PFET} w=0.48 l=0.35"]
     lines += [f"XN{n + 3} WL WLB VSS VSS {NFET} w=0.42 l=0.15" for n in range(fingers)]
-    lines += [f"XP{n + 3} WL WLB VDD VDD {PFET} w=0.48 l=0.35" for n in range(fingers)]
+    lines += [f"XP{n + 3} WL WLB CLK VDD {PFET} w=0.48 l=0.35" for n in range(fingers)]
     text = (f"* {name}: rom_wldrv with an output inverter of {fingers} fingers\n"
             + _subckt(name, ["X", "CLK", "WL", "VDD", "VSS"], lines))
     return name, text

@@ -24,7 +24,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_rowdec` | `cells/rom_rowdec.spice` (hand-written) | NAND3 and inverter, the AND of one line from each predecode group |
 | `rom_rowdec2` | `cells/rom_rowdec2.spice` (hand-written) | NAND2 and inverter, the row decoder for two predecode groups |
 | `rom_predec3` | `cells/rom_predec3.spice` (hand-written) | 3-to-8 predecoder, a gate row six bit rows (4.14 um) high, because its six true and inverted inputs need six metal 3 tracks |
-| `rom_wldrv` | `cells/rom_wldrv.spice` (hand-written) | small NAND2 of X and the block clock, then a four-finger inverter; WL is active high |
+| `rom_wldrv` | `cells/rom_wldrv.spice` (hand-written) | small NAND2 of X and the block clock, then a four-finger inverter whose pull-ups take their source from the block clock (body on VDD), so they do not leak in standby; WL is active high |
 | `rom_precharge` | `cells/rom_precharge.spice` (hand-written) | four columns of ten 0.42 um by 0.35 um pfet fingers stacked along each bitline, over an n-well tap strip |
 | `rom_selbuf` | `cells/rom_selbuf.spice` (hand-written) | select buffer of one address bit in a gate row, a two-finger inverter from A to SB and another from SB to S |
 | `rom_colmux2` | `cells/rom_colmux2.spice` (hand-written) | pass-nfet tree of two inputs at the bitline pitch with a precharge pfet on OUT; IN0 passes while S0 is low and IN1 while it is high |
@@ -33,7 +33,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
 | `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, a weak keeper (W = 0.48 um, L = 1 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
-The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
+The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. In the wordline driver the block clock reaches the pull-up sources of the output inverter on local interconnect and a metal 1 strap over the p diffusion, because the decode column runs its wordline and select tracks across the driver on metal 2 and metal 3. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
 ## Contents and blocks
 
