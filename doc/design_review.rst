@@ -16,7 +16,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
      - high
      - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
-     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` and ``access`` benches with a block switch at the setup edge, and the ``margin`` case of a column from 0 V, come with the macro and the critical path.
+     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The ``access`` bench and the ``margin`` case of a column from 0 V come with the timing parameters.
    * - 2
      - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
      - high
@@ -46,7 +46,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - The trimmed critical path lost the load of the shared control nets, so its evaluation started about 1 ns early at ss, 85 C.
      - medium
      - ``rom256x8_path`` trims only the bit array and keeps the whole drawn load of every shared net.
-     - Not built yet. Comes with the comparison of clock-to-wordline and clock-to-precharge-off delays against the extracted macro at tt and ss.
+     - ``python3 -m goarom.rom.delays`` measured both delays on the extracted ``rom256x8`` and ``rom256x8_path`` at tt 27 C and at ss, 1.14 V, 85 C: the path is within 0.1% of the macro on the signed-off layout and within 0.8% on the first layout (report "Critical path against the macro").
    * - 8
      - A stored 1 leaks away while ``CLK`` is high, reaching the mux's conduction point after some microseconds at sf, 85 C.
      - medium
@@ -61,12 +61,12 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - With ``EN`` low nothing held the sense nodes, which could float near the inverter threshold and draw current.
      - medium
      - The sense nodes are held at ``VDD`` while ``EN`` is low, and no node that drives a gate floats in standby.
-     - One pfet in ``rom_sense`` pulls the sense node to ``VDD`` whenever MEN is low, which covers every low phase and all of standby, because MEN stays low while the latched enable is low. Every node of the cell is driven by static gates. The ``standby`` bench comes with the macro.
+     - One pfet in ``rom_sense`` pulls the sense node to ``VDD`` whenever MEN is low, which covers every low phase and all of standby, because MEN stays low while the latched enable is low. Every node of the cell is driven by static gates. The ``standby`` bench holds ``EN`` low on the extracted ``rom256x8`` with the clock stopped low, running and stopped high, and its post fails the run when a gate net is off its rails or held by nothing; at tt 27 C and ff 85 C it found no such net.
    * - 11
      - A full read of 256 words exceeds the 30-minute run limit at each corner.
      - medium
      - The full form of ``read`` sets a 120-minute limit and runs only at release.
-     - Not built yet. Comes with the ``read`` bench.
+     - The full form of ``read`` (``benches/read_full.sp``, all 256 addresses) runs only with ``-D form=full``, and the ``read`` bench sets ``minutes = 120``. It has not been run yet, so its cost is not measured.
    * - 12
      - A decoder check requiring one address per wordline fails a correct macro with ``M`` = 2, and dropping that clause lets tied mux selects through.
      - medium
@@ -86,7 +86,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - The read bench could pass while reading no word, and a mismatch row with no corner ran at tt −40 C.
      - medium
      - A bench counts every word of its list that it did not read as an error, and the mismatch row names ``tt_27``.
-     - The locked limits name ``tt_27`` for ``bitline_margin_mc``. The ``pattern`` bench counts every word of its order that it did not read as an error: in ``tests/test_pattern.py``, ``test_a_run_without_its_last_read_counts_one_error`` simulates the 16x16 schematic with the run cut short before the last strobe and requires one error and 31 words, and ``test_a_cut_off_run_counts_the_unread_word`` does the same on cut waves. The ``read`` bench's own test comes with that bench.
+     - The locked limits name ``tt_27`` for ``bitline_margin_mc``. The ``pattern`` bench counts every word of its order that it did not read as an error: in ``tests/test_pattern.py``, ``test_a_run_without_its_last_read_counts_one_error`` simulates the 16x16 schematic with the run cut short before the last strobe and requires one error and 31 words, and ``test_a_cut_off_run_counts_the_unread_word`` does the same on cut waves. The ``read`` bench shares the pattern bench's post, and ``tests/test_read.py`` runs its short deck on the schematic with one read cut out of the stimulus and requires exactly the errors that the cut causes.
 
 Second review
 -------------
