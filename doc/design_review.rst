@@ -56,7 +56,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - Off lvt pfets leak 2.4 nA/um at tt 27 C and 280 nA/um at ff 85 C, so the wordline-driver pull-ups alone could take 15 to 30 uA at ff 85 C. Disabled bitlines float up at most corners, not down.
      - medium
      - Pfets that are off in standby and on no timing path are drawn at L of 0.5 um to 1 um. The optimiser bounds standby current.
-     - The wordline driver's pull-up on X, off in standby and on no timing path, is 0.5 um long. The cell benches print each decode and precharge cell's leakage at tt 27 C and ff 85 C. The ``standby`` bench and the optimiser's table come with the macro.
+     - The wordline driver's pull-up on X, off in standby and on no timing path, is 0.5 um long. The cell benches print each decode and precharge cell's leakage at tt 27 C and ff 85 C, and the optimiser's table prints each point's standby current. The ``standby`` bench on the extracted ``rom256x8`` prints the worst of the clock stopped low, running at 10 MHz and stopped high, with ``EN`` low (rows ``standby_current`` and ``standby_current_ff``); finding 29 gives its figures and the change that they led to.
    * - 10
      - With ``EN`` low nothing held the sense nodes, which could float near the inverter threshold and draw current.
      - medium
@@ -191,5 +191,30 @@ The first runs of the ``pattern`` bench on the extracted ``rom16x16`` read wrong
    * - 27
      - On the extracted ``rom16x16`` at tt 27 C, in the first 12 ns of the pattern deck, wordline 0 crossed half the supply 1.27 ns after ``CLK`` and the precharge clock ``PCB`` only 1.71 ns after it, and ``PCB`` was at 0.32 V when the wordline reached 1.1 V. So the contacted cells of the selected row draw current against the precharge for about 0.4 ns at every rising edge. This is finding 20 again, with the wiring of ``PCB`` and ``CLKB`` added. The reads are right, but the energy and the access time pay for it.
      - medium
-     - Not fixed yet. The block enable's sizing is to be checked on the extracted macro.
-     - Open. The ``energy`` and ``access`` benches of ``rom256x8`` measure its cost.
+     - On the extracted ``rom256x8`` the precharge turned off 0.75 ns after the wordline at tt and 1.16 ns after it at ss, 1.14 V, 85 C. The late edge came from the inverted clock, which the one-finger inverter of ``rom_ctrl`` pulled down over about 300 um of channel in about 1 ns. ``rom_ctrl`` now drives ``CLKB`` with four fingers (finding 28).
+     - ``python3 -m goarom.rom.delays`` on the extracted macro: the precharge now turns off 600 ps ahead of the wordline at tt and 910 ps ahead at ss, 1.14 V, 85 C (report "Critical path against the macro").
+
+Found while laying out the macro
+--------------------------------
+
+The first runs of the ``read``, ``standby`` and delay benches on the extracted ``rom256x8`` gave the following. The numbering continues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - On the extracted ``rom256x8`` the inverted clock ``CLKB`` runs from the one-finger inverter of ``rom_ctrl`` to four block enables and eight sense cells over about 300 um of channel. At ss 85 C, 1.2 V it had reached only 0.55 V 3.5 ns after the falling edge, so no slave latch opened and the precharge never turned on: the short read deck read all six words wrong at high times of 7.5, 8.5 and 9.5 ns, at −40 C and 85 C. At tt 27 C with the high and low times summed from the cell benches (4.5 ns each) it read two of six words wrong, because the precharge turned off 0.75 ns after the wordline rose (finding 27).
+     - high
+     - ``rom_ctrl`` drives ``CLKB`` with four fingers. The cell benches moved with it: clock-to-Q from 1761 ps to 1245 ps and the precharge-on delay of ``rom_blocken`` from 1637 ps to 1209 ps at ss, 1.14 V, 85 C. The optimiser's figures moved outside the 5% of its re-simulation, so ``python3 -m goarom.opt --finals`` ran the best point of each pair again on the present cells and rewrote the table, which keeps M = 2, B = 4. The read bench's high time is no longer a sum of cell figures, which miss the macro's wiring: it is the shortest of a sweep of 5.5, 6.5 and 7.5 ns that read every word on the extracted macro at ss −40 C and 85 C, 1.2 V (6.5 ns and 7.5 ns), plus 20%, so 9 ns, until the timing parameters are characterised.
+     - The ``read`` bench on the extracted ``rom256x8`` at all 15 corners (row ``read_errors``). The same deck with the 9 ns high time read every word at ss −40 C and 85 C after the driver change of finding 29.
+   * - 29
+     - The ``standby`` bench on the extracted ``rom256x8`` with the four-finger ``CLKB`` printed 2.574 uA at tt 27 C (0.862 uA with the clock stopped low, 0.828 uA stopped high) and 101.7 uA at ff 85 C, over the 1.5 uA at tt and the 20 uA of the stretch row at ff that the plan set for a change. On the schematic the 128 one-finger wordline drivers took 0.269 uA at tt and 32.0 uA at ff, the row decoders 0.277 uA and 33.0 uA (report "Standby current").
+     - medium
+     - The wordline driver's output pfets take their source from the block clock, which is low in standby, with their body on ``VDD``, in ``rom_wldrv`` and its sized copies. The same bench then printed 2.306 uA at tt 27 C (0.593 uA stopped low) and 70.05 uA at ff 85 C. Both rows are still missed. At tt the running clock sets the figure: the inverted clock toggles in standby, about 1.7 uA at 10 MHz, and gating it needs an enable latched in the high phase. At ff the row decoders and the rest of the decode leak, which the block-gated supply of the next release removes. The wordline now rises 344 ps later at tt and 441 ps later at ss, 1.14 V, 85 C, because the block clock charges it.
+     - The ``standby`` bench (rows ``standby_current``, which stays in ``signoff/pending`` with its figure, and the stretch row ``standby_current_ff``).

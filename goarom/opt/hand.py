@@ -14,6 +14,7 @@ from goarom.rom import pattern
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 LIMIT = 0.30
+CLKB_FINGERS = 4
 DEVICES = {"n": (NFET, 0.42, 0.15), "p": (PFET, 0.48, 0.35), "pre": (PFET, 0.42, 0.35)}
 
 
@@ -57,8 +58,8 @@ def switched(found, caps, wire, reads=trials.READS):
     nodes that rise: every bitline with a contacted cell on the addressed row and the tree
     nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders
     of every block when the row changes, the selects of each changed column and block bit,
-    the block's clocks (twice when the read leaves a block) and the sense cells. CLK and the
-    address lines come from the pins.
+    the block's clocks (twice when the read leaves a block), the inverted clock of the control
+    and the sense cells. CLK and the address lines come from the pins.
     """
     split = found.split
     n, p, pre = caps["n"], caps["p"], caps["pre"]
@@ -84,6 +85,9 @@ def switched(found, caps, wire, reads=trials.READS):
                        + fingers * (drain + gate) + first * (drain + gate))
     wordline_clock = rows * gate + 4 * (drain + gate)
     sense = bits * (pre["gate"] + 4 * gate)
+    # the inverted clock: two latch gates of each sense cell, one of each block enable and two of the control,
+    # from an inverter of CLKB_FINGERS
+    inverted_clock = (2 * bits + split.blocks + 2) * gate + CLKB_FINGERS * drain
     order = pattern.energy_reads(found.words)[:reads]
     parts = dict.fromkeys(["bitlines", "trees", "wordline", "decode", "selects", "clocks", "sense"], 0.0)
     previous = order[-1]
@@ -108,7 +112,7 @@ def switched(found, caps, wire, reads=trials.READS):
             if (changed >> (split.row_bits + split.mux_bits + k)) & 1:
                 parts["selects"] += (bits * split.blocks // 2 ** (k + 1) * n["gate"] + split.blocks // 2 * gate
                                      + 2 * drain + 2 * gate)
-        parts["clocks"] += precharge_clock + wordline_clock
+        parts["clocks"] += precharge_clock + wordline_clock + inverted_clock
         # the block left in the low phase stops its precharge, so its PCB rises a second time
         if changed >> (split.row_bits + split.mux_bits):
             parts["clocks"] += precharge_clock

@@ -6,7 +6,7 @@ standby current of {{ cell }} with EN low, clock low and clock high
 
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
-Vclk clk 0 0
+Vclk clk 0 pwl(0 0 1n 0 1.05n {{ vdd }})
 Ven en 0 0
 {% for bit in address %}Va{{ loop.index0 }} a{{ loop.index0 }} 0 0
 {% endfor %}
@@ -19,9 +19,11 @@ set num_threads=1
 op
 let low_ua = -i(vdd) * 1e6
 print low_ua
-alter vclk dc = {{ vdd }}
-op
-let high_ua = -i(vdd) * 1e6
+* the clock rises in a transient from that state, because an operating point with it high can settle the
+* closed enable latch mid-rail
+tran 50p 6n
+meas tran high avg i(vdd) from=5n to=6n
+let high_ua = -high * 1e6
 print high_ua
 .endc
 .end

@@ -56,6 +56,12 @@ The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build
 
 The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults. Its `tran` step is 1 ns, which read the same words as a 100 ps step, and a run on the netlist extracted with resistance takes five to six CPU minutes (report "Pattern bench on the 16x16 layout").
 
+The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read deck` types out `benches/read_short.sp` and `benches/read_full.sp` from `rom/rom256x8.toml`, and the pattern bench's post judges both. The short form, the one that CI runs at all 15 corners, reads six words that it chooses from the contents: a block's columns left at 0 V and entered again at the setup edge for a 1 on all of them, the farthest 0 (row 31, column 15 of block 3), and a 1 straight after it on the same columns. The address changes 4 ns before the rising edge. The setup and low times are sums of cell-bench figures at ss, 1.14 V with a 30% margin, read from `reports/cell_benches.md`, and the high time of 9 ns is the shortest of a sweep on the extracted macro that read every word at ss, plus 20% (design review, finding 28). These are provisional until the timing parameters are characterised. The full form reads all 256 addresses and runs only with `-D form=full`, with a limit of 120 minutes.
+
+`python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current").
+
+`python3 -m goarom.rom.delays` measures the clock-to-wordline and clock-to-precharge-off delays of `rom256x8_path` and `rom256x8` on their extracted netlists at tt 27 C and at ss, 1.14 V, 85 C; it was run once (report "Critical path against the macro") and is not part of CI.
+
 The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
 
 The search in `reports/optimiser.md` ran six trials on each of the nine pairs with nine workers on eight cores in 159 minutes. Every pair's best point met the constraints, and the least energy was M = 2, B = 4 (32 rows a block), ten precharge fingers and a one-finger driver:
@@ -102,12 +108,14 @@ The channel carries every net between the row and what stands above it on horizo
 |---|---|---|---|
 | `rom16x16` | 117.115 x 45.405 um | 5318 um2 | drc, lvs, pex (with resistance) |
 | `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
+| `rom256x8` | 327.87 x 71.69 um | 23505 um2 | drc, pex (with resistance), lvs but for the port order, which is read from the LEF that is not written yet |
+| `rom256x8_path` | 327.87 x 71.69 um | 23505 um2 | drc, lvs, pex (with resistance) |
 
 `rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
 
 `rom256x8_path` is drawn by the same code from the same geometry. Only its bit arrays differ: the farthest block keeps the cells of its schematic (the full row read as 0, the row read as 1 beside it, which shares its source contacts, and the far column), and every other place holds a blank cell that carries the wordline poly, the source line and the bitline on without a device. So every wordline, bitline and control net keeps its drawn wire. The far column's bitline is labelled `BL_TP` on metal 1 above its multiplexer, and its sense line `SENSE_TP` on metal 3.
 
-The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
+The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%, and the 2048 of `rom256x8` take 975 um2 of its 23,505 um2, 4.1%. In `rom256x8` the four decode columns take 42.3 um of the width of each block, the channel 27.2 um of the height (42 tracks), and the block multiplexers with the sense stack 56.1 um of the width between the halves. The macro meets the area row of the specification, 25,000 um2. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
 
 `python3 -m goarom.rom.dump GEOMETRY GDS [--check]` reads the contents back from the drain contacts of a built layout. It takes a 420 nm by 1110 nm diffusion crossed by exactly two horizontal gates, with one source contact between them, as a bit pair, reads a contacted drain as 0, sorts the pairs into blocks of the geometry's rows and columns, and fails on any other contact in a pair, an incomplete grid or a layout with no bit pairs. With `--check` it fails, naming the first differing word and bit, unless the contents equal the geometry's; `make checks` runs it on `rom16x16`.
 

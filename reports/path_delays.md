@@ -4,12 +4,12 @@
 
 | corner | supply | delay | macro (ps) | path (ps) | path against macro |
 |---|---|---|---|---|---|
-| tt_27 | 1.2 V | clock to wordline | 1627.0 | 1627.4 | +0.0% |
-| tt_27 | 1.2 V | clock to precharge off | 1367.5 | 1367.7 | +0.0% |
-| ss_85 | 1.14 V | clock to wordline | 2480.7 | 2480.8 | +0.0% |
-| ss_85 | 1.14 V | clock to precharge off | 2009.1 | 2010.7 | +0.1% |
+| tt_27 | 1.2 V | clock to wordline | 1971.1 | 1971.8 | +0.0% |
+| tt_27 | 1.2 V | clock to precharge off | 1366.9 | 1366.2 | -0.1% |
+| ss_85 | 1.14 V | clock to wordline | 2921.8 | 2921.5 | -0.0% |
+| ss_85 | 1.14 V | clock to precharge off | 2012.3 | 2009.3 | -0.1% |
 
-These figures are from the run of 2026-12-25 on the signed-off layout, whose `rom_ctrl` drives the inverted clock `CLKB` with four fingers. The path follows the macro within 0.1%, so the load of the shared control nets is kept (design review, finding 7), and the precharge turns off 260 ps ahead of the wordline at tt and 470 ps ahead at ss.
+These figures are from the run of 2026-12-25 on the signed-off layout, whose `rom_ctrl` drives the inverted clock `CLKB` with four fingers and whose wordline drivers take their pull-up supply from the block clock. The path follows the macro within 0.1%, so the load of the shared control nets is kept (design review, finding 7), and the precharge turns off 600 ps ahead of the wordline at tt and 910 ps ahead at ss. Feeding the drivers' pull-ups from the block clock slowed the wordline by 344 ps at tt and 441 ps at ss against a run with them on the supply (1627.0 ps and 2480.7 ps, with the path again within 0.1%).
 
 The first run of the same day, on the layout with the one-finger `CLKB` inverter of the leaf cell, agreed as closely (at most 0.8% apart) but turned the precharge off after the wordline rose:
 
