@@ -19,6 +19,7 @@ build:
 	$(PYTHON) -m goarom.rom.netlist rom/rom16x16.toml rom/rom256x8.toml
 	$(PYTHON) -m goarom.rom.macro rom/rom16x16.toml rom/rom256x8.toml
 	$(PYTHON) -m goarom.rom.pattern deck
+	$(PYTHON) -m goarom.rom.power deck
 
 # cell benches run on the netlists that signoff extracts
 cell-benches:
