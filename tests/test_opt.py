@@ -257,3 +257,10 @@ def test_finals_text_replaces_only_the_table_of_best_points():
     assert "| 9 | 9 |" in new and "A note." in new
     assert new.split(search.FINALS_HEAD)[0] == text.split(search.FINALS_HEAD)[0]
     assert new.split("## Screening trials")[1] == text.split("## Screening trials")[1]
+
+
+def test_cell_areas_take_leaf_cells_only(tmp_path):
+    for name in ("rom_bittile", "rom_decoder", "rom_sense"):
+        shutil.copy(trials.GDS / f"{name}.gds", tmp_path / f"{name}.gds")
+    areas = trials.cell_areas(tmp_path)
+    assert set(areas) == {"rom_bittile", "rom_sense"}

@@ -334,7 +334,11 @@ def cell_areas(gds=GDS):
     """Bounding-box area of each drawn leaf cell, in um2."""
     import klayout.db as kdb
     areas = {}
+    # a block's layout, such as rom_decoder, holds routing, so only the hand-written leaf cells count
+    leaves = {path.stem for path in netlist.leaf_files()}
     for path in sorted(Path(gds).glob("rom_*.gds")):
+        if path.stem not in leaves:
+            continue
         layout = kdb.Layout()
         layout.read(str(path))
         cell = layout.cell(path.stem)

@@ -77,7 +77,7 @@ The search in `reports/optimiser.md` ran six trials on each of the nine pairs wi
 
 No point of the search comes near the stretch row of standby at ff 85 C: the best is 47.6 uA, at M = 8. Across the pairs the energy falls with the smallest precharge and driver, because the precharge clock and the bitlines take most of it in the hand calculation below.
 
-`python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. Times `VDD` squared, plus the standby current over the period, it gives 0.978 pJ for the chosen point, 25.8% under the simulated 1.318 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
+`python3 -m goarom.opt --finals` runs only the best point of each pair of the report again on the present cells, rewrites that table and the geometry, and keeps the screening trials; it was run after the inverted clock and the wordline driver changed (design review, findings 28 and 29), and took 20 minutes with eight runs at once. `python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. It also counts the inverted clock of the control, which runs to every sense cell and block enable. Times `VDD` squared, plus the standby current over the period, it gives 0.985 pJ for the chosen point, 29.4% under the table's 1.395 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry: `prim_ring_p` and `rom_decoder` with a p-tap ring, `prim_ring_n` with an n-tap ring, and `rom16x16` with a p-tap ring and an n-tap ring around the wells of its precharge columns (`rom_precharge_col_f10`). The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
@@ -130,7 +130,7 @@ The cell benches in `benches/cells` run on the netlists that `signoff extract` w
 |---|---|---|
 | `deleted_ring` | the call that places the guard ring of the ringed primitive samples is deleted | the guard-ring enclosure check, with "ring missing" |
 | `device_outside_ring` | a second copy of each ringed sample's device is placed just outside its intact ring | the guard-ring enclosure check, with "outside the ring" |
-| `cut_spacing` | the contacts across a finger of `prim_nfet` are stacked 40 nm closer than their pitch | `drc:prim_nfet`, which signoff cannot credit yet (its pending row gives the reason) |
+| `cut_spacing` | the contacts across a finger of `prim_nfet` are stacked 40 nm closer than their pitch | `drc:prim_nfet` (Magic and KLayout report licon.2 and mcon.2 on it) |
 | `missing_contact_lvs`, `missing_contact_read` | the stored 0 of `rom16x16` at row 5, column 0 (word 5, `Q7`) is drawn without its drain contact | `lvs:rom16x16`, and `spec:pattern_errors_tt` |
 | `wordline_short_lvs`, `wordline_short_read` | wordlines 4 and 5 of `rom16x16`, whose words differ, are joined by metal 1 between their contact pads | `lvs:rom16x16`, and `spec:pattern_errors_tt` |
 | `tied_predecoder` | the predecoder outputs G1P0 and G1P1 of `rom_decoder` are routed on one channel track | the decoder check on the layout, naming wordline WL0_0 of address 0 |

@@ -26,17 +26,19 @@ most the setup time.
 
 ## Best point of each pair (all 32 reads)
 
+The table below is from `python3 -m goarom.opt --finals`, which ran the best point of each pair again on the full macro of the present cells, with 8 ngspice runs at once, in 20 minutes of wall time. The screening trials are the search's.
+
 | M | B | rows | fingers | driver | energy (pJ) | access (ns) | standby tt_27 (uA) | standby ff_85 (uA) | area (um2) | precharge ss_m40 (ns) | precharge ss_85 (ns) | meets | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 128 | 10 | 1 | 1.723 | 10.96 | 0.8214 | 97.56 | 6818 | 1.86 | 2.01 | yes | build/opt/full/m2_b1_f10_d1 |
-| 2 | 2 | 64 | 10 | 1 | 1.397 | 9.74 | 0.8132 | 96.57 | 7050 | 1.66 | 1.76 | yes | build/opt/full/m2_b2_f10_d1 |
-| 2 | 4 | 32 | 10 | 1 | 1.318 | 9.259 | 0.8616 | 102.3 | 7447 | 1.71 | 1.86 | yes | build/opt/full/m2_b4_f10_d1 (chosen) |
-| 2 | 8 | 16 | 10 | 1 | 1.481 | 9.505 | 0.944 | 112.1 | 8731 | 1.96 | 2.06 | yes | build/opt/full/m2_b8_f10_d1 |
-| 4 | 1 | 64 | 10 | 1 | 1.753 | 10.27 | 0.5253 | 62.31 | 5223 | 2.01 | 2.16 | yes | build/opt/full/m4_b1_f10_d1 |
-| 4 | 2 | 32 | 10 | 1 | 1.517 | 9.645 | 0.5591 | 66.32 | 5714 | 1.81 | 1.96 | yes | build/opt/full/m4_b2_f10_d1 |
-| 4 | 4 | 16 | 10 | 1 | 1.649 | 9.591 | 0.5784 | 68.57 | 6749 | 1.86 | 2.01 | yes | build/opt/full/m4_b4_f10_d1 |
-| 8 | 1 | 32 | 10 | 1 | 2.331 | 10.62 | 0.4036 | 47.81 | 4846 | 2.26 | 2.46 | yes | build/opt/full/m8_b1_f10_d1 |
-| 8 | 2 | 16 | 10 | 1 | 2.123 | 10.33 | 0.4019 | 47.57 | 5859 | 2.06 | 2.21 | yes | build/opt/full/m8_b2_f10_d1 |
+| 2 | 1 | 128 | 10 | 1 | 1.36 | 17 | 0.553 | 65.56 | 6943 | 1.86 | 2.01 | no | build/opt/full/m2_b1_f10_d1 |
+| 2 | 2 | 64 | 10 | 1 | 1.604 | 9.324 | 11.19 | 64.56 | 7102 | 1.66 | 1.76 | no | build/opt/full/m2_b2_f10_d1 |
+| 2 | 4 | 32 | 10 | 1 | 1.395 | 8.636 | 0.5932 | 74.32 | 7572 | 1.71 | 1.86 | yes | build/opt/full/m2_b4_f10_d1 (chosen) |
+| 2 | 8 | 16 | 10 | 1 | 1.518 | 8.498 | 0.6756 | 84.07 | 8783 | 1.96 | 2.06 | yes | build/opt/full/m2_b8_f10_d1 |
+| 4 | 1 | 64 | 10 | 1 | 1.934 | 17 | 0.3911 | 46.31 | 5274 | 2.01 | 2.16 | no | build/opt/full/m4_b1_f10_d1 |
+| 4 | 2 | 32 | 10 | 1 | 1.725 | 9.301 | 0.4248 | 50.31 | 5838 | 1.81 | 1.96 | yes | build/opt/full/m4_b2_f10_d1 |
+| 4 | 4 | 16 | 10 | 1 | 1.745 | 9.113 | 0.4442 | 56.57 | 6801 | 1.86 | 2.01 | yes | build/opt/full/m4_b4_f10_d1 |
+| 8 | 1 | 32 | 10 | 1 | 2.845 | 17 | 0.3365 | 43.31 | 4970 | 2.26 | 2.46 | no | build/opt/full/m8_b1_f10_d1 |
+| 8 | 2 | 16 | 10 | 1 | 2.245 | 17 | 0.3474 | 43.57 | 5911 | 2.06 | 2.21 | no | build/opt/full/m8_b2_f10_d1 |
 
 ## Screening trials (4 reads, screening figures)
 
