@@ -28,7 +28,7 @@ cell-benches:
 	$(PYTHON) -m goarom.characterise
 
 # the tests share the cores, one ngspice thread each
-TEST_WORKERS ?= 2
+TEST_WORKERS ?= $(shell nproc)
 test:
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS)
 
