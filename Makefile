@@ -27,8 +27,8 @@ cell-benches:
 	signoff extract signoff/rom256x8.toml $(BENCH_CELLS)
 	$(PYTHON) -m goarom.characterise
 
-# the tests share the cores, one ngspice thread each
-TEST_WORKERS ?= $(shell nproc)
+# the tests share the cores that the run may use, one ngspice thread each; nproc would follow OMP_NUM_THREADS
+TEST_WORKERS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 test:
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS)
 

@@ -141,7 +141,18 @@ The project needs the `signoff` command, which must be on the PATH; it is instal
 
 The configuration sets ngspice's KLU solver for every simulation that signoff runs (`[spice] options`), and the pattern bench and the optimiser's decks set it in the deck for the project's own runs too. On the pattern bench of the 16x16 schematic at tt 27 C (`signoff sim ... pattern --schematic`) it cut the CPU time from 94 s to 57 s with the same reads. The decoder check keeps the default solver, because with KLU the first operating point of the 16x16 decoder schematic failed dynamic gmin stepping. On the devices extracted from the `rom_decoder` layout KLU was tried again: the sweep started dynamic gmin stepping at every point and it failed at address 112, while the default solver passed all 256 addresses in 230 s.
 
-The pattern bench on the 16x16 layout dominates the sign-off's cost. A whole `signoff run` on an eight-core machine on 2026-12-25 took 23.5 minutes of wall time and 122 CPU minutes: the 15 pattern runs about 83 CPU minutes, the faults 7 minutes of wall time (two of them read the pattern at tt 27 C, and `tied_predecoder` runs the decoder check). On the two cores of CI that is about an hour for signoff alone, so `.ci/run` exceeds its 60-minute budget; the levers used are KLU, the 1 ns `tran` step, tap contacts every 1.36 um, and the unit tests on both cores (`make test` runs pytest-xdist with `TEST_WORKERS`, 2 by default).
+The benches on the extracted blocks set the sign-off's cost. Signoff's extraction with resistance gives `rom256x8` 68,199 resistors (about 55,000 of them on `VDD` and `VSS` in the first extraction) and 5,206 devices, against 20,800 and 1,260 for `rom16x16`, and each time point of a transient on the macro costs about a second of CPU. Measured on this machine on 2026-12-25, in CPU minutes:
+
+| step | CPU minutes | runs |
+|---|---|---|
+| `pattern` on `rom16x16` | 5.5 a corner, 83 for 15 | the runs of issue 12's CI |
+| `read` short form on `rom256x8` | about 8 a corner, so about 120 for 15 | `signoff sim ... read` and the high-time sweep |
+| `standby` on `rom256x8` | 4.5 a corner, 9 for the two rows | `signoff sim ... standby --corner tt_27,ff_85` |
+| `energy` on `rom256x8` | more than its 30-minute limit | a first run at the default tolerance was stopped after 46 CPU minutes |
+| `make test` | 23 | `pytest -n 3`, 564 tests |
+| `make checks` | about 14 | the decoder check 3.5 and the re-simulation 10 of it |
+
+So `.ci/run` now takes about 300 CPU minutes, about two and a half hours on the two cores of CI and far over its 60-minute budget; the design review, finding 18, holds the re-based budget. The levers used are KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, tap contacts every 1.36 um, and the tests on every core (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default). No corner or row was dropped.
 
 ## Requirements
 
