@@ -15,8 +15,8 @@ GEOMETRY = ROOT / "rom" / "rom256x8.toml"
 ENERGY_DECK = ROOT / "benches" / "energy.sp"
 STANDBY_DECK = ROOT / "benches" / "standby.sp"
 PERIOD_NS = 100
-HOLD_NS = 0.5
-EDGE_PS = 50
+HOLD_NS = pattern.HOLD_NS
+EDGE_PS = pattern.EDGE_PS
 # the last two reads of the pattern run first, so the measured window starts from the state it ends in
 SETTLING_READS = 2
 # a coarse step, with the error control refining the edges; on the schematic rom256x8 at tt 27 C a 10 ps
