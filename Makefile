@@ -1,13 +1,13 @@
 PYTHON ?= python3
 
-.PHONY: all install build cell-benches test checks optimise signoff clean
+.PHONY: all install build views cell-benches test checks optimise signoff clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
 BENCH_CELLS = rom_predec rom_rowdec rom_wldrv rom_precharge rom_bittile rom_ctrl rom_blocken rom_sense rom_colmux \
 	rom_colmux8 rom_colmux2 rom_rowdec2 rom_selbuf
 
-all: install build cell-benches
+all: install build views cell-benches
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --editable .
@@ -21,6 +21,10 @@ build:
 	$(PYTHON) -m goarom.rom.pattern deck
 	$(PYTHON) -m goarom.rom.read deck
 	$(PYTHON) -m goarom.rom.power deck
+
+# the LEFs are read from the built layouts and committed, so that signoff can compare the two
+views:
+	$(PYTHON) -m goarom.views.lef rom256x8 rom16x16 --out build/lef --out lef
 
 # cell benches run on the netlists that signoff extracts
 cell-benches:

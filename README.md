@@ -106,9 +106,9 @@ The channel carries every net between the row and what stands above it on horizo
 
 | block | size | area | signoff |
 |---|---|---|---|
-| `rom16x16` | 117.115 x 45.405 um | 5318 um2 | drc, lvs, pex (with resistance) |
+| `rom16x16` | 117.115 x 45.405 um | 5318 um2 | drc, lvs, pex (with resistance), lef |
 | `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
-| `rom256x8` | 327.87 x 71.69 um | 23505 um2 | drc, pex (with resistance), lvs but for the port order, which is read from the LEF that is not written yet |
+| `rom256x8` | 327.87 x 71.69 um | 23505 um2 | drc, lvs, pex (with resistance), lef |
 | `rom256x8_path` | 327.87 x 71.69 um | 23505 um2 | drc, lvs, pex (with resistance) |
 
 `rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
@@ -119,9 +119,22 @@ The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%, and the 2048 of 
 
 `python3 -m goarom.rom.dump GEOMETRY GDS [--check]` reads the contents back from the drain contacts of a built layout. It takes a 420 nm by 1110 nm diffusion crossed by exactly two horizontal gates, with one source contact between them, as a bit pair, reads a contacted drain as 0, sorts the pairs into blocks of the geometry's rows and columns, and fails on any other contact in a pair, an incomplete grid or a layout with no bit pairs. With `--check` it fails, naming the first differing word and bit, unless the contents equal the geometry's; `make checks` runs it on `rom16x16`.
 
+## Views
+
+`python3 -m goarom.views.lef` (`make views`, part of `make`) writes the macro LEF of `rom256x8` and `rom16x16` from the built layout in `build/gds/` and the block's schematic in `build/spice/`. Each macro is of class BLOCK, and its ORIGIN and SIZE are taken from the bounding box of the top cell, so the coordinates are those of the GDS. The pins are the ports of the schematic's `.subckt` line, in that order, because signoff reads the port order of `rom256x8` from its LEF. A pin is the merged metal under the port's label in the top cell, on the layer of the label, written as rectangles. Labels that are not ports, such as `BL_TP` and `SENSE_TP` of the critical path, are passed over.
+
+| pin | direction | use |
+|---|---|---|
+| `A0` to `A7` (`A0` to `A4` in `rom16x16`), `CLK`, `EN` | INPUT | SIGNAL |
+| `Q0` to `Q7` | OUTPUT | SIGNAL |
+| `VDD` | INOUT | POWER |
+| `VSS` | INOUT | GROUND |
+
+All other metal of li1, met1, met2 and met3 is written under OBS as the rectangles of the drawn metal itself, which keeps the pins reachable. The writer fails with a message that names the file, and the pin where one is at fault, when the layout or its cell is missing, a port has no label, a label has no metal under it, or two ports are labelled on the same metal. `make views` writes the files into `build/lef/` and into `lef/`, where they are committed, so a change of a block's layout must be committed together with its new LEF. Signoff's `rebuilt` check compares the two folders, and its `lef` check judges the size, the pins and the cover of all metal against the layout.
+
 ## Use
 
-    make          # install the package, build every layout and netlist into build/ and run the cell benches
+    make          # install the package, build every layout and netlist into build/, write the LEFs and run the cell benches
     make test     # run the unit tests
 
 The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
