@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all install build views cell-benches test checks optimise signoff clean
+.PHONY: all install build views lef cell-benches test checks optimise signoff clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
@@ -22,9 +22,12 @@ build:
 	$(PYTHON) -m goarom.rom.read deck
 	$(PYTHON) -m goarom.rom.power deck
 
-# the LEFs are read from the built layouts and committed, so that signoff can compare the two
+# signoff's rebuilt check compares the committed LEFs in lef/ with these; make lef renews the committed ones
 views:
-	$(PYTHON) -m goarom.views.lef rom256x8 rom16x16 --out build/lef --out lef
+	$(PYTHON) -m goarom.views.lef rom256x8 rom16x16 --out build/lef
+
+lef: views
+	cp build/lef/rom256x8.lef build/lef/rom16x16.lef lef/
 
 # cell benches run on the netlists that signoff extracts
 cell-benches:

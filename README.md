@@ -130,7 +130,7 @@ The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%, and the 2048 of 
 | `VDD` | INOUT | POWER |
 | `VSS` | INOUT | GROUND |
 
-All other metal of li1, met1, met2 and met3 is written under OBS as the rectangles of the drawn metal itself, which keeps the pins reachable. The writer fails with a message that names the file, and the pin where one is at fault, when the layout or its cell is missing, a port has no label, a label has no metal under it, or two ports are labelled on the same metal. `make views` writes the files into `build/lef/` and into `lef/`, where they are committed, so a change of a block's layout must be committed together with its new LEF. Signoff's `rebuilt` check compares the two folders, and its `lef` check judges the size, the pins and the cover of all metal against the layout.
+All other metal of li1, met1, met2 and met3 is written under OBS as the rectangles of the drawn metal itself, which keeps the pins reachable. The writer fails with a message that names the file, and the pin where one is at fault, when the layout or its cell is missing, a port has no label, a label has no metal under it, or two ports are labelled on the same metal. `make views` writes the files into `build/lef/`, and `make lef` copies them into `lef/`, where they are committed. Signoff's `rebuilt` check compares the two folders, so a layout change committed without its new LEF fails the sign-off, and its `lef` check judges the size, the pins and the cover of all metal against the layout.
 
 ## Use
 
