@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all install build views lef cell-benches test checks optimise signoff clean
+.PHONY: all install build views lef checks-layout checks-resim cell-benches test checks optimise signoff clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
@@ -36,15 +36,22 @@ cell-benches:
 
 # the tests share the cores that the run may use, one ngspice thread each; nproc would follow OMP_NUM_THREADS
 TEST_WORKERS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+# worksteal keeps both workers busy to the end, since the three decoder-check tests take minutes each
 test:
-	$(PYTHON) -m pytest -q -n $(TEST_WORKERS)
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist worksteal
 
+# the layout checks run beside the re-simulation, whose access deck ends long before its energy deck
 checks:
+	$(MAKE) -j2 --output-sync=target checks-layout checks-resim
+
+checks-layout:
 	$(PYTHON) -m goarom.checks.rings
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 	$(PYTHON) -m goarom.checks.decoder rom/rom256x8.toml --layout build/gds
 	$(PYTHON) -m goarom.rom.dump rom/rom16x16.toml build/gds/rom16x16.gds --check
 	$(PYTHON) -m goarom.rom.dump rom/rom256x8.toml build/gds/rom256x8.gds --check
+
+checks-resim:
 	$(PYTHON) -m goarom.opt.resim
 	$(PYTHON) -m goarom.opt.hand
 
