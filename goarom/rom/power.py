@@ -23,6 +23,11 @@ SETTLING_READS = 2
 # step capped at 0.5 ns gave 1.1925 pJ a read against 1.1927 pJ with these (report "Energy per read")
 STEP_NS = 0.1
 CAP_NS = 5
+# the energy deck runs at the default reltol with a 25 ns cap: on the extracted rom256x8 it read 0.11% above
+# reltol = 1e-4 in 64% of the CPU time, and on the schematic the cap moved the figure by 0.01% (report "Energy
+# per read")
+ENERGY_CAP_NS = 25
+ENERGY_RELTOL = None
 RELTOL = 1e-4
 # standby runs one period with the clock stopped low, then the clock runs, and its last rise stops it high
 STANDBY_SETTLE_PERIODS = 1
@@ -61,9 +66,11 @@ def meter_lines():
             ".ic v(meter)=0"]
 
 
-def options_lines():
+def options_lines(reltol=RELTOL):
+    if reltol is None:
+        return [".options klu"]
     return ["* with the default reltol of 1e-3 the charge reads several percent high at every step cap tried",
-            f".options klu reltol={RELTOL:g}"]
+            f".options klu reltol={reltol:g}"]
 
 
 def charge_between(name, start, stop):
@@ -102,12 +109,12 @@ def energy_text(geometry, geometry_path):
         *sources,
         f"Xdut {ports(geometry)} {geometry.name}",
         *meter_lines(),
-        *options_lines(),
+        *options_lines(ENERGY_RELTOL),
         "",
         ".control",
         "set num_threads=1",
         "* the cap bounds the step in the idle halves of each period; the edges set their own steps",
-        f"tran {STEP_NS:g}n {stop:g}n 0 {CAP_NS:g}n",
+        f"tran {STEP_NS:g}n {stop:g}n 0 {ENERGY_CAP_NS:g}n",
         *charge_between("charge", start, stop),
         f"let pj_per_read = charge * 1e-6 * v(vdd)[0] / {len(reads)} * 1e12",
         "print pj_per_read",

@@ -49,9 +49,34 @@ Both hand figures include 0.103 pJ of static energy from the optimiser's standby
 
 The split shows where the supply charge is drawn, not which node it charges. Charge that moves through a gate capacitance is drawn by the group whose supply sits on the other plate: when the precharge clock falls, for example, the channel charge of the 160 precharge fingers of the block comes from the precharge supply. The groups therefore do not map one to one onto the parts of the hand calculation, and the 29% is not split by part here. About 0.03 pJ of the wordline drivers' share is their leakage over one period (0.27 uA, report "Standby current", section Where the current goes).
 
+## Result on the extracted macro
+
+The extracted runs are ngspice alone on the deck that `signoff sim` writes for tt 27 C, with signoff's extraction of `rom256x8` (with resistance) from the layout of commit 73db723, which the commits up to this report leave unchanged. The schematic runs are whole `signoff sim ... --schematic --corner tt_27` commands on the same commit. Each run took one core of a loaded machine.
+
+| figure | pJ | CPU time |
+|---|---|---|
+| extracted, default `reltol`, 25 ns cap (the bench) | 2.729 | 2,757 s |
+| extracted, `reltol = 1e-4`, 25 ns cap | 2.725 | 4,340 s |
+| schematic, `reltol = 1e-4`, 5 ns cap (`signoff sim ... --schematic`) | 1.346 | 389 s |
+| schematic, `reltol = 1e-4`, 25 ns cap | 1.346 | 395 s |
+| schematic, default `reltol`, 25 ns cap | 1.373 | 254 s |
+| optimiser, chosen point after the finals (report "Optimiser") | 1.395 | |
+| hand calculation (`python3 -m goarom.opt.hand`) | 0.985 | |
+
+| comparison | difference |
+|---|---|
+| extracted against the optimiser | +95.6% |
+| extracted against the hand calculation | +177% |
+| extracted, default `reltol` against `reltol = 1e-4` | +0.11% |
+| schematic, 25 ns cap against 5 ns | +0.01% |
+
+The extracted macro draws about twice the schematic's energy, and the difference is the wiring of the periphery, which neither the optimiser's decks nor the hand calculation count beyond the bit tile's lines. In the extraction each predecode line carries 107 fF (first group) or 122 fF (second group) of wire, because it runs the length of the channel, each block clock 72 fF, each precharge clock 43 fF, the inverted clock 60 fF, the master enable 58 fF, each column select 94 fF and each block select 46 fF. A read that changes its row raises one line of each predecode group, and every read raises the block clock, the precharge clock, the inverted clock and the master enable once, which is about 460 fF, or 0.67 pJ at 1.2 V. With the selects and the column multiplexer outputs that change in the pattern it comes to about 0.9 pJ of the 1.38 pJ between the extracted macro and its schematic. The row limit of 8 pJ is met with a margin of about three.
+
+On the extracted macro the default `reltol` moved the figure by 0.11%, against 2.0% on the schematic, and saved a third of the CPU time, so the bench now runs at the default tolerance. Its time points come from the clock and address edges: 2,629 in 34 periods at a 25 ns cap, of which the cap can force at most four a period.
+
 ## Time step and tolerance
 
-The deck sets a `tran` step of 0.1 ns and caps the step at 5 ns, so the idle halves of each period take few points and the error control refines the edges. It also sets `reltol = 1e-4`. The same schematic was run by ngspice alone with other settings at tt 27 C.
+These runs chose the first form of the deck, a `tran` step of 0.1 ns with the step capped at 5 ns and `reltol = 1e-4`, on the schematic before the layout existed. The cap and the tolerance were then moved for the extracted macro, as above. The same schematic was run by ngspice alone with other settings at tt 27 C.
 
 | integration | step and cap | reltol | pJ a read | against the bench | CPU time |
 |---|---|---|---|---|---|
