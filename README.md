@@ -154,18 +154,30 @@ The project needs the `signoff` command, which must be on the PATH; it is instal
 
 The configuration sets ngspice's KLU solver for every simulation that signoff runs (`[spice] options`), and the pattern bench and the optimiser's decks set it in the deck for the project's own runs too. On the pattern bench of the 16x16 schematic at tt 27 C (`signoff sim ... pattern --schematic`) it cut the CPU time from 94 s to 57 s with the same reads. The decoder check keeps the default solver, because with KLU the first operating point of the 16x16 decoder schematic failed dynamic gmin stepping. On the devices extracted from the `rom_decoder` layout KLU was tried again: the sweep started dynamic gmin stepping at every point and it failed at address 112, while the default solver passed all 256 addresses in 230 s.
 
-The benches on the extracted blocks set the sign-off's cost. Signoff's extraction with resistance gives `rom256x8` 68,199 resistors (about 55,000 of them on `VDD` and `VSS` in the first extraction) and 5,206 devices, against 20,800 and 1,260 for `rom16x16`, and each time point of a transient on the macro costs about a second of CPU. Measured on this machine on 2026-12-25, in CPU minutes:
+The benches on the extracted blocks set the sign-off's cost. Signoff's extraction with resistance gives `rom256x8` 68,207 resistors and 5,206 devices, against 20,684 and 1,260 for `rom16x16`. The short read deck on the macro is 47,941 circuit equations with 1.56 million non-zeros after fill-in, and it took 406 time points, 5.7 Newton iterations each, and about 0.16 s an iteration, most of it factoring (ngspice alone with `rusage`, tt 27 C). The supply nets set the fill-in: with every piece of `VDD` and `VSS` joined, the first 20 ns of the same deck took 28.6 s of analysis instead of 109 s. The levers of the plan were tried on these decks and changed little, because the edges of the circuit itself set the time points:
 
-| step | CPU minutes | runs |
+| lever | result |
+|---|---|
+| `tran` step of 2 ns instead of 1 ns, short read deck | 404 time points against 406 |
+| `reltol = 3e-3` or `trtol = 20`, first 20 ns of the short read deck | 99 time points against 102, the same CPU time |
+| Gear integration, same | 114 time points, 16% more CPU |
+| `noopiter`, whole short read deck | 2,519 iterations against 2,620 |
+| 200 ps clock and address edges instead of 50 ps, first 60 ns of the pattern deck | 297 time points against 324, 2,011 iterations against 1,955 |
+| resistors over 100 kOhm left out where a path of smaller ones joins their ends, first 20 ns of the short read deck | 1.47 instead of 1.56 million non-zeros, the same CPU time |
+| energy deck at the default `reltol` and a 25 ns cap | 46 CPU minutes against 72 at `reltol = 1e-4`, with the same figure to 0.11% (report "Energy per read") |
+
+`.ci/run` on a clean clone of 92f4f6e, held to two cores with `taskset` while other runs used the remaining six, took these times:
+
+| step | wall time on 2 cores | note |
 |---|---|---|
-| `pattern` on `rom16x16` | 5.5 a corner, 83 for 15 | the runs of issue 12's CI |
-| `read` short form on `rom256x8` | about 8 a corner, so about 120 for 15 | `signoff sim ... read` and the high-time sweep |
-| `standby` on `rom256x8` | 4.5 a corner, 9 for the two rows | `signoff sim ... standby --corner tt_27,ff_85` |
-| `energy` on `rom256x8` | more than its 30-minute limit | a first run at the default tolerance was stopped after 46 CPU minutes |
-| `make test` | 23 | `pytest -n 3`, 564 tests |
-| `make checks` | about 14 | the decoder check 3.5 and the re-simulation 10 of it |
+| `make` | 133 s | |
+| `make test` | 608 s | 568 tests; the three decoder-check tests take 10 CPU minutes of it |
+| `make checks` | 389 s | the layout checks run beside the re-simulation |
+| `read` on `rom256x8`, 15 corners | 340 s to 510 s a corner, two at a time | about 100 CPU minutes |
+| `pattern` on `rom16x16`, 15 corners | 230 s to 350 s a corner, two at a time | about 75 CPU minutes |
+| `energy` on `rom256x8` | its deck of that commit ran into the 30-minute limit | 46 CPU minutes with the present deck, run alone |
 
-So `.ci/run` now takes about 300 CPU minutes, about two and a half hours on the two cores of CI and far over its 60-minute budget; the design review, finding 18, holds the re-based budget. The levers used are KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, tap contacts every 1.36 um, and the tests on every core (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default). No corner or row was dropped.
+So `.ci/run` takes more than two hours on two cores, twice its 60-minute budget, and the budget goes back to review with these figures, as the plan requires when its levers cannot reach 60 minutes. No corner, row or read was dropped. The levers in use are KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, tap contacts every 1.36 um, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the layout checks beside the re-simulation, and the energy deck's tolerance and cap.
 
 ## Requirements
 
