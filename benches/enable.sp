@@ -23,6 +23,7 @@ let half = v(vdd)[0] / 2
 meas tran q1 find v(q) at=6n
 meas tran bclk2 find v(bclk) at=9.5n
 meas tran q2 find v(q) at=12n
+meas tran clkb2 min v(clkb) from=10.5n to=12.8n
 meas tran bclk3 max v(bclk) from=13n to=16n
 meas tran q3 find v(q) at=18n
 meas tran q4 find v(q) at=24n
@@ -38,6 +39,10 @@ end
 if q2 > half
   let errors = errors + 1
 end
+* the slave latch stays open for the whole low phase after it
+if clkb2 < half
+  let errors = errors + 1
+end
 * cycle 3: EN was low at the rising edge; no wordline clock, and Q holds the 0
 if bclk3 > half
   let errors = errors + 1
@@ -50,6 +55,6 @@ if q4 < half
   let errors = errors + 1
 end
 echo "errors = $&errors"
-echo "checks = 6"
+echo "checks = 7"
 .endc
 .end

@@ -1,22 +1,58 @@
-* clock and enable control: EN is latched while CLK is low, MEN = CLK and the latched enable
+* clock and enable control: EN is latched while CLK is low, MEN = CLK and the latched enable,
+* CLKB = not CLK while the macro is enabled or has just read
 .subckt rom_ctrl CLK EN CLKB ENL MEN VDD VSS
-* the inverted clock runs to every block enable and sense cell of a macro
+* nand latch of EN, open while the local inverted clock CLKI is high
+X1 CLK CLKI VDD VSS rom_ctrl_inv
+X2 EN ENB VDD VSS rom_ctrl_inv
+X3 ENB CLKI RB VDD VSS rom_ctrl_nand2
+X4 EN CLKI SB VDD VSS rom_ctrl_nand2
+X5 SB ENLB ENLQ VDD VSS rom_ctrl_nand2
+X6 ENLQ RB ENLB VDD VSS rom_ctrl_nand2
+* the ENL line to the block enables has a driver of its own, so that it does not slow the latch
+XN12 ENL ENLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN13 ENL ENLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN14 ENL ENLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN15 ENL ENLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP11 ENL ENLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP12 ENL ENLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP13 ENL ENLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP14 ENL ENLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+* ENH holds the latched enable through the low phase after each high phase: set by MEN, cleared by CLK and ENLB
+X7 ENLB CLK RHB VDD VSS rom_ctrl_nand2
+X8 RHB ENH ENHB VDD VSS rom_ctrl_nand2
+X9 ENHB MENB ENH VDD VSS rom_ctrl_nand2
+X10 ENH ENLQ ENAB VDD VSS rom_ctrl_nor2
+* CLKB = nor(CLK, ENAB), its pull-ups fed from VCLKB through ten header pfets
+XH1 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH2 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH3 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH4 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH5 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH6 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH7 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH8 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH9 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XH10 VCLKB ENAB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP3 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP4 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP5 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP6 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP7 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP8 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP9 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP10 CLKB CLK VCLKB VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 XN3 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN4 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN5 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN6 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XP3 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-XP4 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-XP5 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-XP6 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
-X1 EN ENB VDD VSS rom_ctrl_inv
-* nand latch, open while CLKB is high
-X2 ENB CLKB RB VDD VSS rom_ctrl_nand2
-X3 EN CLKB SB VDD VSS rom_ctrl_nand2
-X4 SB ENLB ENL VDD VSS rom_ctrl_nand2
-X5 ENL RB ENLB VDD VSS rom_ctrl_nand2
+XN7 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN8 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN9 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN10 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* holds CLKB low in standby
+XN11 CLKB ENAB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * master enable of the sense cells
-X6 CLK ENL MENB VDD VSS rom_ctrl_nand2
+X11 CLK ENLQ MENB VDD VSS rom_ctrl_nand2
 XN1 MEN MENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN2 MEN MENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XP1 MEN MENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
@@ -35,3 +71,11 @@ XN2 Y B N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 .ends rom_ctrl_nand2
+
+* A is the input next to the supply
+.subckt rom_ctrl_nor2 A B Y VDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP1 P1 A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+XP2 Y B P1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+.ends rom_ctrl_nor2

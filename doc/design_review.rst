@@ -217,4 +217,29 @@ The first runs of the ``read``, ``standby`` and delay benches on the extracted `
      - The ``standby`` bench on the extracted ``rom256x8`` with the four-finger ``CLKB`` printed 2.574 uA at tt 27 C (0.862 uA with the clock stopped low, 0.828 uA stopped high) and 101.7 uA at ff 85 C, over the 1.5 uA at tt and the 20 uA of the stretch row at ff that the plan set for a change. On the schematic the 128 one-finger wordline drivers took 0.269 uA at tt and 32.0 uA at ff, the row decoders 0.277 uA and 33.0 uA (report "Standby current").
      - medium
      - The wordline driver's output pfets take their source from the block clock, which is low in standby, with their body on ``VDD``, in ``rom_wldrv`` and its sized copies. The same bench then printed 2.306 uA at tt 27 C (0.593 uA stopped low) and 70.05 uA at ff 85 C. Both rows are still missed. At tt the running clock sets the figure: the inverted clock toggles in standby, about 1.7 uA at 10 MHz, and gating it needs an enable latched in the high phase. At ff the row decoders and the rest of the decode leak, which the block-gated supply of the next release removes. The wordline now rises 344 ps later at tt and 441 ps later at ss, 1.14 V, 85 C, because the block clock charges it.
-     - The ``standby`` bench (rows ``standby_current``, which stays in ``signoff/pending`` with its figure, and the stretch row ``standby_current_ff``).
+     - The ``standby`` bench (rows ``standby_current`` and the stretch row ``standby_current_ff``). The tt figure of this finding is superseded by that of finding 30, which gates the inverted clock.
+
+Found while gating the inverted clock
+-------------------------------------
+
+The change that holds ``CLKB`` low in standby was judged with the runs named below, on the extracted blocks unless a row says otherwise. The numbering continues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 30
+     - After finding 29 the ``standby`` bench on the extracted ``rom256x8`` printed 2.306 uA at tt 27 C with the clock running at 10 MHz, over the 2 uA of the row ``standby_current``, and 0.593 uA with the clock stopped low. ``rom_ctrl`` drove ``CLKB`` from ``CLK`` alone, so in standby it still charged about 0.14 pF of channel wire, slave latch gates and block enable inputs in every cycle.
+     - high
+     - ``rom_ctrl`` gates the inverted clock: CLKB = not CLK and (ENL or ENH). ENH is ENL latched again while ``CLK`` is high. MEN sets it and a high phase with ENL low clears it, so it holds the enable of the last read through the low phase after it. ENL alone would not do, because it falls at the falling edge after a read in which ``EN`` fell while ``CLK`` was high, and the slave latches must stay open for that whole low phase. The gate is one NOR stage from ``CLK``: eight clock fingers, whose pull-ups are fed through one shared node from ten header pfets on ENAB = not (ENL or ENH), and one ENAB nfet that holds ``CLKB`` low in standby. The falling edge of ``CLKB`` at the rising clock edge still goes through parallel nfets alone, now eight. The enable latch is clocked by a one-finger inverter of its own, and ENL leaves the cell through a four-finger inverter (finding 31). The new ``ctrl`` cell bench drives 140 fF with the extracted cell: ``CLKB`` rises in 788 ps at tt 27 C and 1141 ps at ss, 1.14 V, 85 C, and falls in 153 ps and 243 ps. The same deck on the extracted cell of commit e543a64 gave 848 ps and 1219 ps for the rise and 294 ps and 487 ps for the fall (runs ``ctrl_tt_27_1.2V`` and ``ctrl_ss_85_1.14V`` under ``build/benches/cells`` and ``build/benches/base``). ``rom_ctrl`` grows from 34 to 79 devices and from 20.725 um to 46.745 um in width. In ``rom256x8`` it now stands after the block enables, beside the sense stack, so that the block enables keep their places next to the select buffers. The macro becomes 327.87 um by 70.43 um (23,092 um2, from 23,505 um2) with 40 channel tracks instead of 42, and ``rom16x16`` 142.215 um by 45.405 um (from 117.115 um in width).
+     - ``signoff sim signoff/rom256x8.toml standby --corner tt_27,ff_85`` printed 0.804 uA at tt 27 C (0.589 uA stopped low, 0.572 uA stopped high) and 69.43 uA at ff 85 C, with all 5251 gate nets held (report "Standby current"), so ``standby_current`` is met and leaves ``signoff/pending``. The deck now also holds ENH and the slave latches at the operating point, because a first run at ff 85 C left a slave latch balanced at 0.593 V. ``signoff sim ... enable`` at tt_27, ss_85 and ff_m40 gave 0 errors of 7 checks. The bench now also requires ``CLKB`` to stay high through the low phase after the read in which ``EN`` falls. On the hand-written schematics, run in ngspice alone (not kept), a control gated by ENL alone passed the six older checks only through a short pulse on ``CLKB`` and failed the new one at all three corners. ``signoff sim ... read --corner ss_85,ff_m40,tt_27`` gave 0 errors and 6 words at each corner, and ``signoff sim ... pattern --corner tt_27`` 0 errors and 32 words on ``rom16x16``. ``python3 -m goarom.rom.delays`` found the precharge turning off 827 ps ahead of the wordline at tt and 1275 ps ahead at ss, 1.14 V, 85 C, against 600 ps and 910 ps, with the wordline 67 ps and 96 ps later than before (report "Critical path against the macro"). The cell benches moved a little, clock-to-Q from 1245 ps to 1225 ps and the precharge-on delay of ``rom_blocken`` from 1209 ps to 1191 ps at ss, 1.14 V, 85 C. ``python3 -m goarom.opt.resim`` gave 1.431 pJ a read on the schematic macro, 2.57% over the optimiser's table, and 8.631 ns, 0.06% under it, and ``python3 -m goarom.opt.hand`` 0.987 pJ, 29.2% under the table. The standby, enable and read benches were not run at the other corners.
+   * - 31
+     - With ``CLKB`` gated, a block entered as ``EN`` rises after standby can precharge only once ENL and then ``CLKB`` have risen. A copy of the run deck that signoff writes for the short read at ss_85 was changed to hold ``EN`` low through the read of 218 and to raise it with the address of 138, 4 ns before the rising edge, so that 138 reads 1 on the eight columns of block 2 that 154 left at 0 V. On the extracted macro at ss, 1.14 V, 85 C, with the ENL line driven by the latch itself, ENL reached half the supply 2.3 ns after ``EN`` and ``CLKB`` had not risen by the edge. Block 2 did not precharge in that cycle at all, and 138 read right only because the sense node's pull-up charged the selected bitlines through the multiplexers to 0.29 V. The same deck on the layout of commit e543a64, whose ``CLKB`` runs free, fared no better: ENL reached half the supply 2.85 ns after ``EN``, the select ``SEL`` of block 2 stood at 0.09 V at the edge, and the precharge never turned on. With ``EN`` high throughout, the unchanged deck at ss, 1.14 V, 85 C turned the precharge on only just before the edge on both layouts, with ``PCB`` of block 2 at 0.26 V (e543a64) and 0.37 V (this change) and the bitlines between 0.49 V and 0.88 V at the edge. The precharge then ran on until ``CLKB`` fell, and every read was right.
+     - medium
+     - The latch output ENLQ serves the control alone, and a four-finger inverter from ENLB drives the ENL line, so that ENAB and ``CLKB`` no longer wait for the line. ``CLKB`` then reached half the supply 2.50 ns after ``EN`` at 85 C and 2.74 ns at −40 C, at 1.14 V, and ENL 2.48 ns and 2.55 ns. ``rom_blocken`` raises the block select about 1 ns after ENL, so at the edge it stood at 1.05 V and 1.0 V, the precharge gate's input PC at 0.64 V and 0.65 V, and the precharge had still not turned on. At 1.2 V, 85 C the precharge turned on 0.54 ns after the edge (PCB of block 2 at half the supply 4.51 ns after ``EN``), while on e543a64 it did not turn on in that cycle. Every read of these runs was right. So the rule that the setup time holds a full precharge from 0 V is not met at ss for a block entered from standby, on either layout, and only just missed for one entered by its address. The setup time is still provisional, and its characterisation on the extracted macro must include the entry from standby. A shorter path from ``EN`` and the block address to ``PCB`` through ``rom_ctrl`` and ``rom_blocken`` is left to that work.
+     - No signed-off bench. The decks and waveforms are in ``build/wake``, which is not kept: ``wake_ss_85_1.14V``, ``wake_ss_m40_1.14V``, ``wake_ss_85_1.2V`` and ``entry_ss_85_1.14V`` on this change, and ``wake_old_ss_85_1.14V``, ``wake_old_ss_85_1.2V`` and ``entry_old_ss_85_1.14V`` on e543a64, each about 13 CPU minutes of ngspice alone. The ``ctrl`` cell bench gives the delay from ``EN`` to ``CLKB`` into 140 fF as 1685 ps at tt 27 C and 2611 ps at ss, 1.14 V, 85 C.

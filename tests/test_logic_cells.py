@@ -147,6 +147,62 @@ def test_source_without_a_low_pad_before_fails(layout):
         logic.gate_row(layout, "bad", stages, ["A", "CLK", "Y", "VDD", "VSS"])
 
 
+def test_nor2_spice_is_parallel_nfets_and_series_pfets(layout):
+    drawn = logic.gate_row(layout, "nor2", [logic.nor("nor", ["A", "B"], "Y")], ["A", "B", "Y", "VDD", "VSS"])
+    lines = devices(drawn.spice)
+    nfets = {line[2]: {line[1], line[3]} for line in lines if "nfet" in line[5]}
+    pfets = {line[2]: {line[1], line[3]} for line in lines if "pfet" in line[5]}
+    assert nfets == {"A": {"Y", "VSS"}, "B": {"Y", "VSS"}}
+    (middle,) = pfets["A"] - {"VDD"}
+    assert middle not in ("A", "B", "Y", "VSS") and pfets["B"] == {middle, "Y"}
+
+
+def test_nor_of_three_fails():
+    with pytest.raises(tech.TechError, match="2 inputs"):
+        logic.nor("n", ["A", "B", "C"], "Y")
+
+
+def test_source_from_the_output_of_the_stage_before(layout):
+    header = logic.Stage("head", [logic.Gate("EB", "left" if n == 0 else "none", "track") for n in range(3)], None,
+                         ["VDD", "VS", "VDD", "VS"], "VS")
+    stages = [header, logic.inverter("inv", "A", "Y", fingers=2, source="VS")]
+    drawn = logic.gate_row(layout, "gated", stages, ["EB", "A", "Y", "VDD", "VSS"])
+    head, inverter = drawn.placed
+    found = {x for x, _ in reached(drawn, head.track)}
+    assert set(inverter.sources) | set(head.outputs) <= found
+    assert not found & ({x for x, net in zip(head.regions, header.p) if net == "VDD"} | set(inverter.outputs))
+
+
+def test_fingers_of_one_net_apart_fail(layout):
+    gates = [logic.Gate("A", "left", "track"), logic.Gate("B", "right"), logic.Gate("A", "none")]
+    stage = logic.Stage("s", gates, ["VSS", "Y", "VSS", "Y"], ["VDD", "Y", "VDD", "Y"], "Y")
+    with pytest.raises(tech.TechError, match="not side by side"):
+        logic.gate_row(layout, "bad", [stage], ["A", "B", "Y", "VDD", "VSS"])
+
+
+def test_ctrl_gates_its_inverted_clock(layout):
+    from goarom.cells import control
+    drawn = control.ctrl(layout)
+    assert drawn.spice.splitlines()[0] == ".subckt rom_ctrl CLK EN CLKB ENL MEN VDD VSS"
+    found = Counter(("p" if "pfet" in line[5] else "n", line[2], frozenset(line[1:4:2]))
+                    for line in devices(drawn.spice))
+    assert found[("p", "ENAB", frozenset({"VCLKB", "VDD"}))] == control.HEADER_FINGERS + 1
+    assert found[("p", "CLK", frozenset({"CLKB", "VCLKB"}))] == control.CLOCK_FINGERS
+    assert found[("n", "CLK", frozenset({"CLKB", "VSS"}))] == control.CLOCK_FINGERS
+    assert found[("n", "ENAB", frozenset({"CLKB", "VSS"}))] == 1
+    # CLKB and ENL leave the cell and drive no gate in it; the EN latch runs on the local CLKI
+    assert not [key for key in found if key[1] in ("CLKB", "ENL")]
+    assert sum(count for key, count in found.items() if key[1] == "CLKI") == 4
+    assert found[("n", "ENLB", frozenset({"ENL", "VSS"}))] == control.ENABLE_FINGERS
+    assert found[("p", "ENLB", frozenset({"ENL", "VDD"}))] == control.ENABLE_FINGERS
+
+
+def test_ctrl_with_an_even_header_fails(layout):
+    from goarom.cells import control
+    with pytest.raises(tech.TechError, match="odd header"):
+        control.ctrl(layout, header_fingers=8)
+
+
 def test_nand_of_four_fails():
     with pytest.raises(tech.TechError, match="2 or 3 inputs"):
         logic.nand("n", ["A", "B", "C", "D"], "Y")

@@ -103,7 +103,8 @@ def test_standby_deck_holds_en_low_and_prints_three_states(small):
     assert all(f"print {part}" in lines for part in power.STANDBY_PARTS)
     assert f"write {power.STANDBY_RAW}" in lines and "linearize" in lines
     held = next(line for line in lines if line.startswith(".ic "))
-    assert all(f"v(xdut.xsense{j}.mq)=0" in held for j in range(small.bits))
+    assert all(f"v(xdut.xsense{j}.mq)=0" in held and f"v(xdut.xsense{j}.sq)=0" in held for j in range(small.bits))
+    assert "v(xdut.enl)=0" in held and "v(xdut.xctrl.enh)=0" in held
 
 
 def test_standby_clock_stops_low_runs_and_stops_high(small):

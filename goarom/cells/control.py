@@ -3,25 +3,55 @@
 import math
 
 from goarom import tech
-from goarom.cells.logic import Gate, Stage, gate_row, inverter, nand
+from goarom.cells.logic import Gate, Stage, gate_row, inverter, nand, nor
 
 KEEPER_LENGTH = 1000
+# the CLKB driver: its rise through the header and clock pfets in series is no slower than the
+# four-finger inverter's that it replaces
+HEADER_FINGERS = 9
+CLOCK_FINGERS = 8
+ENABLE_FINGERS = 4
 
 
-def ctrl(layout, name="rom_ctrl"):
+def ctrl(layout, name="rom_ctrl", header_fingers=HEADER_FINGERS, clock_fingers=CLOCK_FINGERS):
     """EN is latched while CLK is low and held while it is high, so EN may change in the high phase.
 
-    ENL is the latched enable, CLKB the inverted clock, and MEN = CLK and ENL opens the
-    master latches of the sense cells.
+    ENL is the latched enable and MEN = CLK and ENL opens the master latches of the sense
+    cells. ENH is ENL latched while CLK is high, set by MEN and cleared by a high phase with
+    ENL low. CLKB = not CLK and (ENL or ENH) is the inverted clock of the block enables and
+    sense cells, so it stays low while the macro is idle and still opens the slave latches
+    for the whole low phase after a read in which EN fell. The local CLKI, ungated, clocks
+    the EN latch.
     """
-    stages = [inverter("inv_clk", "CLK", "CLKB", fingers=4),
+    if header_fingers % 2 == 0 or clock_fingers % 2:
+        raise tech.TechError(f"the CLKB driver takes an odd header and an even clock finger count, not "
+                             f"{header_fingers} and {clock_fingers}")
+    # the header feeds the clock pfets through one region shared by all of them, and the driver's last finger adds
+    # the ENAB pull-down that holds CLKB low in standby, with a tenth header pfet beside it
+    header = Stage("head", [Gate("ENAB", "left" if n == 0 else "none", "track") for n in range(header_fingers)], None,
+                   ["VDD" if n % 2 == 0 else "VCLKB" for n in range(header_fingers + 1)], "VCLKB")
+    clock = [Gate("CLK", "left" if n == 0 else "none", "track") for n in range(clock_fingers)]
+    driver = Stage("drv_clkb", clock + [Gate("ENAB", "right", "low")],
+                   ["VSS" if n % 2 == 0 else "CLKB" for n in range(clock_fingers + 1)] + ["CLKB"],
+                   ["VCLKB" if n % 2 == 0 else "CLKB" for n in range(clock_fingers + 1)] + ["VDD"],
+                   "CLKB", source="VCLKB")
+    stages = [inverter("inv_clk", "CLK", "CLKI"),
               inverter("inv_en", "EN", "ENB"),
-              nand("nand_r", ["ENB", "CLKB"], "RB", level=["track", "low"]),
-              nand("nand_s", ["EN", "CLKB"], "SB"),
-              nand("nand_q", ["SB", "ENLB"], "ENL", level=["track", "low"]),
-              nand("nand_qb", ["ENL", "RB"], "ENLB", level=["track", "low"]),
-              nand("nand_men", ["CLK", "ENL"], "MENB"),
-              inverter("inv_men", "MENB", "MEN", fingers=2)]
+              nand("nand_r", ["ENB", "CLKI"], "RB", level=["track", "low"]),
+              nand("nand_s", ["EN", "CLKI"], "SB"),
+              nand("nand_q", ["SB", "ENLB"], "ENLQ", level=["track", "low"]),
+              nand("nand_qb", ["ENLQ", "RB"], "ENLB", level=["track", "low"]),
+              # the latch output ENLQ serves this cell alone. With the ENL line on the latch, ENAB and CLKB waited
+              # for the line, and CLKB had not risen 4 ns after EN left standby at ss, 1.14 V.
+              inverter("drv_enl", "ENLB", "ENL", fingers=ENABLE_FINGERS),
+              nand("nand_men", ["CLK", "ENLQ"], "MENB"),
+              inverter("inv_men", "MENB", "MEN", fingers=2),
+              nand("nand_hr", ["ENLB", "CLK"], "RHB", level=["track", "low"]),
+              nand("nand_hb", ["RHB", "ENH"], "ENHB", level=["track", "low"]),
+              nand("nand_h", ["ENHB", "MENB"], "ENH", level=["track", "low"]),
+              nor("nor_en", ["ENH", "ENLQ"], "ENAB", level=["track", "low"]),
+              header,
+              driver]
     return gate_row(layout, name, stages, ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"])
 
 

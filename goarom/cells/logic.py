@@ -113,10 +113,11 @@ class Stage:
     n and p give the net of each diffusion region, None for an uncontacted series node;
     n itself may be None for a stage of pfets alone. Regions of the output net are joined
     on a metal 1 track at the track level. A bar joins the poly of fingers whose pad is
-    "none" to the one padded finger at the track level.
+    "none" to the one padded finger of their net at the track level, so the fingers of
+    each such net stand side by side.
 
     p regions may hold source in place of VDD, a net that the stage before has on a low
-    pad at its right. The pfets' body stays on VDD.
+    pad at its right or drives from its last p region. The pfets' body stays on VDD.
     """
 
     name: str
@@ -266,12 +267,15 @@ def draw_stage(sketch, stage, origin, style):
         sketch.centred("mcon", at, y, CONTACT)
         pad = sketch.centred("met1", at, y, M1_PAD)
         pads.setdefault(gate.net, []).append(pad)
-    bare = [x for x, gate in zip(fingers, stage.gates) if gate.pad == "none"]
-    if bare:
-        padded = [(x, gate) for x, gate in zip(fingers, stage.gates) if gate.pad != "none"]
-        if len(padded) != 1 or padded[0][1].level != "track":
-            raise tech.TechError(f"stage {stage.name}: fingers without a pad need one padded finger at the track level")
-        span = [min(bare + [padded[0][0]]), max(bare + [padded[0][0]])]
+    for net in dict.fromkeys(gate.net for gate in stage.gates if gate.pad == "none"):
+        joined = [(x, gate) for x, gate in zip(fingers, stage.gates) if gate.net == net]
+        padded = [gate for _, gate in joined if gate.pad != "none"]
+        if len(padded) != 1 or padded[0].level != "track":
+            raise tech.TechError(f"stage {stage.name}: fingers of {net} without a pad need one padded finger of "
+                                 f"{net} at the track level")
+        span = [min(x for x, _ in joined), max(x for x, _ in joined)]
+        if any(span[0] < x < span[1] and gate.net != net for x, gate in zip(fingers, stage.gates)):
+            raise tech.TechError(f"stage {stage.name}: the fingers of {net} are not side by side")
         sketch.rect("poly", span[0], track_y - R["poly.1a"] // 2, span[1], track_y + R["poly.1a"] // 2)
     return Placed(stage, origin, right, diff_left, diff_right, fingers, regions, outputs, pads, track, sources=sources)
 
@@ -375,13 +379,19 @@ def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
         if not after.sources:
             continue
         net = after.stage.source
-        pads = [pad for pad in (before.pads.get(net, []) if before else [])
+        pads = [pad.center().x for pad in (before.pads.get(net, []) if before else [])
                 if pad.center().y == style.low and pad.center().x > before.diff_right]
+        if before and not pads and before.stage.output == net == before.stage.p[-1]:
+            if any(gate.pad == "right" and gate.level == "low" for gate in before.stage.gates):
+                raise tech.TechError(f"{name}: stage {before.stage.name} has a low pad in the way of its {net} feed")
+            x = before.regions[-1]
+            sketch.rect("li", x - CONTACT // 2, style.low - CONTACT // 2, x + CONTACT // 2, style.track)
+            pads = [x]
         blocked = any(gate.pad == "left" and gate.level == "low" for gate in after.stage.gates)
         if not pads or blocked or after.sources[0] != after.regions[0]:
-            raise tech.TechError(f"{name}: stage {after.stage.name} cannot take {net} from a low pad of the stage before")
-        sketch.rect("li", pads[0].center().x, style.low - CONTACT // 2, after.sources[0] + CONTACT // 2,
-                    style.low + CONTACT // 2)
+            raise tech.TechError(f"{name}: stage {after.stage.name} cannot take {net} from a low pad or the output of "
+                                 f"the stage before")
+        sketch.rect("li", pads[0], style.low - CONTACT // 2, after.sources[0] + CONTACT // 2, style.low + CONTACT // 2)
 
     for done in placed:
         if done.feeds is None:
@@ -446,3 +456,15 @@ def nand(name, nets, output, level="low", p_lengths=None):
     n_nets = ["VSS"] + [None] * (count - 1) + [output]
     p_nets = ["VDD" if n % 2 == count % 2 else output for n in range(count + 1)]
     return Stage(name, gates, n_nets, p_nets, output)
+
+
+def nor(name, nets, output, level="low"):
+    """A NOR of two inputs: parallel nfets, series pfets from the supply, the first input's next to VDD.
+
+    The first input's pad is on the left and the second one's on the right.
+    """
+    if len(nets) != 2:
+        raise tech.TechError(f"a NOR here takes 2 inputs, not {len(nets)}")
+    levels = level if isinstance(level, list) else [level] * 2
+    gates = [Gate(net, pad, lvl) for net, pad, lvl in zip(nets, ["left", "right"], levels)]
+    return Stage(name, gates, ["VSS", output, "VSS"], ["VDD", None, output], output)

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from goarom import characterise
+from goarom.cells.control import CLOCK_FINGERS
 from goarom.opt import resim, search, trial as trials
 from goarom.rom import contents as rom_contents
 from goarom.rom import netlist
@@ -14,7 +15,6 @@ from goarom.rom import pattern
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 LIMIT = 0.30
-CLKB_FINGERS = 4
 DEVICES = {"n": (NFET, 0.42, 0.15), "p": (PFET, 0.48, 0.35), "pre": (PFET, 0.42, 0.35)}
 
 
@@ -85,9 +85,11 @@ def switched(found, caps, wire, reads=trials.READS):
                        + fingers * (drain + gate) + first * (drain + gate))
     wordline_clock = rows * gate + 4 * (drain + gate)
     sense = bits * (pre["gate"] + 4 * gate)
-    # the inverted clock: two latch gates of each sense cell, one of each block enable and two of the control,
-    # from an inverter of CLKB_FINGERS
-    inverted_clock = (2 * bits + split.blocks + 2) * gate + CLKB_FINGERS * drain
+    # the inverted clock: two latch gates of each sense cell and one of each block enable, from the clock fingers
+    # and the enable pull-down of the control, whose header node stays charged while it reads. The control's
+    # own latch takes a one-finger CLKI.
+    inverted_clock = ((2 * bits + split.blocks) * gate + (CLOCK_FINGERS + 1) * n["drain"] + CLOCK_FINGERS * p["drain"]
+                      + 2 * gate + drain)
     order = pattern.energy_reads(found.words)[:reads]
     parts = dict.fromkeys(["bitlines", "trees", "wordline", "decode", "selects", "clocks", "sense"], 0.0)
     previous = order[-1]

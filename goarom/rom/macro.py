@@ -1017,7 +1017,8 @@ class Macro(Block):
         short = [drawn for drawn in cells.predecoders if drawn.height == GATE_ROW]
         tall = [drawn for drawn in cells.predecoders if drawn.height != GATE_ROW]
         order = [("pre", drawn) for drawn in short] + [("sel", cells.selbuf)] * (split.mux_bits + split.block_bits)
-        order += [("ctrl", control.ctrl(self.layout))] + [("en", cells.enable)] * split.blocks
+        # the control stands beside the sense stack, and the block enables next to the select buffers
+        order += [("en", cells.enable)] * split.blocks + [("ctrl", control.ctrl(self.layout))]
         order += [("pre", drawn) for drawn in tall]
         x, placed = x0, []
         for kind, drawn in order:

@@ -135,7 +135,8 @@ def standby_text(geometry, geometry_path):
     clock = pattern.step_source("Vclk", "clk", [0] + [time for time, _ in edges], [0] + [level for _, level in edges],
                                 EDGE_PS / 1000)
     stop = windows["high_ua"][1]
-    latches = ["v(xdut.enl)=0"] + [f"v(xdut.xsense{j}.mq)=0" for j in range(geometry.bits)]
+    latches = ["v(xdut.enl)=0", "v(xdut.xctrl.enh)=0"]
+    latches += [f"v(xdut.xsense{j}.{node})=0" for j in range(geometry.bits) for node in ("mq", "sq")]
     measures = []
     for name, (start, end) in windows.items():
         state = name.removesuffix("_ua")
@@ -153,8 +154,8 @@ def standby_text(geometry, geometry_path):
         "Ven en 0 0",
         *[f"Va{bit} a{bit} 0 0" for bit in range(geometry.address_bits)],
         f"Xdut {ports(geometry)} {geometry.name}",
-        "* a closed latch also has a balanced state that the operating point can land on, so EN and each master",
-        "* latch are held in the state of a read of all ones while it is found",
+        "* a closed latch also has a balanced state that the operating point can land on, so the latched enables",
+        "* are held low and each master and slave latch in the state of a read of all ones while it is found",
         f".ic {' '.join(latches)}",
         *meter_lines(),
         *options_lines(),

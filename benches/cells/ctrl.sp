@@ -1,0 +1,29 @@
+control cell into a lumped inverted-clock load, entered from standby and then clocked
+* cells: rom_ctrl
+.include corner.inc
+.include netlists.inc
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* rising edges at 3, 15 and 27 ns; EN is low at the first and rises in the low phase after it
+Vclk clk 0 pulse(0 {vdd} 3n 30p 30p 5.97n 12n)
+Ven en 0 pwl(0 0 9.5n 0 9.53n {vdd})
+Xc clk en clkb enl men vdd vss rom_ctrl
+* about the load of CLKB in rom256x8: the slave latches of eight sense cells, four block enables and the channel
+Cclkb clkb 0 140f
+
+.control
+set num_threads=1
+tran 5p 26n
+let half = v(vdd)[0] / 2
+meas tran wake trig v(en) val=$&half rise=1 targ v(clkb) val=$&half td=9n rise=1
+meas tran down trig v(clk) val=$&half rise=2 targ v(clkb) val=$&half td=14n fall=1
+meas tran up trig v(clk) val=$&half fall=2 targ v(clkb) val=$&half td=20n rise=1
+let wake_ps = wake * 1e12
+let clkb_fall_ps = down * 1e12
+let clkb_rise_ps = up * 1e12
+echo "wake_ps = $&wake_ps"
+echo "clkb_fall_ps = $&clkb_fall_ps"
+echo "clkb_rise_ps = $&clkb_rise_ps"
+.endc
+.end

@@ -29,7 +29,7 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_selbuf` | `cells/rom_selbuf.spice` (hand-written) | select buffer of one address bit in a gate row, a two-finger inverter from A to SB and another from SB to S |
 | `rom_colmux2` | `cells/rom_colmux2.spice` (hand-written) | pass-nfet tree of two inputs at the bitline pitch with a precharge pfet on OUT; IN0 passes while S0 is low and IN1 while it is high |
 | `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
-| `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low; gives the latched enable ENL, CLKB and the master enable MEN = CLK and ENL |
+| `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low, clocked by a one-finger inverter of its own, and drives the latched enable ENL to the block enables through a four-finger inverter. The master enable is MEN = CLK and ENL. ENH holds ENL through the low phase after each high phase, and the inverted clock CLKB = not CLK and (ENL or ENH) is a NOR of eight clock fingers fed from ten header pfets on the enable. CLKB stays low in standby and still opens the slave latches after a read in which `EN` fell |
 | `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
 | `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, a weak keeper (W = 0.48 um, L = 1 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
 
@@ -56,11 +56,11 @@ The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build
 
 The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults. Its `tran` step is 1 ns, which read the same words as a 100 ps step, and a run on the netlist extracted with resistance takes five to six CPU minutes (report "Pattern bench on the 16x16 layout").
 
-The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read deck` types out `benches/read_short.sp` and `benches/read_full.sp` from `rom/rom256x8.toml`, and the pattern bench's post judges both. The short form, the one that CI runs at all 15 corners, reads six words that it chooses from the contents: a block's columns left at 0 V and entered again at the setup edge for a 1 on all of them, the farthest 0 (row 31, column 15 of block 3), and a 1 straight after it on the same columns. The address changes 4 ns before the rising edge. The setup and low times are sums of cell-bench figures at ss, 1.14 V with a 30% margin, read from `reports/cell_benches.md`, and the high time of 9 ns is the shortest of a sweep on the extracted macro that read every word at ss, plus 20% (design review, finding 28). These are provisional until the timing parameters are characterised. The full form reads all 256 addresses and runs only with `-D form=full`, with a limit of 120 minutes.
+The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read deck` types out `benches/read_short.sp` and `benches/read_full.sp` from `rom/rom256x8.toml`, and the pattern bench's post judges both. The short form, the one that CI runs at all 15 corners, reads six words that it chooses from the contents: a block's columns left at 0 V and entered again at the setup edge for a 1 on all of them, the farthest 0 (row 31, column 15 of block 3), and a 1 straight after it on the same columns. The address changes 4 ns before the rising edge. The setup and low times are sums of cell-bench figures at ss, 1.14 V with a 30% margin, read from `reports/cell_benches.md`, and the high time of 9 ns is the shortest of a sweep on the extracted macro that read every word at ss, plus 20% (design review, finding 28). These are provisional until the timing parameters are characterised. On the extracted macro at ss, 1.14 V, 85 C the 4 ns do not finish a precharge from 0 V before the rising edge, neither for a block entered by its address nor for one entered as `EN` rises after standby, and the reads come right only because the precharge runs on past the edge or the sense node's pull-up charges the bitline through the multiplexers (design review, finding 31). The full form reads all 256 addresses and runs only with `-D form=full`, with a limit of 120 minutes.
 
-`python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current").
+`python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it prints 0.804 uA at tt 27 C, with the clock running, and 69.4 uA at ff 85 C, with it stopped low (design review, finding 30).
 
-`python3 -m goarom.rom.delays` measures the clock-to-wordline and clock-to-precharge-off delays of `rom256x8_path` and `rom256x8` on their extracted netlists at tt 27 C and at ss, 1.14 V, 85 C; it was run once (report "Critical path against the macro") and is not part of CI.
+`python3 -m goarom.rom.delays` measures the clock-to-wordline and clock-to-precharge-off delays of `rom256x8_path` and `rom256x8` on their extracted netlists at tt 27 C and at ss, 1.14 V, 85 C. It is run by hand after a change to the clocks of the control or the block enables (report "Critical path against the macro"), about 12 CPU minutes for its four runs, and is not part of CI.
 
 The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
 
@@ -77,13 +77,13 @@ The search in `reports/optimiser.md` ran six trials on each of the nine pairs wi
 
 No point of the search comes near the stretch row of standby at ff 85 C: the best is 47.6 uA, at M = 8. Across the pairs the energy falls with the smallest precharge and driver, because the precharge clock and the bitlines take most of it in the hand calculation below.
 
-`python3 -m goarom.opt --finals` runs only the best point of each pair of the report again on the present cells, rewrites that table and the geometry, and keeps the screening trials; it was run after the inverted clock and the wordline driver changed (design review, findings 28 and 29), and took 20 minutes with eight runs at once. `python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. It also counts the inverted clock of the control, which runs to every sense cell and block enable. Times `VDD` squared, plus the standby current over the period, it gives 0.985 pJ for the chosen point, 29.4% under the table's 1.395 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
+`python3 -m goarom.opt --finals` runs only the best point of each pair of the report again on the present cells, rewrites that table and the geometry, and keeps the screening trials; it was run after the inverted clock and the wordline driver changed (design review, findings 28 and 29), and took 20 minutes with eight runs at once. `python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. It also counts the inverted clock of the control, which runs to every sense cell and block enable, and the control's own one-finger clock inverter. Times `VDD` squared, plus the standby current over the period, it gives 0.987 pJ for the chosen point, 29.2% under the table's 1.395 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry: `prim_ring_p` and `rom_decoder` with a p-tap ring, `prim_ring_n` with an n-tap ring, and `rom16x16` with a p-tap ring and an n-tap ring around the wells of its precharge columns (`rom_precharge_col_f10`). The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
 The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
 
-Besides the locked rows, `signoff/rom256x8.toml` holds the row `enable_change_errors`: the bench `benches/enable.sp` changes `EN` while `CLK` is high and counts the reads and wordline clocks that go wrong, at every corner.
+Besides the locked rows, `signoff/rom256x8.toml` holds the row `enable_change_errors`: the bench `benches/enable.sp` changes `EN` while `CLK` is high and counts the reads, wordline clocks and inverted clocks that go wrong, at every corner. `CLKB` must stay high through the whole low phase after a read in which `EN` fell, so that the slave latches take the word.
 
 The plan of the whole macro, the cells still to come and the open items are listed in `signoff/pending`.
 
@@ -106,16 +106,16 @@ The channel carries every net between the row and what stands above it on horizo
 
 | block | size | area | signoff |
 |---|---|---|---|
-| `rom16x16` | 117.115 x 45.405 um | 5318 um2 | drc, lvs, pex (with resistance), lef |
+| `rom16x16` | 142.215 x 45.405 um | 6457 um2 | drc, lvs, pex (with resistance), lef |
 | `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
-| `rom256x8` | 327.87 x 71.69 um | 23505 um2 | drc, lvs, pex (with resistance), lef |
-| `rom256x8_path` | 327.87 x 71.69 um | 23505 um2 | drc, lvs, pex (with resistance) |
+| `rom256x8` | 327.87 x 70.43 um | 23092 um2 | drc, lvs, pex (with resistance), lef |
+| `rom256x8_path` | 327.87 x 70.43 um | 23092 um2 | drc, lvs, pex (with resistance) |
 
-`rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
+`rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row holds the predecoders, the select buffers, the four block enables, the control and the 3-to-8 predecoder, in that order, so that the control stands beside the sense stack that its inverted clock and master enable serve. It steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
 
 `rom256x8_path` is drawn by the same code from the same geometry. Only its bit arrays differ: the farthest block keeps the cells of its schematic (the full row read as 0, the row read as 1 beside it, which shares its source contacts, and the far column), and every other place holds a blank cell that carries the wordline poly, the source line and the bitline on without a device. So every wordline, bitline and control net keeps its drawn wire. The far column's bitline is labelled `BL_TP` on metal 1 above its multiplexer, and its sense line `SENSE_TP` on metal 3.
 
-The 256 bit cells of `rom16x16` take 122 um2 of its area, 2.3%, and the 2048 of `rom256x8` take 975 um2 of its 23,505 um2, 4.1%. In `rom256x8` the four decode columns take 42.3 um of the width of each block, the channel 27.2 um of the height (42 tracks), and the block multiplexers with the sense stack 56.1 um of the width between the halves. The macro meets the area row of the specification, 25,000 um2. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
+The 256 bit cells of `rom16x16` take 122 um2 of its area, 1.9%, and the 2048 of `rom256x8` take 975 um2 of its 23,092 um2, 4.2%. In `rom256x8` the four decode columns take 42.3 um of the width of each block, the channel 25.9 um of the height (40 tracks), and the block multiplexers with the sense stack 56.1 um of the width between the halves. The macro meets the area row of the specification, 25,000 um2. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
 
 `python3 -m goarom.rom.dump GEOMETRY GDS [--check]` reads the contents back from the drain contacts of a built layout. It takes a 420 nm by 1110 nm diffusion crossed by exactly two horizontal gates, with one source contact between them, as a bit pair, reads a contacted drain as 0, sorts the pairs into blocks of the geometry's rows and columns, and fails on any other contact in a pair, an incomplete grid or a layout with no bit pairs. With `--check` it fails, naming the first differing word and bit, unless the contents equal the geometry's; `make checks` runs it on `rom16x16`.
 

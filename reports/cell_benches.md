@@ -16,6 +16,7 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | all seven | inputs low, clock low, precharge off with its bitlines held at 0 V, mux inputs at 0 V with IN0 selected |
 | colmux2 | rom_colmux2 | the selected input falls after the precharge; OUT drives the sense node of one rom_sense, each input in its own copy |
 | selbuf | rom_selbuf | A toggles; S and SB drive the S0 and S0B lines of eight rom_colmux8 (32 pass gates of 0.42 um each) with the tree inputs at 0 V |
+| ctrl | rom_ctrl | CLKB drives 140 fF. The wake is timed from EN rising in a low phase after a cycle with EN low, the clock edges with EN high |
 
 | bench | corner | supply | figure | value | run |
 |---|---|---|---|---|---|
@@ -69,17 +70,17 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | ff_85 | 1.2 V | rowdec2_na | 250.1 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | selbuf_na | 500.2 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | colmux2_na | 247.9 | leakage_ff_85_1.2V |
-| sense | tt_27 | 1.2 V | clk_q_rise_ps | 773.6 | sense_tt_27_1.2V |
-| sense | tt_27 | 1.2 V | clk_q_fall_ps | 761.7 | sense_tt_27_1.2V |
-| sense | tt_27 | 1.2 V | clk_q_ps | 773.6 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_rise_ps | 753 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_fall_ps | 743.1 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_ps | 753 | sense_tt_27_1.2V |
 | sense | tt_27 | 1.2 V | vtrip_mv | 672.1 | sense_tt_27_1.2V |
-| sense | ss_85 | 1.14 V | clk_q_rise_ps | 1245 | sense_ss_85_1.14V |
-| sense | ss_85 | 1.14 V | clk_q_fall_ps | 1217 | sense_ss_85_1.14V |
-| sense | ss_85 | 1.14 V | clk_q_ps | 1245 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_rise_ps | 1223 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_fall_ps | 1199 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_ps | 1223 | sense_ss_85_1.14V |
 | sense | ss_85 | 1.14 V | vtrip_mv | 671.9 | sense_ss_85_1.14V |
-| sense | ff_m40 | 1.2 V | clk_q_rise_ps | 553.1 | sense_ff_m40_1.2V |
-| sense | ff_m40 | 1.2 V | clk_q_fall_ps | 549.4 | sense_ff_m40_1.2V |
-| sense | ff_m40 | 1.2 V | clk_q_ps | 553.1 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_rise_ps | 534.1 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_fall_ps | 532 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_ps | 534.1 | sense_ff_m40_1.2V |
 | sense | ff_m40 | 1.2 V | vtrip_mv | 655.9 | sense_ff_m40_1.2V |
 | colmux | tt_27 | 1.2 V | mux_ps | 235 | colmux_tt_27_1.2V |
 | colmux | tt_27 | 1.2 V | mux_best_ps | 228.8 | colmux_tt_27_1.2V |
@@ -99,11 +100,17 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | selbuf | ss_85 | 1.14 V | sb_rise_ps | 398.5 | selbuf_ss_85_1.14V |
 | selbuf | ss_85 | 1.14 V | sb_fall_ps | 187.7 | selbuf_ss_85_1.14V |
 | selbuf | ss_85 | 1.14 V | delay_ps | 1012 | selbuf_ss_85_1.14V |
-| blocken | tt_27 | 1.2 V | enter_ps | 1058 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | enter_ps | 1057 | blocken_tt_27_1.2V |
 | blocken | tt_27 | 1.2 V | bclk_ps | 1572 | blocken_tt_27_1.2V |
-| blocken | tt_27 | 1.2 V | pcb_off_ps | 839.1 | blocken_tt_27_1.2V |
-| blocken | tt_27 | 1.2 V | pcb_ps | 763.9 | blocken_tt_27_1.2V |
-| blocken | ss_85 | 1.14 V | enter_ps | 1723 | blocken_ss_85_1.14V |
+| blocken | tt_27 | 1.2 V | pcb_off_ps | 816.6 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | pcb_ps | 747.2 | blocken_tt_27_1.2V |
+| blocken | ss_85 | 1.14 V | enter_ps | 1722 | blocken_ss_85_1.14V |
 | blocken | ss_85 | 1.14 V | bclk_ps | 2346 | blocken_ss_85_1.14V |
-| blocken | ss_85 | 1.14 V | pcb_off_ps | 1241 | blocken_ss_85_1.14V |
-| blocken | ss_85 | 1.14 V | pcb_ps | 1209 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_off_ps | 1201 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_ps | 1191 | blocken_ss_85_1.14V |
+| ctrl | tt_27 | 1.2 V | wake_ps | 1685 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkb_fall_ps | 153.2 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkb_rise_ps | 787.8 | ctrl_tt_27_1.2V |
+| ctrl | ss_85 | 1.14 V | wake_ps | 2611 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkb_fall_ps | 243.3 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkb_rise_ps | 1141 | ctrl_ss_85_1.14V |

@@ -4,14 +4,23 @@
 
 | corner | supply | delay | macro (ps) | path (ps) | path against macro |
 |---|---|---|---|---|---|
-| tt_27 | 1.2 V | clock to wordline | 1971.1 | 1971.8 | +0.0% |
-| tt_27 | 1.2 V | clock to precharge off | 1366.9 | 1366.2 | -0.1% |
-| ss_85 | 1.14 V | clock to wordline | 2921.8 | 2921.5 | -0.0% |
-| ss_85 | 1.14 V | clock to precharge off | 2012.3 | 2009.3 | -0.1% |
+| tt_27 | 1.2 V | clock to wordline | 2037.7 | 2040.0 | +0.1% |
+| tt_27 | 1.2 V | clock to precharge off | 1210.6 | 1210.2 | -0.0% |
+| ss_85 | 1.14 V | clock to wordline | 3018.0 | 3019.4 | +0.0% |
+| ss_85 | 1.14 V | clock to precharge off | 1743.1 | 1741.6 | -0.1% |
 
-These figures are from the run of 2026-12-25 on the signed-off layout, whose `rom_ctrl` drives the inverted clock `CLKB` with four fingers and whose wordline drivers take their pull-up supply from the block clock. The path follows the macro within 0.1%, so the load of the shared control nets is kept (design review, finding 7), and the precharge turns off 600 ps ahead of the wordline at tt and 910 ps ahead at ss. Feeding the drivers' pull-ups from the block clock slowed the wordline by 344 ps at tt and 441 ps at ss against a run with them on the supply (1627.0 ps and 2480.7 ps, with the path again within 0.1%).
+These figures are from the run in `build/delays` on the signed-off layout, whose `rom_ctrl` drives the inverted clock `CLKB` through a NOR of eight clock fingers that holds it low in standby, and stands after the block enables in the periphery row (design review, finding 30). The path follows the macro within 0.1%, so the load of the shared control nets is kept (design review, finding 7), and the precharge turns off 827 ps ahead of the wordline at tt and 1275 ps ahead at ss.
 
-The first run of the same day, on the layout with the one-finger `CLKB` inverter of the leaf cell, agreed as closely (at most 0.8% apart) but turned the precharge off after the wordline rose:
+The run before it, on the layout of commit e543a64 with the four-finger inverter, gave the following, again with the path within 0.1% of the macro.
+
+| corner | supply | clock to wordline (ps) | clock to precharge off (ps) |
+|---|---|---|---|
+| tt_27 | 1.2 V | 1971.1 | 1366.9 |
+| ss_85 | 1.14 V | 2921.8 | 2012.3 |
+
+The eight parallel clock nfets turn the precharge off 156 ps earlier at tt and 269 ps earlier at ss. The wordline rises 67 ps and 96 ps later, because `CLK` now carries the larger control and its pin stands on the control, to the right of the block enables. A run on an earlier version of this change, with the control still ahead of the block enables, gave 2002.8 ps and 1193.5 ps at tt and 2967.5 ps and 1718.0 ps at ss for the macro, and its path runs were stopped. Feeding the wordline drivers' pull-ups from the block clock (design review, finding 29) had slowed the wordline by 344 ps at tt and 441 ps at ss against a run with them on the supply (1627.0 ps and 2480.7 ps, with the path again within 0.1%).
+
+The first run on the macro, on the layout with the one-finger `CLKB` inverter of the leaf cell, agreed as closely (at most 0.8% apart) but turned the precharge off after the wordline rose:
 
 | corner | supply | clock to wordline (ps) | clock to precharge off (ps) |
 |---|---|---|---|

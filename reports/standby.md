@@ -10,7 +10,7 @@ With `EN` low every block of `rom256x8` is disabled: its wordlines are held low,
 
 A period starts at the falling edge, so each averaged period holds one rise and one fall. The charge drawn from `VDD` is integrated by the simulator on a meter capacitor that a current-controlled source fills with a thousandth of the `VDD` current, and each average is the meter's charge over its window divided by the window. The charge that the clock source puts into the `CLK` pin is not counted. The deck sets `reltol = 1e-4`, because the default of 1e-3 read the running-clock current 3.9% high at tt 27 C (1.5245 uA against 1.4676 uA).
 
-The run starts from an operating point in which the `EN` latch and the master latch of every sense cell are held by `.ic` in the state that a read of all ones leaves. A closed latch also has a balanced solution, and an operating point found with `.nodeset` alone landed on it: with the clock high, `ENL` settled at 0.68 V and the supply current read 22 uA at tt 27 C on a variant of the netlist. The transient then carries the latches into the high-clock state along a real history.
+The run starts from an operating point in which the two enable latches of `rom_ctrl` are held low by `.ic`, and the master and slave latch of every sense cell in the state that a read of all ones leaves. A closed latch also has a balanced solution, and an operating point found with `.nodeset` alone landed on it: with the clock high, `ENL` settled at 0.68 V and the supply current read 22 uA at tt 27 C on a variant of the netlist. The transient then carries the latches into the high-clock state along a real history.
 
 The deck, `benches/standby.sp`, is written by `python3 -m goarom.rom.power deck` from `rom/rom256x8.toml`. Its post script, `python3 -m goarom.rom.power standby`, reads the three averages from the run's log and prints the largest as `current_ua`. It then checks the gate nets (below) and fails the run if one of them is off its rails or held by nothing, so a floating gate fails both standby rows. The rows are `standby_current` at tt 27 C (at most 2 uA) and the stretch row `standby_current_ff` at ff 85 C (at most 20 uA).
 
@@ -72,6 +72,19 @@ What it cannot see:
 - whether a node that sits within 10% of a rail draws current in the gates it drives at another corner;
 - any device that is not a kit MOS transistor, such as a diode.
 
+## Results on the extracted macro
+
+The runs below are of `signoff sim signoff/rom256x8.toml standby --corner tt_27,ff_85 -j 2` on the extracted `rom256x8`, whose `rom_ctrl` holds the inverted clock `CLKB` low while the macro is idle (design review, finding 30). Their folders are `build/signoff/rom256x8.sim.standby/spec/standby/tt_27` and `ff_85`, and the command took 11.7 CPU minutes.
+
+| corner | `low_ua` | `running_ua` | `high_ua` | `current_ua` | row |
+|---|---|---|---|---|---|
+| tt 27 C, 1.2 V | 0.589 | 0.804 | 0.572 | 0.804 | met (2 uA) |
+| ff 85 C, 1.2 V | 69.43 | 69.02 | 68.08 | 69.43 | missed (20 uA) |
+
+The running clock adds 0.215 uA at tt 27 C, where the free-running `CLKB` had added 1.71 uA (design review, finding 29). What remains is the clock's own load inside the macro, such as the local clock inverter of the enable latch. The groups of the table above were measured on the schematic with the free-running `CLKB`, so its control row no longer holds.
+
+The deck's `.ic` names are those of the schematic. Signoff gave them the names of the extracted netlist (`xdut.xctrl_enh`, `xdut.xsense0_mq` and so on), and the check found all 5251 gate nets held and within 10% of a rail in both states at both corners. With `CLKB` low at the operating point the slave latches of the sense cells are closed too, and they have a balanced state. A first run at ff 85 C with `.ic` on the master latches alone landed the slave latch of sense cell 4 on it, with `xdut.xsense4_sqb` at 0.593 V, and the check failed the run. The deck now holds each slave latch's `SQ` low, the state that a read of all ones leaves, and the high-phase enable `ENH` low.
+
 ## Not run
 
-The bench has not run on the extracted macro, so the names of the `.ic` nodes (`xdut.enl`, `xdut.xsenseN.mq`) have not been tried against signoff's names for the extracted netlist. Only tt 27 C and ff 85 C were run.
+Only tt 27 C and ff 85 C were run, on the schematic and on the extracted macro.
