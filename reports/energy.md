@@ -51,7 +51,7 @@ The split shows where the supply charge is drawn, not which node it charges. Cha
 
 ## Result on the extracted macro
 
-The extracted runs are ngspice alone on the deck that `signoff sim` writes for tt 27 C, with signoff's extraction of `rom256x8` (with resistance) from the layout of commit 73db723, which the commits up to this report leave unchanged. The schematic runs are whole `signoff sim ... --schematic --corner tt_27` commands on the same commit. Each run took one core of a loaded machine.
+The extracted runs are ngspice alone on the deck that `signoff sim` writes for tt 27 C, with signoff's extraction of `rom256x8` (with resistance) from the layout of commit 73db723, before `rom_ctrl` gated the inverted clock (design review, finding 30). The gating adds the ENH latch and moves the control beside the sense stack, and the optimiser's re-simulation of the schematic moved by +2.57% with it. The schematic runs are whole `signoff sim ... --schematic --corner tt_27` commands on the same commit. Each run took one core of a loaded machine.
 
 | figure | pJ | CPU time |
 |---|---|---|
