@@ -142,7 +142,7 @@ The plan was reviewed again after the leaf cells were signed off, and four more 
      - The budget counted 3,300 transistors for the macro, while the leaf schematics give about 4,270, and the 55 margin runs alone take 30 to 40 CPU minutes.
      - medium
      - The budget is recounted and measured per bench at real size, and benches set a coarse ``tran`` step and few cycles, never fewer corners or rows.
-     - ``.ci/run`` prints the wall time of every step, and the README's sign-off section gives each bench's time on the extracted blocks and the levers tried. On two cores the short read deck took 340 s to 510 s a corner and the pattern deck 230 s to 350 s, and the energy deck 46 CPU minutes alone, because the supply nets of the extraction set the fill-in of every factorization and the circuit's own edges set the time points; a coarser step, looser tolerances and slower stimulus edges changed the time points by under 10%. ``.ci/run`` takes more than two hours on two cores, so the budget goes back to review with these figures. No corner, row or read was dropped.
+     - ``.ci/run`` prints the wall time of every step, and the README's sign-off section gives each bench's time on the extracted blocks and the levers tried. On two cores the short read deck took 340 s to 510 s a corner and the pattern deck 230 s to 350 s, and the energy deck 46 CPU minutes alone, because the supply nets of the extraction set the fill-in of every factorization and the circuit's own edges set the time points; a coarser step, looser tolerances and slower stimulus edges changed the time points by under 10%. ``.ci/run`` took 151 minutes on two cores (commit 92f4f6e), so the budget goes back to review with these figures. No corner, row or read was dropped.
    * - 19
      - The guard-ring check took what a ring must enclose from records that the generators wrote beside their rings. A generator that recorded a ring around too little, or a block with a second device outside its ring, passed.
      - medium

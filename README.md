@@ -166,18 +166,19 @@ The benches on the extracted blocks set the sign-off's cost. Signoff's extractio
 | resistors over 100 kOhm left out where a path of smaller ones joins their ends, first 20 ns of the short read deck | 1.47 instead of 1.56 million non-zeros, the same CPU time |
 | energy deck at the default `reltol` and a 25 ns cap | 46 CPU minutes against 72 at `reltol = 1e-4`, with the same figure to 0.11% (report "Energy per read") |
 
-`.ci/run` on a clean clone of 92f4f6e, held to two cores with `taskset` while other runs used the remaining six, took these times:
+`.ci/run` on a clean clone of 92f4f6e, held to two cores with `taskset` while other runs used the remaining six, was green in 150 min 58 s of wall time and 272 CPU minutes:
 
 | step | wall time on 2 cores | note |
 |---|---|---|
 | `make` | 133 s | |
 | `make test` | 608 s | 568 tests; the three decoder-check tests take 10 CPU minutes of it |
 | `make checks` | 389 s | the layout checks run beside the re-simulation |
-| `read` on `rom256x8`, 15 corners | 340 s to 510 s a corner, two at a time | about 100 CPU minutes |
-| `pattern` on `rom16x16`, 15 corners | 230 s to 350 s a corner, two at a time | about 75 CPU minutes |
-| `energy` on `rom256x8` | its deck of that commit ran into the 30-minute limit | 46 CPU minutes with the present deck, run alone |
+| signoff, lef, drc, lvs and pex | about 160 s | |
+| signoff, spec | 7,234 s | `read` on `rom256x8` 340 s to 510 s a corner and `pattern` on `rom16x16` 230 s to 350 s a corner, two runs at a time; that commit's `energy` deck ran into its time limit |
+| signoff, faults | 693 s | |
+| `energy` on `rom256x8`, present deck | 46 CPU minutes | run alone, report "Energy per read" |
 
-So `.ci/run` takes more than two hours on two cores, twice its 60-minute budget, and the budget goes back to review with these figures, as the plan requires when its levers cannot reach 60 minutes. No corner, row or read was dropped. The levers in use are KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, tap contacts every 1.36 um, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the layout checks beside the re-simulation, and the energy deck's tolerance and cap.
+So `.ci/run` takes about two and a half hours on two cores, more than twice its 60-minute budget, and the budget goes back to review with these figures, as the plan requires when its levers cannot reach 60 minutes. No corner, row or read was dropped. The levers in use are KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, tap contacts every 1.36 um, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the layout checks beside the re-simulation, and the energy deck's tolerance and cap.
 
 ## Requirements
 
