@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all install build views lef checks-layout checks-resim cell-benches test checks optimise signoff clean
+.PHONY: all install build views lef checks-layout checks-resim cell-benches test checks optimise signoff signoff-jobs clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
@@ -60,8 +60,13 @@ WORKERS ?= 2
 optimise:
 	$(PYTHON) -m goarom.opt --workers $(WORKERS)
 
+# an RC run of the critical path holds up to 3 GiB, so signoff gets no more runs than cores or memory allows
+SIGNOFF_JOBS ?= $(shell $(PYTHON) -m goarom.jobs)
+signoff-jobs:
+	@echo $(SIGNOFF_JOBS)
+
 signoff:
-	signoff run signoff/rom256x8.toml
+	signoff run signoff/rom256x8.toml -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build
