@@ -113,7 +113,19 @@ def test_path_keeps_the_cells_of_its_schematic(macros):
     _, whole, _ = drawn[False]
     assert instances(whole, "rom_bitblank") == 0
     assert instances(cell, "rom_bitblank") + instances(cell, "rom_bit0") + instances(cell, "rom_bit1") == \
-        geometry.words * geometry.bits
+        geometry.rows * geometry.columns
+
+
+def test_path_trims_the_other_blocks_to_their_shared_loads(macros):
+    geometry, drawn, _ = macros
+    _, path, _ = drawn[True]
+    _, whole, _ = drawn[False]
+    blocks = geometry.split.blocks
+    shared = ["rom_rowdec2", "rom_colmux2", "rom_colmux", "rom_blocken", "rom_selbuf", "rom_sense", "rom_ctrl"]
+    for name in shared:
+        assert instances(path, name) == instances(whole, name) > 0, name
+    for name in ("rom_wldrv_f1", "rom_precharge_col_f10", "rom_wlcont", "rom_bitstrap_w670"):
+        assert instances(path, name) * blocks == instances(whole, name) > 0, name
 
 
 def test_path_labels_its_probes_on_the_far_column(macros):

@@ -333,7 +333,8 @@ class DecodeColumn:
     def trunk_x(self, index):
         return self.slots_left - A_RISER - M3_PITCH // 2 - index * M3_PITCH
 
-    def draw(self):
+    def draw(self, drivers=True):
+        """Without drivers the row decoders stand alone in their slots, their rails filled across the gaps."""
         cells, wiring = self.cells, self.wiring
         slot = cells.slot
         rowdec, driver = cells.rowdec, cells.driver
@@ -347,13 +348,9 @@ class DecodeColumn:
 
             for k in range(4):
                 x = self.slots_left + k * slot
-                for drawn, dx in ((rowdec, 0), (driver, rowdec.width)):
+                for drawn, dx in ((rowdec, 0), (driver, rowdec.width))[:2 if drivers else 1]:
                     trans = kdb.Trans(kdb.Trans.M0, x + dx, y0 + GATE_ROW) if mirrored else kdb.Trans(x + dx, y0)
                     self.sketch.place(drawn, trans)
-                # decoded row to the driver
-                _, out = placed_box(rowdec, kdb.Trans(x, 0), "X")
-                _, into = placed_box(driver, kdb.Trans(x + rowdec.width, 0), "X")
-                wiring.rect("met1", out.right - 100, at(out.bottom), into.left + 100, at(out.top))
 
                 # first select: landing, a step right and up onto the column's line
                 a = x + rowdec.ports["A"][0][1].center().x
@@ -367,6 +364,13 @@ class DecodeColumn:
                 wiring.via2(b, at(PAD_LEVEL))
                 wiring.vertical("met3", b, at(PAD_LEVEL), at(SELECT_TRACK), M3_WIRE)
                 wiring.via2(b, at(SELECT_TRACK))
+                if not drivers:
+                    continue
+
+                # decoded row to the driver
+                _, out = placed_box(rowdec, kdb.Trans(x, 0), "X")
+                _, into = placed_box(driver, kdb.Trans(x + rowdec.width, 0), "X")
+                wiring.rect("met1", out.right - 100, at(out.bottom), into.left + 100, at(out.top))
 
                 # block clock from the column's line
                 clock = x + rowdec.width + driver.ports["CLK"][0][1].center().x
@@ -401,6 +405,10 @@ class DecodeColumn:
         for g in range(self.trunks):
             self.lines.append((f"G1P{g}", self.trunk_x(g), self.base + g * GATE_ROW + GATE_ROW))
         self.supplies(top)
+        if not drivers:
+            for g in range(self.rows + 1):
+                y = self.base + g * GATE_ROW
+                wiring.rect("met1", self.slots_left, y - 145, self.right, y + 145)
         return top
 
     def lines_down(self, bottom):
@@ -932,9 +940,11 @@ class Section:
 class Macro(Block):
     """Blocks side by side over one channel, the block multiplexers and sense stack between the halves.
 
-    With path set, the bit arrays are trimmed as the schematic of the critical path is: the
-    farthest block keeps its full rows and column, and every other place holds a blank that
-    carries the wordline, source line and bitline on.
+    With path set, the blocks are trimmed as the schematic of the critical path is. The
+    farthest block keeps its full row and column, and every other place of its array holds
+    a blank that carries the wordline, source line and bitline on. The other blocks keep
+    their row decoders, column multiplexers and every shared line in its drawn place, and
+    lose their arrays, drivers and precharge rows.
     """
 
     def __init__(self, geometry, layout, path=False):
@@ -1141,9 +1151,13 @@ class Macro(Block):
 
         y_mux = channel_top + 600
         matrices = self.matrices()
-        top = 0
-        for section in self.sections:
-            top = max(top, self.draw_block(section, y_mux, channel_top, matrices[section.block]))
+        # the farthest block goes first, so that a trimmed block's decode column stands where it would
+        far_block = geometry.farthest()[0]
+        for section in sorted(self.sections, key=lambda section: section.block != far_block):
+            if self.trimmed(section.block):
+                self.draw_trimmed(section, y_mux, channel_top)
+            else:
+                self.draw_block(section, y_mux, channel_top, matrices[section.block])
         self.draw_middle(y_mux, channel_top)
         for section in self.sections:
             self.block_supplies(section)
@@ -1179,6 +1193,7 @@ class Macro(Block):
 
         column = section.column
         column.base = base
+        self.column_base = base
         column.draw()
         column.lines_down(channel_top)
         self.route_wordlines(column, section.jog_left)
@@ -1190,6 +1205,37 @@ class Macro(Block):
         section.bitlines = xs
         section.mux_top = y_mux + self.mux.height
         return self.array_box.top
+
+    def trimmed(self, block):
+        return self.path and block != self.geometry.farthest()[0]
+
+    def draw_trimmed(self, section, y_mux, channel_top):
+        """The multiplexers and decode column of a block off the path, for the load they put on shared lines."""
+        geometry, wiring = self.geometry, self.wiring
+        block, x_mux = section.block, section.x_mux
+        self.pcb = (self.pcb_x(section), None)
+        mux_pins = self.draw_muxes(x_mux, y_mux, [f"MO{block}_{j}" for j in range(geometry.bits)])
+        for net, x, y in mux_pins:
+            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+            wiring.via2(x, channel_top + LANDING[1])
+            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        wiring.vertical("met2", self.pcb[0], channel_top, y_mux + MUX_PCB_LINE + M2_WIRE // 2, M2_WIRE)
+        for net, x, y, metal in self.selects_down:
+            if metal == "met2":
+                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
+            else:
+                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+                wiring.via2(x, channel_top + LANDING[1])
+                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+
+        column = section.column
+        column.base = self.column_base
+        column.draw(drivers=False)
+        column.lines_down(channel_top)
+        section.mux_rails = dict(self.mux_rails)
+        section.supply_rail = section.ground_rail = None
+        section.bitlines = self.columns_x(x_mux)
+        section.mux_top = y_mux + self.mux.height
 
     def draw_middle(self, y_mux, channel_top):
         """The block multiplexer row, its select lines, and the sense stack above it."""
@@ -1263,7 +1309,10 @@ class Macro(Block):
             wiring.via1(left, y, pad=False)
             wiring.via1(right, y, pad=False)
         low = min(section.mux_rails.values()) - 145
-        high = max(section.supply_rail[0], section.ground_rail.top) + 145
+        if section.supply_rail:
+            high = max(section.supply_rail[0], section.ground_rail.top) + 145
+        else:
+            high = max(section.mux_rails.values()) + 145
         if section.block == self.geometry.split.blocks // 2 - 1:
             # the left half's last block feeds the block multiplexers and the sense stack
             for y, net in self.sense_rails:
@@ -1273,10 +1322,12 @@ class Macro(Block):
                 wiring.rect("met1", vdd_right - M2_STRAP // 2, y - 145, self.bmux_box.left + 100, y + 145)
                 wiring.via1(vdd_right if net == "VDD" else vss_right, y, pad=False)
             high = max(high, self.sense_box.top + 145)
-        rail_y, rail_left, _ = section.supply_rail
         wiring.rect("met2", vdd_right - M2_STRAP // 2, low, vdd_right + M2_STRAP // 2, high)
-        wiring.horizontal("met2", rail_y, rail_left, vdd_right, LANDING[1])
         wiring.rect("met2", vss_right - M2_STRAP // 2, low, vss_right + M2_STRAP // 2, high)
+        if not section.supply_rail:
+            return
+        rail_y, rail_left, _ = section.supply_rail
+        wiring.horizontal("met2", rail_y, rail_left, vdd_right, LANDING[1])
         ground = section.ground_rail
         wiring.rect("met1", ground.right, ground.bottom, vss_right + M2_STRAP // 2, ground.top)
         wiring.via1(vss_right, ground.center().y, pad=False)

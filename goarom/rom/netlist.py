@@ -228,12 +228,13 @@ def selects(prefix, count):
     return [f"{prefix}{n}{suffix}" for n in range(count) for suffix in ("", "B")]
 
 
-def decoder_ports(geometry):
+def decoder_ports(geometry, driven=None):
     split = geometry.split
     ports = [f"A{n}" for n in range(geometry.address_bits)] + ["CLK", "CLKB", "ENL"]
     ports += [f"PCB{block}" for block in range(split.blocks)] + selects("CS", split.mux_bits)
+    lines = [line for line in wordlines(geometry) if driven is None or int(line[2:].split("_")[0]) in driven]
     # wordlines last, so that the supplies stay within the first 99 nodes
-    return ports + selects("BS", split.block_bits) + ["VDD", "VSS"] + wordlines(geometry)
+    return ports + selects("BS", split.block_bits) + ["VDD", "VSS"] + lines
 
 
 def block_lines(geometry, block):
@@ -249,9 +250,19 @@ def block_lines(geometry, block):
     return [bit[0], f"BP{block >> 1}"]
 
 
-def decoder(geometry):
-    """The whole decode: predecoders, row decoders and drivers of every block, selects and block enables."""
+def path_decoder(geometry):
+    """The decode of the critical path: the wordline drivers of the farthest block alone."""
+    return f"{geometry.path}_decoder"
+
+
+def decoder(geometry, driven=None, name=None):
+    """The whole decode: predecoders, row decoders and drivers of every block, selects and block enables.
+
+    With driven set, only those blocks get wordline drivers; the row decoders of the
+    others stay, because they load the predecode lines.
+    """
     split = geometry.split
+    name = name or geometry.decoder
     r, k, b = split.row_bits, split.mux_bits, split.block_bits
     driver, driver_text = driver_cell(geometry)
     enable, enable_text = enable_cell(geometry)
@@ -269,8 +280,9 @@ def decoder(geometry):
             inputs = [f"G{g}P{(row >> bits[0]) & (2 ** len(bits) - 1)}" for g, bits in enumerate(groups)]
             lines.append(_line(f"XDEC{block}_{row}", inputs + [f"X{block}_{row}", "VDD", "VSS"],
                                ROW_DECODER[len(groups)]))
-            lines.append(_line(f"XDRV{block}_{row}", [f"X{block}_{row}", f"BCLK{block}", f"WL{block}_{row}", "VDD", "VSS"],
-                               driver))
+            if driven is None or block in driven:
+                lines.append(_line(f"XDRV{block}_{row}", [f"X{block}_{row}", f"BCLK{block}", f"WL{block}_{row}", "VDD",
+                                                          "VSS"], driver))
 
     # selects of the column and block multiplexers
     for n in range(k):
@@ -285,7 +297,9 @@ def decoder(geometry):
     for block in range(split.blocks):
         lines.append(_line(f"XEN{block}", block_lines(geometry, block) + ["ENL", "CLK", "CLKB", f"BCLK{block}",
                                                                           f"PCB{block}", "VDD", "VSS"], enable))
-    return driver_text + enable_text + _subckt(geometry.decoder, decoder_ports(geometry), lines)
+    # the sized driver and enable are written once, with the decoder of the whole block
+    sized = driver_text + enable_text if driven is None else ""
+    return sized + _subckt(name, decoder_ports(geometry, driven), lines)
 
 
 def array(name, columns, rows, bits, wiring=None):
@@ -317,10 +331,11 @@ def block_ports(geometry, path=False):
 def block(geometry, path=False, wiring=None):
     """The top of a block: control, decode, arrays, precharge, multiplexers and sense cells.
 
-    With path set, only the bit array is trimmed: the farthest block keeps its full row,
-    all contacted, and its full column, contacted in every row but the one read as 1;
-    the other blocks keep no cells. The row read as 1 is kept whole and open, because it
-    shares its source contacts with the full row. The sense node and bitline of that
+    With path set, the farthest block keeps its full row, all contacted, and its full
+    column, contacted in every row but the one read as 1. The row read as 1 is kept whole
+    and open, because it shares its source contacts with the full row. The other blocks
+    keep what loads a net shared with the path: row decoders, block enables and column
+    multiplexers, but no cells, drivers or precharge. The sense node and bitline of that
     column are ports.
     """
     split = geometry.split
@@ -339,8 +354,12 @@ def block(geometry, path=False, wiring=None):
         return f"BL{block_index}_{column}"
 
     lines = [_line("XCTRL", ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"], "rom_ctrl")]
-    lines.append(_line("XDEC", decoder_ports(geometry), geometry.decoder))
     subckts = [precharge_text]
+    if path:
+        subckts.append(decoder(geometry, driven={far_block}, name=path_decoder(geometry)))
+        lines.append(_line("XDEC", decoder_ports(geometry, {far_block}), path_decoder(geometry)))
+    else:
+        lines.append(_line("XDEC", decoder_ports(geometry), geometry.decoder))
     for index in range(split.blocks):
         bitlines = [bitline(index, column) for column in range(columns)]
         if path:
@@ -359,8 +378,9 @@ def block(geometry, path=False, wiring=None):
             subckts.append(array(array_name, columns, rows, bits, wiring))
             lines.append(_line(f"XARRAY{index}", bitlines + [f"WL{index}_{row}" for row in range(rows)] + ["VSS"],
                                array_name))
-        for n in range(columns // 4):
-            lines.append(_line(f"XPRE{index}_{n}", bitlines[4 * n:4 * n + 4] + [f"PCB{index}", "VDD"], precharge))
+        if not path or index == far_block:
+            for n in range(columns // 4):
+                lines.append(_line(f"XPRE{index}_{n}", bitlines[4 * n:4 * n + 4] + [f"PCB{index}", "VDD"], precharge))
         for j in range(geometry.bits):
             output = f"MO{index}_{j}" if split.blocks > 1 else sense_nets[j]
             inputs = bitlines[j * split.split:(j + 1) * split.split]
