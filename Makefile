@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all install build views lef checks-layout checks-resim cell-benches test checks optimise signoff signoff-jobs clean
+.PHONY: all install build views lef checks-layout checks-resim checks-delays cell-benches test checks optimise signoff signoff-jobs clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
@@ -42,7 +42,7 @@ test:
 
 # the layout checks run beside the re-simulation, whose access deck ends long before its energy deck
 checks:
-	$(MAKE) -j2 --output-sync=target checks-layout checks-resim
+	$(MAKE) -j2 --output-sync=target checks-layout checks-resim checks-delays
 
 checks-layout:
 	$(PYTHON) -m goarom.checks.rings
@@ -54,6 +54,13 @@ checks-layout:
 checks-resim:
 	$(PYTHON) -m goarom.opt.resim
 	$(PYTHON) -m goarom.opt.hand
+
+# the critical path against the macro at tt 27 C, both extracted with resistance; a folder of its own for
+# signoff's logs, because the default one is emptied first
+checks-delays:
+	signoff extract signoff/rom256x8.toml rom256x8 rom256x8_path -D extraction=rc --to build/extracted_rc \
+		--out build/signoff/extract_rc
+	$(PYTHON) -m goarom.rom.delays --extracted build/extracted_rc --out build/delays --workers 2
 
 # the search took 159 minutes with nine workers on eight cores; CI runs only the re-simulation in checks
 WORKERS ?= 2

@@ -121,10 +121,11 @@ def test_path_trims_the_other_blocks_to_their_shared_loads(macros):
     _, path, _ = drawn[True]
     _, whole, _ = drawn[False]
     blocks = geometry.split.blocks
-    shared = ["rom_rowdec2", "rom_colmux2", "rom_colmux", "rom_blocken", "rom_selbuf", "rom_sense", "rom_ctrl"]
+    shared = ["rom_rowdec2", "rom_wldrv_f1", "rom_colmux2", "rom_colmux", "rom_blocken", "rom_selbuf", "rom_sense",
+              "rom_ctrl"]
     for name in shared:
         assert instances(path, name) == instances(whole, name) > 0, name
-    for name in ("rom_wldrv_f1", "rom_precharge_col_f10", "rom_wlcont", "rom_bitstrap_w670"):
+    for name in ("rom_precharge_col_f10", "rom_wlcont", "rom_bitstrap_w670"):
         assert instances(path, name) * blocks == instances(whole, name) > 0, name
 
 

@@ -333,8 +333,7 @@ class DecodeColumn:
     def trunk_x(self, index):
         return self.slots_left - A_RISER - M3_PITCH // 2 - index * M3_PITCH
 
-    def draw(self, drivers=True):
-        """Without drivers the row decoders stand alone in their slots, their rails filled across the gaps."""
+    def draw(self):
         cells, wiring = self.cells, self.wiring
         slot = cells.slot
         rowdec, driver = cells.rowdec, cells.driver
@@ -348,9 +347,13 @@ class DecodeColumn:
 
             for k in range(4):
                 x = self.slots_left + k * slot
-                for drawn, dx in ((rowdec, 0), (driver, rowdec.width))[:2 if drivers else 1]:
+                for drawn, dx in ((rowdec, 0), (driver, rowdec.width)):
                     trans = kdb.Trans(kdb.Trans.M0, x + dx, y0 + GATE_ROW) if mirrored else kdb.Trans(x + dx, y0)
                     self.sketch.place(drawn, trans)
+                # decoded row to the driver
+                _, out = placed_box(rowdec, kdb.Trans(x, 0), "X")
+                _, into = placed_box(driver, kdb.Trans(x + rowdec.width, 0), "X")
+                wiring.rect("met1", out.right - 100, at(out.bottom), into.left + 100, at(out.top))
 
                 # first select: landing, a step right and up onto the column's line
                 a = x + rowdec.ports["A"][0][1].center().x
@@ -364,13 +367,6 @@ class DecodeColumn:
                 wiring.via2(b, at(PAD_LEVEL))
                 wiring.vertical("met3", b, at(PAD_LEVEL), at(SELECT_TRACK), M3_WIRE)
                 wiring.via2(b, at(SELECT_TRACK))
-                if not drivers:
-                    continue
-
-                # decoded row to the driver
-                _, out = placed_box(rowdec, kdb.Trans(x, 0), "X")
-                _, into = placed_box(driver, kdb.Trans(x + rowdec.width, 0), "X")
-                wiring.rect("met1", out.right - 100, at(out.bottom), into.left + 100, at(out.top))
 
                 # block clock from the column's line
                 clock = x + rowdec.width + driver.ports["CLK"][0][1].center().x
@@ -405,10 +401,6 @@ class DecodeColumn:
         for g in range(self.trunks):
             self.lines.append((f"G1P{g}", self.trunk_x(g), self.base + g * GATE_ROW + GATE_ROW))
         self.supplies(top)
-        if not drivers:
-            for g in range(self.rows + 1):
-                y = self.base + g * GATE_ROW
-                wiring.rect("met1", self.slots_left, y - 145, self.right, y + 145)
         return top
 
     def lines_down(self, bottom):
@@ -943,8 +935,8 @@ class Macro(Block):
     With path set, the blocks are trimmed as the schematic of the critical path is. The
     farthest block keeps its full row and column, and every other place of its array holds
     a blank that carries the wordline, source line and bitline on. The other blocks keep
-    their row decoders, column multiplexers and every shared line in its drawn place, and
-    lose their arrays, drivers and precharge rows.
+    their decode columns, column multiplexers and every shared line in its drawn place, and
+    lose their arrays, wordline steps and precharge rows.
     """
 
     def __init__(self, geometry, layout, path=False):
@@ -1210,7 +1202,10 @@ class Macro(Block):
         return self.path and block != self.geometry.farthest()[0]
 
     def draw_trimmed(self, section, y_mux, channel_top):
-        """The multiplexers and decode column of a block off the path, for the load they put on shared lines."""
+        """The multiplexers and decode column of a block off the path, for the load they put on shared lines.
+
+        The drivers stay, because their held wordline tracks load the predecode lines that cross them.
+        """
         geometry, wiring = self.geometry, self.wiring
         block, x_mux = section.block, section.x_mux
         self.pcb = (self.pcb_x(section), None)
@@ -1230,7 +1225,7 @@ class Macro(Block):
 
         column = section.column
         column.base = self.column_base
-        column.draw(drivers=False)
+        column.draw()
         column.lines_down(channel_top)
         section.mux_rails = dict(self.mux_rails)
         section.supply_rail = section.ground_rail = None

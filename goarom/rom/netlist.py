@@ -228,13 +228,12 @@ def selects(prefix, count):
     return [f"{prefix}{n}{suffix}" for n in range(count) for suffix in ("", "B")]
 
 
-def decoder_ports(geometry, driven=None):
+def decoder_ports(geometry):
     split = geometry.split
     ports = [f"A{n}" for n in range(geometry.address_bits)] + ["CLK", "CLKB", "ENL"]
     ports += [f"PCB{block}" for block in range(split.blocks)] + selects("CS", split.mux_bits)
-    lines = [line for line in wordlines(geometry) if driven is None or int(line[2:].split("_")[0]) in driven]
     # wordlines last, so that the supplies stay within the first 99 nodes
-    return ports + selects("BS", split.block_bits) + ["VDD", "VSS"] + lines
+    return ports + selects("BS", split.block_bits) + ["VDD", "VSS"] + wordlines(geometry)
 
 
 def block_lines(geometry, block):
@@ -250,19 +249,9 @@ def block_lines(geometry, block):
     return [bit[0], f"BP{block >> 1}"]
 
 
-def path_decoder(geometry):
-    """The decode of the critical path: the wordline drivers of the farthest block alone."""
-    return f"{geometry.path}_decoder"
-
-
-def decoder(geometry, driven=None, name=None):
-    """The whole decode: predecoders, row decoders and drivers of every block, selects and block enables.
-
-    With driven set, only those blocks get wordline drivers; the row decoders of the
-    others stay, because they load the predecode lines.
-    """
+def decoder(geometry):
+    """The whole decode: predecoders, row decoders and drivers of every block, selects and block enables."""
     split = geometry.split
-    name = name or geometry.decoder
     r, k, b = split.row_bits, split.mux_bits, split.block_bits
     driver, driver_text = driver_cell(geometry)
     enable, enable_text = enable_cell(geometry)
@@ -280,9 +269,8 @@ def decoder(geometry, driven=None, name=None):
             inputs = [f"G{g}P{(row >> bits[0]) & (2 ** len(bits) - 1)}" for g, bits in enumerate(groups)]
             lines.append(_line(f"XDEC{block}_{row}", inputs + [f"X{block}_{row}", "VDD", "VSS"],
                                ROW_DECODER[len(groups)]))
-            if driven is None or block in driven:
-                lines.append(_line(f"XDRV{block}_{row}", [f"X{block}_{row}", f"BCLK{block}", f"WL{block}_{row}", "VDD",
-                                                          "VSS"], driver))
+            lines.append(_line(f"XDRV{block}_{row}", [f"X{block}_{row}", f"BCLK{block}", f"WL{block}_{row}", "VDD", "VSS"],
+                               driver))
 
     # selects of the column and block multiplexers
     for n in range(k):
@@ -297,9 +285,7 @@ def decoder(geometry, driven=None, name=None):
     for block in range(split.blocks):
         lines.append(_line(f"XEN{block}", block_lines(geometry, block) + ["ENL", "CLK", "CLKB", f"BCLK{block}",
                                                                           f"PCB{block}", "VDD", "VSS"], enable))
-    # the sized driver and enable are written once, with the decoder of the whole block
-    sized = driver_text + enable_text if driven is None else ""
-    return sized + _subckt(name, decoder_ports(geometry, driven), lines)
+    return driver_text + enable_text + _subckt(geometry.decoder, decoder_ports(geometry), lines)
 
 
 def array(name, columns, rows, bits, wiring=None):
@@ -334,9 +320,8 @@ def block(geometry, path=False, wiring=None):
     With path set, the farthest block keeps its full row, all contacted, and its full
     column, contacted in every row but the one read as 1. The row read as 1 is kept whole
     and open, because it shares its source contacts with the full row. The other blocks
-    keep what loads a net shared with the path: row decoders, block enables and column
-    multiplexers, but no cells, drivers or precharge. The sense node and bitline of that
-    column are ports.
+    keep their decode, enables and column multiplexers, which load nets shared with the
+    path, but no cells or precharge. The sense node and bitline of that column are ports.
     """
     split = geometry.split
     name = geometry.path if path else geometry.name
@@ -354,12 +339,8 @@ def block(geometry, path=False, wiring=None):
         return f"BL{block_index}_{column}"
 
     lines = [_line("XCTRL", ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"], "rom_ctrl")]
+    lines.append(_line("XDEC", decoder_ports(geometry), geometry.decoder))
     subckts = [precharge_text]
-    if path:
-        subckts.append(decoder(geometry, driven={far_block}, name=path_decoder(geometry)))
-        lines.append(_line("XDEC", decoder_ports(geometry, {far_block}), path_decoder(geometry)))
-    else:
-        lines.append(_line("XDEC", decoder_ports(geometry), geometry.decoder))
     for index in range(split.blocks):
         bitlines = [bitline(index, column) for column in range(columns)]
         if path:

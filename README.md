@@ -50,7 +50,7 @@ A geometry file in `rom/` names the contents, the split `M`, the block count `B`
 
 `python3 -m goarom.rom.netlist GEOMETRY...` writes the schematic of each block to `build/spice/` from the hand-written leaf schematics. It takes `M` of 2, 4 or 8, `B` of 1, 2, 4 or 8, 16 to 512 rows a block, a whole number of four-column precharge cells, at least ten precharge fingers and at least one driver finger, and refuses anything else without writing a file. Row addresses of up to five bits are decoded by two predecoders and `rom_rowdec2`, longer ones by three and `rom_rowdec`. A group of three bits takes the 3-to-8 predecoder `rom_predec3`, so row addresses of five, seven, eight and nine bits need it. The optimiser's choice for `rom256x8`, 32 rows a block, has five row bits, so `rom_predec3` must be drawn with `rom_decoder`. A precharge, driver or block enable of other than the drawn size is written as a sized copy, and a sized precharge copy is named after its block so that a block and its critical path can share a deck. Output bit 0 of the contents, the most significant, drives `Q7`. The wordlines are the last ports of a decoder, because ngspice reads node 100 and later of an instance line as an expression: where such a node is named `VDD`, the parameter `vdd` that signoff's decks define ties it to a node called `{vdd}`, and the whole decoder loses its supply. This was seen on decoders of 128 wordlines, and the netlister refuses any line that puts `VDD` after node 99.
 
-The last block, its last row and its last column are the farthest from the periphery, so the layouts place the precharge and multiplexers at the row-0 end of the bitlines and the drivers at the column-0 end of the wordlines. The critical path `rom256x8_path` keeps the control, predecode, selects and sense cells of `rom256x8` and the farthest block whole but for two lines of bits: its last row, contacted in every column, and its last column, contacted in every row but the second last. Of the other blocks it keeps the row decoders, block enables and column multiplexers, and its decoder `rom256x8_path_decoder` drives the wordlines of the farthest block alone. It reads a 0 at address 255 and a 1 at address 254, and brings out that column's bitline as `BL_TP` and its sense node as `SENSE_TP`.
+The last block, its last row and its last column are the farthest from the periphery, so the layouts place the precharge and multiplexers at the row-0 end of the bitlines and the drivers at the column-0 end of the wordlines. The critical path `rom256x8_path` keeps the control, predecode, selects and sense cells of `rom256x8` and the farthest block whole but for two lines of bits: its last row, contacted in every column, and its last column, contacted in every row but the second last. Of the other blocks it keeps the decode columns, block enables and column multiplexers. It reads a 0 at address 255 and a 1 at address 254, and brings out that column's bitline as `BL_TP` and its sense node as `SENSE_TP`.
 
 The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build/gds]` (`make checks`), solves one operating point per address at tt, 27 C. It requires exactly one wordline above 90% of `VDD`, the one that the address map gives, every other wordline below 10%, one conducting path through each column and block multiplexer, and a distinct (block, wordline, mux path) for every address, and fails naming each address that breaks a rule. With `--layout` it runs on the devices that Magic extracts from the built GDS of the decoder (`goarom/checks/extract.py`), named by the top cell's labels alone, so that it judges a layout that does not match its schematic too; `make checks` runs it so on `rom_decoder`. Without it, it runs on the schematic, as the unit tests do. The 16x16 block has no decoder cell of its own, and the `pattern` bench reads every address of its layout.
 
@@ -113,7 +113,7 @@ The channel carries every net between the row and what stands above it on horizo
 
 `rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row holds the predecoders, the select buffers, the four block enables, the control and the 3-to-8 predecoder, in that order, so that the control stands beside the sense stack that its inverted clock and master enable serve. It steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
 
-`rom256x8_path` is the critical path, drawn by the same code from the same geometry and trimmed to what a read of the farthest word sees. The farthest block is drawn whole but for its array, which keeps the cells of its schematic (the full row read as 0, the row read as 1 beside it, which shares its source contacts, and the far column), with a blank cell in every other place that carries the wordline poly, the source line and the bitline on without a device. The other three blocks keep their row decoders, which load the predecode lines, their block enables, which load the clocks, the latched enable and the block selects, and their column multiplexers, which load the mux selects. Their arrays, wordline drivers, wordline steps and precharge rows load only nets of their own block and are left out, and their decode columns keep the rails of the gate rows across the empty driver slots. The periphery row, the channel and every shared line keep their drawn place and length, because the channel is routed from the same pins. The far column's bitline is labelled `BL_TP` on metal 1 above its multiplexer, and its sense line `SENSE_TP` on metal 3.
+`rom256x8_path` is the critical path, drawn by the same code from the same geometry and trimmed to what a read of the farthest word sees. The farthest block is drawn whole but for its array, which keeps the cells of its schematic (the full row read as 0, the row read as 1 beside it, which shares its source contacts, and the far column), with a blank cell in every other place that carries the wordline poly, the source line and the bitline on without a device. The other three blocks keep their decode columns, whose row decoders load the predecode lines, their block enables, which load the clocks, the latched enable and the block selects, and their column multiplexers, which load the mux selects. Their arrays, wordline steps and precharge rows load only nets of their own block and are left out. The wordline drivers stay, because the metal 2 tracks of the wordlines that they hold low cross the predecode lines of the column: a first trim without them made the row bit reach the farthest row's decode 2.02% early at tt 27 C and 2.05% at ss, 1.14 V, 85 C, and the path check failed it (report "Critical path against the macro"). The periphery row, the channel and every shared line keep their drawn place and length, because the channel is routed from the same pins. The far column's bitline is labelled `BL_TP` on metal 1 above its multiplexer, and its sense line `SENSE_TP` on metal 3.
 
 | netlist of `rom256x8_path` | devices | resistors | of them on `VDD` and `VSS` |
 |---|---|---|---|

@@ -1,30 +1,73 @@
 # Critical path against the macro
 
-`rom256x8_path` keeps the whole drawn load of every shared net and trims only the bit array, so its control delays must match the macro's. `python3 -m goarom.rom.delays` reads the farthest 0 (word 255, block 3, row 31) once on both extracted netlists (`signoff extract`, with resistance) and measures, from the rising edge of `CLK` at 50% of the supply, the far end of wordline `WL3_31` and of the precharge gate `PCB3` crossing 50%. The far end is the piece of the net with the most resistance from its named node (3.9 kOhm on the wordline, 3.0 kOhm on the precharge gate). The deck's step is 50 ps.
+`rom256x8_path` stands in for the macro in the timing benches, so its delays must match those of the whole macro.
+`python3 -m goarom.rom.delays` runs one deck on each cell, both extracted with resistance, and fails when any edge
+of the path differs from the macro's by more than 2%. CI runs it at tt 27 C, and `--report` adds ss 85 C at
+1.14 V and writes this file.
 
-| corner | supply | delay | macro (ps) | path (ps) | path against macro |
+The deck starts from word 158 with the clock low, and an `.ic` sets the master latch of the far column as a read
+of 1 leaves it. In the low phase the address moves into word 255 one bit at a time: the block bit at
+0.5 ns, the row bit at 6.5 ns and the mux bit at 10.5 ns. Each move waits until the edge before it has
+settled at ss 85 C, because the entered block's precharge draws far less current on the path than on the macro and
+the supply mesh is resistive. The clock rises at 15.5 ns and falls at 25.5 ns, every edge of the stimulus
+takes 50 ps, and the run ends at 29.5 ns. Delays are taken between 50% crossings of the supply. A net is
+timed at its far gate, the one with the most resistance from the nearest drain that drives the net.
+
+| edge | launched by | timed at |
+|---|---|---|
+| clock to wordline | `CLK` rising | far gate of the wordline, rising |
+| clock to precharge off | `CLK` rising | far gate of the precharge clock, rising |
+| clock to Q | `CLK` falling | `Q` pin of the far column, falling |
+| row bit to decode | lowest row bit, rising | far gate of the row decoder's output, rising |
+| mux bit to select | lowest mux bit, rising | far gate of the mux select among the far block's multiplexers, rising |
+| mux bit to inverted select | lowest mux bit, rising | the same for the inverted mux select, falling |
+| block bit to precharge on | lowest block bit, rising, with the clock low | far gate of the precharge clock, falling |
+
+The largest `tran` step is 50 ps, and ngspice's error control refines each edge within it. The step was checked
+once, on the untrimmed path at tt 27 C (3,265 devices): against the same deck with a 10 ps step, no figure of the
+50 ps run differed by more than 0.24% and none of a 100 ps run by more than 0.50%. On an earlier form of the deck,
+a 500 ps step put the clock edges up to 7% late.
+
+## Delays
+
+The runs are in `/work/runs/h3/report`, on the netlists in `/work/runs/h3/extracted`, where `rom256x8` has 5,251 devices and 68,162 resistors and `rom256x8_path` has 3,265 devices and 51,933 resistors. Every edge of the path is within the limit at every corner run.
+
+| corner | supply | edge | macro (ps) | path (ps) | path against macro |
 |---|---|---|---|---|---|
-| tt_27 | 1.2 V | clock to wordline | 2037.7 | 2040.0 | +0.1% |
-| tt_27 | 1.2 V | clock to precharge off | 1210.6 | 1210.2 | -0.0% |
-| ss_85 | 1.14 V | clock to wordline | 3018.0 | 3019.4 | +0.0% |
-| ss_85 | 1.14 V | clock to precharge off | 1743.1 | 1741.6 | -0.1% |
+| tt_27 | 1.2 V | clock to wordline | 2073.1 | 2072.6 | -0.02% |
+| tt_27 | 1.2 V | clock to precharge off | 1214.0 | 1211.1 | -0.24% |
+| tt_27 | 1.2 V | clock to Q | 1805.9 | 1804.7 | -0.07% |
+| tt_27 | 1.2 V | row bit to decode | 2244.7 | 2244.8 | +0.01% |
+| tt_27 | 1.2 V | mux bit to select | 2718.7 | 2718.5 | -0.01% |
+| tt_27 | 1.2 V | mux bit to inverted select | 392.3 | 392.0 | -0.06% |
+| tt_27 | 1.2 V | block bit to precharge on | 2982.2 | 2976.9 | -0.18% |
+| ss_85 | 1.14 V | clock to wordline | 3050.5 | 3049.7 | -0.03% |
+| ss_85 | 1.14 V | clock to precharge off | 1755.0 | 1749.7 | -0.30% |
+| ss_85 | 1.14 V | clock to Q | 2701.5 | 2702.0 | +0.02% |
+| ss_85 | 1.14 V | row bit to decode | 3428.2 | 3428.3 | +0.00% |
+| ss_85 | 1.14 V | mux bit to select | 4062.0 | 4061.7 | -0.01% |
+| ss_85 | 1.14 V | mux bit to inverted select | 631.1 | 630.8 | -0.05% |
+| ss_85 | 1.14 V | block bit to precharge on | 4663.3 | 4656.3 | -0.15% |
 
-These figures are from the run in `build/delays` on the signed-off layout, whose `rom_ctrl` drives the inverted clock `CLKB` through a NOR of eight clock fingers that holds it low in standby, and stands after the block enables in the periphery row (design review, finding 30). The path follows the macro within 0.1%, so the load of the shared control nets is kept (design review, finding 7), and the precharge turns off 827 ps ahead of the wordline at tt and 1275 ps ahead at ss.
+## Timed nodes
 
-The run before it, on the layout of commit e543a64 with the four-finger inverter, gave the following, again with the path within 0.1% of the macro.
-
-| corner | supply | clock to wordline (ps) | clock to precharge off (ps) |
+| edge | net | macro node (from its driver) | path node (from its driver) |
 |---|---|---|---|
-| tt_27 | 1.2 V | 1971.1 | 1366.9 |
-| ss_85 | 1.14 V | 2921.8 | 2012.3 |
+| clock to wordline | `wl3_31` | `wl3_31__a_60168_13371t2` (5,761 Ohm) | `wl3_31__a_60168_13371t2` (5,761 Ohm) |
+| clock to precharge off | `pcb3` | `pcb3__a_34622_83t184` (3,575 Ohm) | `pcb3__a_34622_83t184` (3,575 Ohm) |
+| clock to Q | `q0` | `q0` | `q0` |
+| row bit to decode | `xdec_x3_31` | `xdec_x3_31` (952 Ohm) | `xdec_x3_31` (952 Ohm) |
+| mux bit to select | `cs0` | `cs0__a_6893_83t6` (1,474 Ohm) | `cs0__a_6893_83t6` (1,474 Ohm) |
+| mux bit to inverted select | `cs0b` | `cs0b__a_6440_83t10` (1,298 Ohm) | `cs0b__a_6440_83t10` (1,298 Ohm) |
+| block bit to precharge on | `pcb3` | `pcb3__a_34622_83t184` (3,575 Ohm) | `pcb3__a_34622_83t184` (3,575 Ohm) |
 
-The eight parallel clock nfets turn the precharge off 156 ps earlier at tt and 269 ps earlier at ss. The wordline rises 67 ps and 96 ps later, because `CLK` now carries the larger control and its pin stands on the control, to the right of the block enables. A run on an earlier version of this change, with the control still ahead of the block enables, gave 2002.8 ps and 1193.5 ps at tt and 2967.5 ps and 1718.0 ps at ss for the macro, and its path runs were stopped. Feeding the wordline drivers' pull-ups from the block clock (design review, finding 29) had slowed the wordline by 344 ps at tt and 441 ps at ss against a run with them on the supply (1627.0 ps and 2480.7 ps, with the path again within 0.1%).
+## Cost
 
-The first run on the macro, on the layout with the one-finger `CLKB` inverter of the leaf cell, agreed as closely (at most 0.8% apart) but turned the precharge off after the wordline rose:
+Each run simulates 29.5 ns on one thread. The CPU time is that of the ngspice process, the analysis time is ngspice's own, and the memory is the process's peak resident set.
 
-| corner | supply | clock to wordline (ps) | clock to precharge off (ps) |
-|---|---|---|---|
-| tt_27 | 1.2 V | 1699.5 | 2450.7 |
-| ss_85 | 1.14 V | 2600.3 | 3761.4 |
-
-`CLKB` reaches the four block enables and the eight sense cells over about 300 um of channel. With one finger it fell in about 1 ns at tt, so the selected row's contacted cells drew current against the precharge for 0.75 ns at tt and 1.16 ns at ss (design review, finding 27). At ss 85 C it also rose too slowly for the low phase of the read bench: in a run of the short read deck at 1.2 V with a 9.5 ns high time, `CLKB` had reached only 0.55 V 3.5 ns after the falling edge, so no sense cell's slave latch opened, the precharge never turned on, and all six words read wrong.
+| run | CPU (s) | ngspice analysis (s) | CPU per simulated ns (s) | peak memory (MB) |
+|---|---|---|---|---|
+| rom256x8_tt_27 | 441.6 | 412.0 | 14.97 | 2,391 |
+| rom256x8_ss_85 | 399.4 | 368.9 | 13.54 | 2,391 |
+| rom256x8_path_tt_27 | 210.9 | 194.4 | 7.15 | 1,495 |
+| rom256x8_path_ss_85 | 206.9 | 190.3 | 7.01 | 1,494 |
