@@ -30,24 +30,24 @@ a 500 ps step put the clock edges up to 7% late.
 
 ## Delays
 
-The runs are in `/work/runs/h3/report`, on the netlists in `/work/runs/h3/extracted`, where `rom256x8` has 5,251 devices and 68,162 resistors and `rom256x8_path` has 3,265 devices and 51,933 resistors. Every edge of the path is within the limit at every corner run.
+The runs below were made on the layouts of commit 46b15eb (`python3 -m goarom.rom.delays --report`, netlists from `signoff extract ... -D extraction=rc`), where `rom256x8` has 5,251 devices and 68,155 resistors and `rom256x8_path` has 2,785 devices and 45,652 resistors. Every edge of the path is within the limit at every corner run.
 
 | corner | supply | edge | macro (ps) | path (ps) | path against macro |
 |---|---|---|---|---|---|
-| tt_27 | 1.2 V | clock to wordline | 2073.1 | 2072.6 | -0.02% |
-| tt_27 | 1.2 V | clock to precharge off | 1214.0 | 1211.1 | -0.24% |
-| tt_27 | 1.2 V | clock to Q | 1805.9 | 1804.7 | -0.07% |
-| tt_27 | 1.2 V | row bit to decode | 2244.7 | 2244.8 | +0.01% |
-| tt_27 | 1.2 V | mux bit to select | 2718.7 | 2718.5 | -0.01% |
-| tt_27 | 1.2 V | mux bit to inverted select | 392.3 | 392.0 | -0.06% |
-| tt_27 | 1.2 V | block bit to precharge on | 2982.2 | 2976.9 | -0.18% |
-| ss_85 | 1.14 V | clock to wordline | 3050.5 | 3049.7 | -0.03% |
-| ss_85 | 1.14 V | clock to precharge off | 1755.0 | 1749.7 | -0.30% |
-| ss_85 | 1.14 V | clock to Q | 2701.5 | 2702.0 | +0.02% |
+| tt_27 | 1.2 V | clock to wordline | 2072.5 | 2071.9 | -0.03% |
+| tt_27 | 1.2 V | clock to precharge off | 1214.4 | 1211.4 | -0.25% |
+| tt_27 | 1.2 V | clock to Q | 1805.0 | 1805.1 | +0.00% |
+| tt_27 | 1.2 V | row bit to decode | 2244.7 | 2244.9 | +0.01% |
+| tt_27 | 1.2 V | mux bit to select | 2718.7 | 2714.8 | -0.14% |
+| tt_27 | 1.2 V | mux bit to inverted select | 392.3 | 385.1 | -1.82% |
+| tt_27 | 1.2 V | block bit to precharge on | 2981.8 | 2978.3 | -0.12% |
+| ss_85 | 1.14 V | clock to wordline | 3051.0 | 3050.2 | -0.03% |
+| ss_85 | 1.14 V | clock to precharge off | 1754.0 | 1751.1 | -0.17% |
+| ss_85 | 1.14 V | clock to Q | 2702.8 | 2702.3 | -0.02% |
 | ss_85 | 1.14 V | row bit to decode | 3428.2 | 3428.3 | +0.00% |
-| ss_85 | 1.14 V | mux bit to select | 4062.0 | 4061.7 | -0.01% |
-| ss_85 | 1.14 V | mux bit to inverted select | 631.1 | 630.8 | -0.05% |
-| ss_85 | 1.14 V | block bit to precharge on | 4663.3 | 4656.3 | -0.15% |
+| ss_85 | 1.14 V | mux bit to select | 4061.9 | 4056.1 | -0.14% |
+| ss_85 | 1.14 V | mux bit to inverted select | 631.1 | 620.5 | -1.69% |
+| ss_85 | 1.14 V | block bit to precharge on | 4663.3 | 4662.2 | -0.02% |
 
 ## Timed nodes
 
@@ -67,7 +67,19 @@ Each run simulates 29.5 ns on one thread. The CPU time is that of the ngspice pr
 
 | run | CPU (s) | ngspice analysis (s) | CPU per simulated ns (s) | peak memory (MB) |
 |---|---|---|---|---|
-| rom256x8_tt_27 | 441.6 | 412.0 | 14.97 | 2,391 |
-| rom256x8_ss_85 | 399.4 | 368.9 | 13.54 | 2,391 |
-| rom256x8_path_tt_27 | 210.9 | 194.4 | 7.15 | 1,495 |
-| rom256x8_path_ss_85 | 206.9 | 190.3 | 7.01 | 1,494 |
+| rom256x8_tt_27 | 426.4 | 400.1 | 14.46 | 2,391 |
+| rom256x8_ss_85 | 427.9 | 402.8 | 14.51 | 2,391 |
+| rom256x8_path_tt_27 | 183.5 | 169.8 | 6.22 | 1,294 |
+| rom256x8_path_ss_85 | 189.4 | 175.5 | 6.42 | 1,294 |
+
+## Trimming
+
+The path was checked at each step of its trim, on the same deck, with the macro runs alongside. The machine was shared with other runs, so CPU times differ between rows by load as well as by netlist.
+
+| path | devices | resistors | row bit to decode, tt 27 C | the same, ss 85 C, 1.14 V | path CPU per simulated ns, tt and ss (s) |
+|---|---|---|---|---|---|
+| every block drawn, blanks in the arrays (8346f91) | 3,265 | 51,933 | +0.01% | +0.00% | 7.15, 7.01 |
+| other blocks without arrays, drivers or precharge (08997f4) | 2,209 | 39,480 | -2.02%, failed | -2.05%, failed | 4.63, 4.65 |
+| other blocks without arrays, wordline steps or precharge (46b15eb) | 2,785 | 45,652 | +0.01% | +0.00% | 6.22, 6.42 |
+
+Without their drivers, the trimmed blocks lost the metal 2 wordline tracks that the drivers hold low and that the predecode lines of each decode column cross, so the row bit reached the farthest row's decode 45 ps early at tt 27 C and 70 ps early at ss. The check failed that trim, and the drivers were put back. The inverted mux select stays 1.82% early at tt 27 C and 1.69% at ss on every trim, because the mux inputs of the trimmed blocks are small floating nodes where the macro has precharged bitlines, so the pass gates' channel charge differs. It is inside the 2% and is the edge closest to it.
