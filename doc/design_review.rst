@@ -45,8 +45,8 @@ The architecture was reviewed before any design work, and fifteen faults were fo
    * - 7
      - The trimmed critical path lost the load of the shared control nets, so its evaluation started about 1 ns early at ss, 85 C.
      - medium
-     - ``rom256x8_path`` trims only the bit array and keeps the whole drawn load of every shared net.
-     - ``python3 -m goarom.rom.delays`` measured both delays on the extracted ``rom256x8`` and ``rom256x8_path`` at tt 27 C and at ss, 1.14 V, 85 C: the path is within 0.1% of the macro on the signed-off layout and within 0.8% on the first layout (report "Critical path against the macro").
+     - ``rom256x8_path`` keeps the whole drawn load of every shared net. Since finding 32 the other blocks keep their decode columns, block enables and column multiplexers, and lose their arrays and precharge rows.
+     - ``python3 -m goarom.rom.delays`` (``make checks``) holds the clock edges and three address edges of the extracted ``rom256x8_path`` within 2% of the RC macro at tt 27 C, and its report at ss, 1.14 V, 85 C. On the trimmed path every edge is within 0.25% but the inverted mux select, 1.82% early at tt and 1.69% at ss (report "Critical path against the macro", finding 36).
    * - 8
      - A stored 1 leaks away while ``CLK`` is high, reaching the mux's conduction point after some microseconds at sf, 85 C.
      - medium
@@ -243,3 +243,48 @@ The change that holds ``CLKB`` low in standby was judged with the runs named bel
      - medium
      - The latch output ENLQ serves the control alone, and a four-finger inverter from ENLB drives the ENL line, so that ENAB and ``CLKB`` no longer wait for the line. ``CLKB`` then reached half the supply 2.50 ns after ``EN`` at 85 C and 2.74 ns at −40 C, at 1.14 V, and ENL 2.48 ns and 2.55 ns. ``rom_blocken`` raises the block select about 1 ns after ENL, so at the edge it stood at 1.05 V and 1.0 V, the precharge gate's input PC at 0.64 V and 0.65 V, and the precharge had still not turned on. At 1.2 V, 85 C the precharge turned on 0.54 ns after the edge (PCB of block 2 at half the supply 4.51 ns after ``EN``), while on e543a64 it did not turn on in that cycle. Every read of these runs was right. So the rule that the setup time holds a full precharge from 0 V is not met at ss for a block entered from standby, on either layout, and only just missed for one entered by its address. The setup time is still provisional, and its characterisation on the extracted macro must include the entry from standby. A shorter path from ``EN`` and the block address to ``PCB`` through ``rom_ctrl`` and ``rom_blocken`` is left to that work.
      - No signed-off bench. The decks and waveforms are in ``build/wake``, which is not kept: ``wake_ss_85_1.14V``, ``wake_ss_m40_1.14V``, ``wake_ss_85_1.2V`` and ``entry_ss_85_1.14V`` on this change, and ``wake_old_ss_85_1.14V``, ``wake_old_ss_85_1.2V`` and ``entry_old_ss_85_1.14V`` on e543a64, each about 13 CPU minutes of ngspice alone. The ``ctrl`` cell bench gives the delay from ``EN`` to ``CLKB`` into 140 fF as 1685 ps at tt 27 C and 2611 ps at ss, 1.14 V, 85 C.
+
+Review of the extraction plan and the two-core budget
+-----------------------------------------------------
+
+The fourth review measured the macro at 76d503e, where every block was extracted with resistance and ``.ci/run`` took 151 minutes on two cores, and changed the plan. Its five faults continue the numbering after finding 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - Every block was extracted with resistance, so ``.ci/run`` took 150 min 58 s on two cores at 92f4f6e, past CI's hard limit, and eight RC macro runs at once nearly filled the memory. The C-only macro moved ``Q`` 120 ps to 430 ps earlier than the RC one on the short read deck at tt 27 C.
+     - high
+     - ``rom256x8`` and ``rom16x16`` are extracted with capacitance only (``parasitics = "$extraction"``, ``extraction = "c"`` in ``[vars]``), and ``rom256x8_path`` keeps resistance. The path is trimmed to the farthest block and the loads of shared nets. ``.ci/run`` and ``make signoff`` give signoff ``-j`` no larger than the cores that the run may use and the available memory over 3 GiB (``python3 -m goarom.jobs``).
+     - NET_STUDY ``python3 -m goarom.rom.extraction`` on the layouts of 8346f91: the same words read and ``Q`` within 0.48 mV at every strobe of ``read`` at ss 85 C and 1.49 mV of ``pattern`` at tt 27 C, energy 1.26% and standby 0.0016% apart at tt 27 C (report "Extraction comparison"). The path check in ``make checks`` (finding 36). The two-core time of ``.ci/run`` stands in the README's budget table and in the pending row ``goarom:budget:two_cores``.
+   * - 33
+     - The margin run was priced at 45 s on the RC path, while the path costs about 6 s of ngspice per simulated ns and the margin cases need several periods, so 55 runs would take 110 to 180 CPU minutes.
+     - high
+     - The margin cases are packed into the fewest periods with ``.ic`` for the starting states, the run is priced on the trimmed path before the bench lands, and the next lever is chosen from its profile.
+     - MARGIN_PRICE The margin bench itself comes with the timing parameters (issue 27).
+   * - 34
+     - ``precharge_tenth_margin`` was to fail ``spec:bitline_margin``, which runs at all 15 corners on the rebuilt and re-extracted path.
+     - high
+     - A project row of the margin at one corner is what the fault fails, and the locked 15-corner row stays.
+     - Not built yet. Comes with the margin bench and the precharge faults (issue 27); ``goarom:fault:precharge_tenth`` stays in ``signoff/pending``.
+   * - 35
+     - The trimmed path cannot stand in for the macro in the Liberty: its contents are made up, three blocks have no cells and it has two test ports.
+     - high
+     - The Liberty is characterised on the full macro, on a netlist and at a cost per corner that are settled on measured runs first.
+     - Not built yet. The Liberty issue is to be filed after this one, and ``goarom:views:liberty`` stays in ``signoff/pending``. The delays of the RC macro measured here (about 14.5 CPU seconds per simulated ns at tt 27 C and at ss, 1.14 V, 85 C, report "Critical path against the macro") are one input to that cost.
+   * - 36
+     - The path check timed only edges that ``CLK`` launches, while a trim must keep the loads on nets that the address drives, so a tiler that dropped most of the mux-select load passed it.
+     - medium
+     - The check also times a row bit to the farthest row's decode, a mux bit to the far block's mux selects and a block bit to the entered block's precharge turning on, at tt 27 C in CI and at ss, 1.14 V, 85 C in the report, and fails past 2%.
+     - ``python3 -m goarom.rom.delays`` in ``make checks``. Its tests in ``tests/test_delays.py`` run small stand-in macro and path netlists in ngspice, each path with one load dropped on the inverted clock, a predecode line, each mux select and a block select, and each fails naming its edge; other tests take a delay just inside and just past 2% both ways and a missing or garbled netlist or figure. On the real path the check failed the first trim, which had left out the drivers of the other blocks, by 2.02% at tt 27 C and 2.05% at ss on the row bit, and passed the trim that keeps them with every edge within 1.82% (report "Critical path against the macro"). Only the lowest row bit and the lowest block bit are timed, so a trim that drops load on another predecode group or on the second block select alone is not caught.
+   * - 37
+     - A block woken from standby waits for ``EN`` to pass the latch and for ``CLKB`` to rise before it precharges, so it can get less precharge than any case of the margin list.
+     - medium
+     - The margin bench adds a 1 read in a block woken from standby at the setup edge with its column at 0 V, at all 15 corners and in the 40 samples, and the short read form adds the same read.
+     - Not built yet. Comes with the margin bench and the short read form's new read (issue 27). The priced margin deck of finding 33 holds the case.

@@ -54,13 +54,15 @@ The last block, its last row and its last column are the farthest from the perip
 
 The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build/gds]` (`make checks`), solves one operating point per address at tt, 27 C. It requires exactly one wordline above 90% of `VDD`, the one that the address map gives, every other wordline below 10%, one conducting path through each column and block multiplexer, and a distinct (block, wordline, mux path) for every address, and fails naming each address that breaks a rule. With `--layout` it runs on the devices that Magic extracts from the built GDS of the decoder (`goarom/checks/extract.py`), named by the top cell's labels alone, so that it judges a layout that does not match its schematic too; `make checks` runs it so on `rom_decoder`. Without it, it runs on the schematic, as the unit tests do. The 16x16 block has no decoder cell of its own, and the `pattern` bench reads every address of its layout.
 
-The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults. Its `tran` step is 1 ns, which read the same words as a 100 ps step, and a run on the netlist extracted with resistance takes five to six CPU minutes (report "Pattern bench on the 16x16 layout").
+The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults. Its `tran` step is 1 ns, which read the same words as a 100 ps step. signoff runs it on the C-only extraction of `rom16x16`, where a run at tt 27 C took 66 CPU seconds against 292 on the RC netlist, with the same words read (report "Extraction comparison").
 
 The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read deck` types out `benches/read_short.sp` and `benches/read_full.sp` from `rom/rom256x8.toml`, and the pattern bench's post judges both. The short form, the one that CI runs at all 15 corners, reads six words that it chooses from the contents: a block's columns left at 0 V and entered again at the setup edge for a 1 on all of them, the farthest 0 (row 31, column 15 of block 3), and a 1 straight after it on the same columns. The address changes 4 ns before the rising edge. The setup and low times are sums of cell-bench figures at ss, 1.14 V with a 30% margin, read from `reports/cell_benches.md`, and the high time of 9 ns is the shortest of a sweep on the extracted macro that read every word at ss, plus 20% (design review, finding 28). These are provisional until the timing parameters are characterised. On the extracted macro at ss, 1.14 V, 85 C the 4 ns do not finish a precharge from 0 V before the rising edge, neither for a block entered by its address nor for one entered as `EN` rises after standby, and the reads come right only because the precharge runs on past the edge or the sense node's pull-up charges the bitline through the multiplexers (design review, finding 31). The full form reads all 256 addresses and runs only with `-D form=full`, with a limit of 120 minutes.
 
 `python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it prints 0.804 uA at tt 27 C, with the clock running, and 69.4 uA at ff 85 C, with it stopped low (design review, finding 30).
 
-`python3 -m goarom.rom.delays` measures the clock-to-wordline and clock-to-precharge-off delays of `rom256x8_path` and `rom256x8` on their extracted netlists at tt 27 C and at ss, 1.14 V, 85 C. It is run by hand after a change to the clocks of the control or the block enables (report "Critical path against the macro"), about 12 CPU minutes for its four runs, and is not part of CI.
+`python3 -m goarom.rom.delays` (`make checks`) holds the critical path to the macro. It runs one deck on `rom256x8` and on `rom256x8_path`, both extracted with resistance (`signoff extract ... -D extraction=rc`), and fails, naming the edge and both figures, when any delay of the path is more than 2% from the macro's. The edges are those that `CLK` launches (to the farthest wordline, to the precharge turning off, and from the falling edge to `Q`) and those that the address launches (a row bit to the farthest row's decode, a mux bit to the far block's mux selects, a block bit to the entered block's precharge turning on), each timed at the gate with the most resistance from the net's driver, so that a trim that drops a load on a clock, predecode, mux-select or block-select net fails it. CI runs it at tt 27 C, about 650 CPU seconds, and `--report` adds ss, 1.14 V, 85 C and writes report "Critical path against the macro".
+
+`python3 -m goarom.rom.extraction run` and `compare` judge the C-only netlists that the word, charge and leakage rows run on against the RC ones, bench by bench at one corner: the words read and `Q` at each strobe within 50 mV for `read` at ss 85 C and `pattern` at tt 27 C, and the energy and the standby current within 5% at tt 27 C (report "Extraction comparison"). It is run by hand when a block's layout or the extraction changes, because its RC energy run alone takes about 47 CPU minutes, and is not part of CI.
 
 The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
 
