@@ -262,12 +262,12 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - Every block was extracted with resistance, so ``.ci/run`` took 150 min 58 s on two cores at 92f4f6e, past CI's hard limit, and eight RC macro runs at once nearly filled the memory. The C-only macro moved ``Q`` 120 ps to 430 ps earlier than the RC one on the short read deck at tt 27 C.
      - high
      - ``rom256x8`` and ``rom16x16`` are extracted with capacitance only (``parasitics = "$extraction"``, ``extraction = "c"`` in ``[vars]``), and ``rom256x8_path`` keeps resistance. The path is trimmed to the farthest block and the loads of shared nets. ``.ci/run`` and ``make signoff`` give signoff ``-j`` no larger than the cores that the run may use and the available memory over 3 GiB (``python3 -m goarom.jobs``).
-     - NET_STUDY ``python3 -m goarom.rom.extraction`` on the layouts of 8346f91: the same words read and ``Q`` within 0.48 mV at every strobe of ``read`` at ss 85 C and 1.49 mV of ``pattern`` at tt 27 C, energy 1.26% and standby 0.0016% apart at tt 27 C (report "Extraction comparison"). The path check in ``make checks`` (finding 36). The two-core time of ``.ci/run`` stands in the README's budget table and in the pending row ``goarom:budget:two_cores``.
+     - NET_STUDY ``python3 -m goarom.rom.extraction`` on the layouts of 8346f91: the same words read and ``Q`` within 0.48 mV at every strobe of ``read`` at ss 85 C and 1.49 mV of ``pattern`` at tt 27 C, energy 1.26% and standby 0.0016% apart at tt 27 C (report "Extraction comparison"). The path check in ``make checks`` (finding 36). ``.ci/run`` on a clean clone of d78cfd5 held to two cores was green in 59 min 52 s, against 150 min 58 s at 92f4f6e, with each step's time in the README's budget table, so the pending row ``goarom:budget:two_cores`` was removed.
    * - 33
      - The margin run was priced at 45 s on the RC path, while the path costs about 6 s of ngspice per simulated ns and the margin cases need several periods, so 55 runs would take 110 to 180 CPU minutes.
      - high
      - The margin cases are packed into the fewest periods with ``.ic`` for the starting states, the run is priced on the trimmed path before the bench lands, and the next lever is chosen from its profile.
-     - MARGIN_PRICE The margin bench itself comes with the timing parameters (issue 27).
+     - One run of the four cases, priced with a deck that is not kept: four periods in two transients, the second made by ``alter`` on ``EN`` for the woken block, with the column, mux outputs and latches set by ``.ic``, and the trip point found after the reads by a switch that ties ``SENSE_TP`` to a copy of the sense inverter's output. On the trimmed path it took 200 CPU seconds at tt 27 C against 224 on the untrimmed path, run side by side, and 169 at ss, 1.14 V, 85 C, so 55 runs come to about 180 CPU minutes, over the whole two-core budget. Three quarters of a run is the transient, 5.5 Newton iterations a point at about 80 ms each, two thirds of that factoring, and the rest the two operating points and parsing. The supply mesh sets the factoring: a copy of the untrimmed path with every ``VDD`` and ``VSS`` piece joined ran 2.4 times faster and read the bitline 24 mV higher at ss, so the next lever is an extraction of the path that keeps the signal nets' resistance and a coarser supply mesh, held to signoff's RC figures. At ss, 1.14 V, 85 C with the provisional 4 ns setup, the entered and the woken block's bitlines stood at 403 mV and 419 mV at the strobe, margins of −267 mV and −252 mV, while every word read right through the sense node. The margin bench itself comes with the timing parameters (issue 27).
    * - 34
      - ``precharge_tenth_margin`` was to fail ``spec:bitline_margin``, which runs at all 15 corners on the rebuilt and re-extracted path.
      - high

@@ -157,11 +157,13 @@ The cell benches in `benches/cells` run on the netlists that `signoff extract` w
 
 ## Sign-off
 
-The project needs the `signoff` command, which must be on the PATH; it is installed on the design machine and is not part of this repository. `make signoff` runs `signoff run signoff/rom256x8.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is covered by a row of `signoff/pending`, and nothing under such a row is signed off.
+The project needs the `signoff` command, which must be on the PATH; it is installed on the design machine and is not part of this repository. `make signoff` runs `signoff run signoff/rom256x8.toml` with the `-j` of `python3 -m goarom.jobs`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is covered by a row of `signoff/pending`, and nothing under such a row is signed off.
 
 The configuration sets ngspice's KLU solver for every simulation that signoff runs (`[spice] options`), and the pattern bench and the optimiser's decks set it in the deck for the project's own runs too. On the pattern bench of the 16x16 schematic at tt 27 C (`signoff sim ... pattern --schematic`) it cut the CPU time from 94 s to 57 s with the same reads. The decoder check keeps the default solver, because with KLU the first operating point of the 16x16 decoder schematic failed dynamic gmin stepping. On the devices extracted from the `rom_decoder` layout KLU was tried again: the sweep started dynamic gmin stepping at every point and it failed at address 112, while the default solver passed all 256 addresses in 230 s.
 
-The benches on the extracted blocks set the sign-off's cost. Signoff's extraction with resistance gives `rom256x8` 68,207 resistors and 5,206 devices, against 20,684 and 1,260 for `rom16x16`. The short read deck on the macro is 47,941 circuit equations with 1.56 million non-zeros after fill-in, and it took 406 time points, 5.7 Newton iterations each, and about 0.16 s an iteration, most of it factoring (ngspice alone with `rusage`, tt 27 C). The supply nets set the fill-in: with every piece of `VDD` and `VSS` joined, the first 20 ns of the same deck took 28.6 s of analysis instead of 109 s. The levers of the plan were tried on these decks and changed little, because the edges of the circuit itself set the time points:
+The benches on the extracted blocks set the sign-off's cost, and the extraction is chosen by what each row judges. The rows that count words, charge or leakage run on `rom256x8` and `rom16x16` extracted with capacitance only, and the timing rows on `rom256x8_path` with resistance. Signoff's RC extraction of `rom256x8` has 5,251 devices and about 68,160 resistors, 52,679 of them between pieces of `VDD` and `VSS`, and the supply pieces set the fill-in of every factorization. So an RC run of the macro costs about five times a C-only one (report "Extraction comparison"), while the C-only figures agree with the RC ones to 1.3% in energy and to 1.5 mV in `Q` at the strobes. The trimmed path keeps 36,385 supply resistors of its 45,652, and its delays cost 6.2 CPU seconds per simulated ns against 14.5 for the RC macro (report "Critical path against the macro"). `.ci/run` gives signoff `-j` no larger than the cores that the run may use and the available memory over 3 GiB, because an RC macro run holds up to 3 GB (`python3 -m goarom.jobs`).
+
+The levers of the plan tried on the RC macro before the extraction changed moved little, because the edges of the circuit set the time points:
 
 | lever | result |
 |---|---|
@@ -173,19 +175,18 @@ The benches on the extracted blocks set the sign-off's cost. Signoff's extractio
 | resistors over 100 kOhm left out where a path of smaller ones joins their ends, first 20 ns of the short read deck | 1.47 instead of 1.56 million non-zeros, the same CPU time |
 | energy deck at the default `reltol` and a 25 ns cap | 46 CPU minutes against 72 at `reltol = 1e-4`, with the same figure to 0.11% (report "Energy per read") |
 
-`.ci/run` on a clean clone of 92f4f6e, held to two cores with `taskset` while other runs used the remaining six, was green in 150 min 58 s of wall time and 272 CPU minutes:
+`.ci/run` on a clean clone of d78cfd5, held to two cores with `taskset -c 0,1` while other runs shared the machine's other cores, was green in 59 min 52 s of wall time and 103 CPU minutes, with a last signoff line of SIGNOFF OPEN and every open item on a row of `signoff/pending`:
 
 | step | wall time on 2 cores | note |
 |---|---|---|
-| `make` | 133 s | |
-| `make test` | 608 s | 568 tests; the three decoder-check tests take 10 CPU minutes of it |
-| `make checks` | 389 s | the layout checks run beside the re-simulation |
-| signoff, lef, drc, lvs and pex | about 160 s | |
-| signoff, spec | 7,234 s | `read` on `rom256x8` 340 s to 510 s a corner and `pattern` on `rom16x16` 230 s to 350 s a corner, two runs at a time; that commit's `energy` deck ran into its time limit |
-| signoff, faults | 693 s | |
-| `energy` on `rom256x8`, present deck | 46 CPU minutes | run alone, report "Energy per read" |
+| `make` | 150 s | |
+| `make test` | 664 s | 655 tests; the three decoder-check tests take 10 CPU minutes of it |
+| `make checks` | 878 s | the layout checks, the re-simulation and the path check, two at a time; the path check is an RC extraction and about 650 CPU seconds of ngspice |
+| signoff, lef, drc, lvs and pex | 207 s | |
+| signoff, spec | 1,469 s | two runs at a time on the C-only netlists, per run: `read` 74 s to 87 s a corner (1,201 s for 15), `pattern` 39 s to 56 s (740 s), `energy` 463 s, `standby` 42 s and 51 s, `enable` 5 s |
+| signoff, faults | 430 s | |
 
-So `.ci/run` takes about two and a half hours on two cores, more than twice its 60-minute budget, and the budget goes back to review with these figures, as the plan requires when its levers cannot reach 60 minutes. No corner, row or read was dropped. The levers in use are KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, tap contacts every 1.36 um, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the layout checks beside the re-simulation, and the energy deck's tolerance and cap.
+The same commit took 45 min 7 s on six cores (`taskset -c 2-7`) beside it. The run before the change, on 92f4f6e with every block extracted with resistance, took 150 min 58 s on two cores. So the run meets its 60 minutes, by 8 s on a shared machine, and has no room for the access and margin benches on the path: one run of the four margin cases costs about 200 CPU seconds on the trimmed path, and its 55 runs would take about 180 CPU minutes (design review, finding 33). No corner, row or read was dropped. The levers in use are the extraction by use, the trimmed path, KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the checks two at a time, and the energy deck's tolerance and cap.
 
 ## Requirements
 
