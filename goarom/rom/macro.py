@@ -790,18 +790,7 @@ class Block:
             raise MacroError(f"{geometry.name}: the sense stack's lines moved after the channel was routed")
 
         # risers from above down to the channel
-        for net, x, y in mux_pins:
-            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
-            wiring.via2(x, channel_top + LANDING[1])
-            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
-        wiring.vertical("met2", self.pcb[0], channel_top, self.pcb[1], M2_WIRE)
-        for net, x, y, metal in self.selects_down:
-            if metal == "met2":
-                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
-            else:
-                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
-                wiring.via2(x, channel_top + LANDING[1])
-                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        self.mux_risers(mux_pins, channel_top, self.pcb[1])
 
         # decode column beside the array, its lines down to the channel
         column.base = base
@@ -811,6 +800,22 @@ class Block:
 
         self.supplies(column, channel_top)
         return self.finish(column)
+
+    def mux_risers(self, mux_pins, channel_top, pcb_top):
+        """The mux outputs, the precharge gate up to pcb_top and the selects, each up from the channel."""
+        wiring = self.wiring
+        for net, x, y in mux_pins:
+            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+            wiring.via2(x, channel_top + LANDING[1])
+            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        wiring.vertical("met2", self.pcb[0], channel_top, pcb_top, M2_WIRE)
+        for net, x, y, metal in self.selects_down:
+            if metal == "met2":
+                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
+            else:
+                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
+                wiring.via2(x, channel_top + LANDING[1])
+                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
 
     def route_wordlines(self, column, jog_left):
         """Each wordline track steps on metal 2 to its contact pad's height, then runs into the pad."""
@@ -1170,18 +1175,7 @@ class Macro(Block):
         for x in xs:
             wiring.rect("met1", x - 70, y_mux + self.mux.height - 200, x + 70, ring_bottom + 200)
             wiring.rect("met1", x - 70, y_unit + unit.height - 200, x + 70, base + 200)
-        for net, x, y in mux_pins:
-            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
-            wiring.via2(x, channel_top + LANDING[1])
-            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
-        wiring.vertical("met2", self.pcb[0], channel_top, self.pcb[1], M2_WIRE)
-        for net, x, y, metal in self.selects_down:
-            if metal == "met2":
-                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
-            else:
-                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
-                wiring.via2(x, channel_top + LANDING[1])
-                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        self.mux_risers(mux_pins, channel_top, self.pcb[1])
 
         column = section.column
         column.base = base
@@ -1206,22 +1200,10 @@ class Macro(Block):
 
         The drivers stay, because their held wordline tracks load the predecode lines that cross them.
         """
-        geometry, wiring = self.geometry, self.wiring
         block, x_mux = section.block, section.x_mux
         self.pcb = (self.pcb_x(section), None)
-        mux_pins = self.draw_muxes(x_mux, y_mux, [f"MO{block}_{j}" for j in range(geometry.bits)])
-        for net, x, y in mux_pins:
-            wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
-            wiring.via2(x, channel_top + LANDING[1])
-            wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
-        wiring.vertical("met2", self.pcb[0], channel_top, y_mux + MUX_PCB_LINE + M2_WIRE // 2, M2_WIRE)
-        for net, x, y, metal in self.selects_down:
-            if metal == "met2":
-                wiring.vertical("met2", x, channel_top, y, M2_WIRE)
-            else:
-                wiring.vertical("met3", x, channel_top + LANDING[1], y, M3_WIRE)
-                wiring.via2(x, channel_top + LANDING[1])
-                wiring.vertical("met2", x, channel_top, channel_top + LANDING[1], M2_WIRE)
+        mux_pins = self.draw_muxes(x_mux, y_mux, [f"MO{block}_{j}" for j in range(self.geometry.bits)])
+        self.mux_risers(mux_pins, channel_top, y_mux + MUX_PCB_LINE + M2_WIRE // 2)
 
         column = section.column
         column.base = self.column_base
