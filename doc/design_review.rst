@@ -262,7 +262,7 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - Every block was extracted with resistance, so ``.ci/run`` took 150 min 58 s on two cores at 92f4f6e, past CI's hard limit, and eight RC macro runs at once nearly filled the memory. The C-only macro moved ``Q`` 120 ps to 430 ps earlier than the RC one on the short read deck at tt 27 C.
      - high
      - ``rom256x8`` and ``rom16x16`` are extracted with capacitance only (``parasitics = "$extraction"``, ``extraction = "c"`` in ``[vars]``), and ``rom256x8_path`` keeps resistance. The path is trimmed to the farthest block and the loads of shared nets. ``.ci/run`` and ``make signoff`` give signoff ``-j`` no larger than the cores that the run may use and the available memory over 3 GiB (``python3 -m goarom.jobs``).
-     - A study of the RC macro's nets, not kept: copies of the run folder that ``signoff sim ... read --corner tt_27 -D extraction=rc`` left, with every resistor between pieces of one class of nets set to 1 mOhm, run in ngspice alone with a fine step, and the 32 edges of ``Q`` after the falling edges compared. On the RC netlist the edges came 261 ps later on average than on the C-only one (287 ps at worst), and every run read the same words. Joining the supplies took 151 ps of it on average (174 ps at worst), of which 99 ps came back with the rail mesh alone joined and the resistors to the device terminals kept. Joining the clock, master enable, latched enable and the control's inner nets took 86 ps, the inverted clock alone 12 ps, the sense cells' inner nets 8 ps, and the block clocks, the precharge gates and the wordlines nothing. With every net joined the edges came within 4 ps of the C-only ones. So the supply rails and the clock line from the pin through the control set the difference. No rail or clock line was widened or strapped in this change, because a new layout would have voided the comparison, the path check and the two-core run made on this one; the timing rows are judged on the RC path, which carries the same resistance, and the straps are left to the timing work (issue 27). ``python3 -m goarom.rom.extraction`` on the layouts of 8346f91: the same words read and ``Q`` within 0.48 mV at every strobe of ``read`` at ss 85 C and 1.49 mV of ``pattern`` at tt 27 C, energy 1.26% and standby 0.0016% apart at tt 27 C (report "Extraction comparison"). The path check in ``make checks`` (finding 36). ``.ci/run`` on a clean clone of d78cfd5 held to two cores was green in 59 min 52 s, against 150 min 58 s at 92f4f6e, with each step's time in the README's budget table, so the pending row ``goarom:budget:two_cores`` was removed.
+     - A study of the RC macro's nets, not kept: copies of the run folder that ``signoff sim ... read --corner tt_27 -D extraction=rc`` left, run in ngspice alone with a largest step of 25 ps (a 10 ps step moved the C-only edges by 2.5 ps at most), with every resistor between pieces of one class of nets set to 1 mOhm, and the 32 edges of ``Q`` after the falling edges compared. The deck's own 1 ns step leaves 180 ps to 460 ps between points across a ``Q`` edge, which is where the review's 120 ps to 430 ps came from. At 25 ps the RC edges came 230 ps to 287 ps after the C-only ones (261 ps on average, 15% of clock-to-Q), every run read the same words, and with every net joined the edges came within 4 ps of the C-only ones. Joining the supplies took 151 ps on average, 99 ps of it in the rail wiring: ``rom_ctrl`` is fed over about 105 ohm along the single 0.29 um metal 1 rail of the periphery row, and the sense stack over about 115 ohm through the rail at y = 31.5 um and sense rails fed from their left ends only (shortest resistive paths in Magic's extraction, not simulated drops). Joining the nets of the control took 86 ps, 81 ps of it the single node ``VCLKB`` between the header pfets and the pull-up fingers of ``CLKB``, which seven of the eight fingers reach only through two diffusion contacts, about 1.3 kohm. ``CLKB`` alone took 12 ps, the sense cells' inner nets 8 ps, and the block clocks, precharge gates, wordlines, outputs and mux outputs 1 ps or less. The cures are a metal 4 ``VDD`` and ``VSS`` pair along the periphery dropping onto every block's straps and both ends of the sense rails (dividing the rail resistance by four moved ``Q`` 71 ps earlier), and headers drawn in series with their clock fingers in shared diffusion in ``rom_ctrl``, worth up to 81 ps. Neither was drawn in this change, because a new layout would have voided the comparison, the path check and the two-core run made on this one; the timing rows are judged on the RC path, which carries the same resistance, and both cures are left to the timing work (issue 27). ``python3 -m goarom.rom.extraction`` on the layouts of 8346f91: the same words read and ``Q`` within 0.48 mV at every strobe of ``read`` at ss 85 C and 1.49 mV of ``pattern`` at tt 27 C, energy 1.26% and standby 0.0016% apart at tt 27 C (report "Extraction comparison"). The path check in ``make checks`` (finding 36). ``.ci/run`` on a clean clone of d78cfd5 held to two cores was green in 59 min 52 s, against 150 min 58 s at 92f4f6e, with each step's time in the README's budget table, so the pending row ``goarom:budget:two_cores`` was removed.
    * - 33
      - The margin run was priced at 45 s on the RC path, while the path costs about 6 s of ngspice per simulated ns and the margin cases need several periods, so 55 runs would take 110 to 180 CPU minutes.
      - high
