@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all install build views lef checks-layout checks-resim checks-delays cell-benches test checks optimise signoff signoff-jobs clean
+.PHONY: all install build timing views lef checks-layout checks-resim checks-delays cell-benches test checks optimise signoff signoff-jobs clean
 
 MUX_CELLS = rom_colmux2 rom_colmux rom_colmux8
 
@@ -21,6 +21,8 @@ build:
 	$(PYTHON) -m goarom.rom.pattern deck
 	$(PYTHON) -m goarom.rom.read deck
 	$(PYTHON) -m goarom.rom.power deck
+	$(PYTHON) -m goarom.rom.access deck
+	$(PYTHON) -m goarom.rom.margin
 
 # signoff's rebuilt check compares the committed LEFs in lef/ with these; make lef renews the committed ones
 views:
@@ -61,6 +63,16 @@ checks-delays:
 	signoff extract signoff/rom256x8.toml rom256x8 rom256x8_path -D extraction=rc --to build/extracted_rc \
 		--out build/signoff/extract_rc
 	$(PYTHON) -m goarom.rom.delays --extracted build/extracted_rc --out build/delays --workers 2
+
+# the datasheet timing, searched on the RC path at ss, 1.14 V and written to rom/rom256x8_timing.toml and
+# reports/timing.md; not in CI, so the benches are typed out again after it
+timing:
+	signoff extract signoff/rom256x8.toml rom256x8_path --to build/extracted_rc --out build/signoff/extract_path
+	$(PYTHON) -m goarom.rom.timing search --workers $(TEST_WORKERS)
+	$(PYTHON) -m goarom.rom.timing datasheet --workers $(TEST_WORKERS)
+	$(PYTHON) -m goarom.rom.read deck
+	$(PYTHON) -m goarom.rom.access deck
+	$(PYTHON) -m goarom.rom.margin
 
 # the search took 159 minutes with nine workers on eight cores; CI runs only the re-simulation in checks
 WORKERS ?= 2

@@ -16,17 +16,17 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
      - high
      - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
-     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The ``access`` bench and the ``margin`` case of a column from 0 V come with the timing parameters.
+     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The datasheet setup time is searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V, −40 C and 85 C with every address bit changing into the far block, its columns and mux outputs at 0 V, and a step passes only when the words read right and the bitline margin holds 150 mV: 4.625 ns at −40 C and 4.25 ns at 85 C, and 4.8125 ns for a block woken by ``EN``, so the datasheet gives 5.3 ns (report "Timing parameters"). At the datasheet timing the ``access`` bench reads the entered block at the setup edge, and the ``margin`` bench's entered case starts from 0 V at all 15 corners and in the 40 samples (signoff sim signoff/rom256x8.toml margin on the RC path: least margin 405.9 mV at fs −40 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V).
    * - 2
      - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
      - high
      - Master-slave output register: the master follows the sense inverter while ``CLK`` is high, the slave passes it on the falling edge, and the master stays closed when ``EN`` was low at the rising edge.
-     - ``rom_sense`` holds a NAND master latch opened by MEN (CLK and the latched enable) and a NAND slave latch opened by CLKB. The cell bench prints clock-to-Q from the falling edge at tt, ss 1.14 V 85 C and ff −40 C, and the signoff row ``enable_change_errors`` checks at every corner that ``Q`` holds when ``EN`` was low at the rising edge. ``access`` and the co-simulation come with the macro.
+     - ``rom_sense`` holds a NAND master latch opened by MEN (CLK and the latched enable) and a NAND slave latch opened by CLKB. The cell bench prints clock-to-Q from the falling edge at tt, ss 1.14 V 85 C and ff −40 C, and the signoff row ``enable_change_errors`` checks at every corner that ``Q`` holds when ``EN`` was low at the rising edge. The ``access`` bench times ``Q`` from the address change through the falling edge on both edges of ``Q`` (255 after 254 and 254 after 255), and its post counts a bit that is wrong or outside 10% of its rail at the end of the window as a wrong read. The co-simulation comes with the views.
    * - 3
      - A precharge sized by the optimiser could fall under the 0.42 um minimum once cut to a tenth, so the planted fault crashed ngspice instead of being caught, and no bench shortened the precharge.
      - high
      - The precharge is at least ten equal fingers of at least 0.42 um, and the fault keeps one. ``access`` and ``margin`` run at the minimum low time.
-     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The faults ``precharge_tenth_access`` and ``precharge_tenth_margin`` come with the macro's benches.
+     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The margin and access decks read a 1 straight after a 0 on the same column and a block entered at the setup edge, at the datasheet's minimum high time. The patch ``tests/faults/precharge_tenth.patch`` keeps one finger in ten in the layout and schematic, and neither deck catches it at the datasheet timing: on the RC path at ss 85 C, 1.14 V the least margin stays at 414 mV and the access run reads every word in 17.23 ns, as without the fault. The low phase is never shorter than setup plus hold, 5.3 ns, and the entered block's precharge turns on about 0.6 ns before the edge, which one 0.42 um finger needs to charge the 32-cell column. ``tests/test_precharge_tenth.py`` lists both catches as misses, and the sign-off holds no such ``[[fault]]``; ``goarom:fault:precharge_tenth`` stays in ``signoff/pending`` with this analysis.
    * - 4
      - The CI budget was planned on too small a netlist and came to about 134 CPU minutes, over the hour on 2 cores.
      - high
@@ -41,7 +41,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - Taking the sense trip point from a second instance adds that instance's own mismatch, up to 66 mV, to the printed margin.
      - medium
      - The threshold is swept on the deciding inverter itself, in the same run, through ``SENSE_TP``.
-     - Not built yet. Comes with the ``margin`` bench and a test that a known offset on the sense nfet moves the margin by that offset.
+     - The ``margin`` bench finds the trip point at the end of the same run: a switch ties ``SENSE_TP`` to a copy of the deciding inverter's output, so in the 40 mismatch samples the trip point carries each sample's own devices. ``tests/test_margin_offset.py`` runs the margin deck on the path schematic at tt 27 C with and without 100 mV in series with the gate of that inverter's nfet, and a DC sweep of the inverter alone gives the shift of its threshold, 68.52 mV. The trip point moved by 68.08 mV, the margins of the 1 cases by −68.06 mV to −68.09 mV and that of the 0 case by +68.06 mV, each within the test's 10%.
    * - 7
      - The trimmed critical path lost the load of the shared control nets, so its evaluation started about 1 ns early at ss, 85 C.
      - medium
@@ -51,7 +51,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A stored 1 leaks away while ``CLK`` is high, reaching the mux's conduction point after some microseconds at sf, 85 C.
      - medium
      - The datasheet gives a maximum high time measured on the worst column, and a weak keeper is added if it falls below 1 us.
-     - Not built yet. Comes with a bench case that holds the clock high for the stated maximum.
+     - ``python3 -m goarom.rom.leak`` reads the 1 of the far column, whose other 31 cells are contacted, with ``CLK`` held high for 100 us on the RC path at fs, ff and sf 85 C and 1.2 V, and finds the trip point at the end of the same run. At no corner did the bitline margin fall to 150 mV or the word read wrong within the run; the margin at its end was 405 mV at fs, 543 mV at ff and 333 mV at sf, where the sense-node keeper holds the column at about 0.89 V. So the maximum high time is longer than 100 us and no keeper is added beyond the one in ``rom_sense`` (second review, case 3).
    * - 9
      - Off lvt pfets leak 2.4 nA/um at tt 27 C and 280 nA/um at ff 85 C, so the wordline-driver pull-ups alone could take 15 to 30 uA at ff 85 C. Disabled bitlines float up at most corners, not down.
      - medium
@@ -108,11 +108,11 @@ A second reading of the plan and the specification raised three more cases, none
    * - 2
      - Every listed margin case is a read of 1, so the margin of a 0, limited by the minimum high time, is never held to the limit.
      - The margin bench must also read a 0 from a fully precharged column at the minimum high time on the fully loaded row, and print the least margin of all cases in the corner and mismatch runs.
-     - Not built yet. The rule stands in the pending rows of ``bitline_margin`` and ``bitline_margin_mc``.
+     - The ``margin`` bench reads 255, the full row, from a column that the 1 before it left precharged, at the minimum high time of the datasheet, and prints the least margin of its four cases (signoff sim signoff/rom256x8.toml margin on the RC path: least margin 405.9 mV at fs −40 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V).
    * - 3
      - A stored 1 decays fastest with fast nfets and slow pfets, at fs 85 C, a corner the maximum high time did not include.
      - The maximum high time is measured on the worst column at fs, ff and sf, 85 C, and the shortest result sets the datasheet value and the keeper decision.
-     - Not built yet. The rule stands in the pending row of the datasheet.
+     - ``python3 -m goarom.rom.leak`` at fs, ff and sf 85 C: the 1 lasts longer than the 100 us run at each (finding 8). In the kit's combined models the fast-nfet, slow-pfet corner is ``sf``. The datasheet itself is still pending.
 
 Review of the revised plan
 --------------------------
@@ -132,12 +132,12 @@ The plan was reviewed again after the leaf cells were signed off, and four more 
      - The margin was taken at the sense node, which the sense-node and mux precharge keep high whatever the bitline does, so a bitline left 185 mV under the trip point by one precharge finger in ten still gave a passing margin.
      - high
      - The margin is the worse of the selected bitline and the sense node against the trip point, and the selected bitline of ``rom256x8_path`` is labelled in its top cell.
-     - Not built yet. Comes with the ``margin`` bench and the ``precharge_tenth_margin`` fault.
+     - The ``margin`` bench takes the lower of ``BL_TP`` and ``SENSE_TP`` for a 1 and the higher for a 0, both labelled in the top cell of ``rom256x8_path``. The one-finger precharge is not caught at the datasheet timing (finding 3), so ``precharge_tenth_margin`` is a listed miss.
    * - 17
      - The access time was the setup time plus the minimum high time plus clock-to-Q, all stimulus values, so no precharge strength could move it, and a wrong read only voided the run.
      - high
      - The access bench checks every word it reads and prints the end of its window on a missing or wrong ``Q``. The setup and minimum high times are characterised minima with a stated guard band.
-     - Not built yet. Comes with the ``access`` bench and the ``precharge_tenth_access`` fault.
+     - The ``access`` bench runs at the searched setup and minimum high times with their guard band, and a wrong or unsettled ``Q`` is timed at the end of its window: 17.23 ns at ss 85 C, 1.14 V with every word right. The access row is not met (finding 38), and ``precharge_tenth_access`` is a listed miss (finding 3).
    * - 18
      - The budget counted 3,300 transistors for the macro, while the leaf schematics give about 4,270, and the 55 margin runs alone take 30 to 40 CPU minutes.
      - medium
@@ -242,7 +242,7 @@ The change that holds ``CLKB`` low in standby was judged with the runs named bel
      - With ``CLKB`` gated, a block entered as ``EN`` rises after standby can precharge only once ENL and then ``CLKB`` have risen. A copy of the run deck that signoff writes for the short read at ss_85 was changed to hold ``EN`` low through the read of 218 and to raise it with the address of 138, 4 ns before the rising edge, so that 138 reads 1 on the eight columns of block 2 that 154 left at 0 V. On the extracted macro at ss, 1.14 V, 85 C, with the ENL line driven by the latch itself, ENL reached half the supply 2.3 ns after ``EN`` and ``CLKB`` had not risen by the edge. Block 2 did not precharge in that cycle at all, and 138 read right only because the sense node's pull-up charged the selected bitlines through the multiplexers to 0.29 V. The same deck on the layout of commit e543a64, whose ``CLKB`` runs free, fared no better: ENL reached half the supply 2.85 ns after ``EN``, the select ``SEL`` of block 2 stood at 0.09 V at the edge, and the precharge never turned on. With ``EN`` high throughout, the unchanged deck at ss, 1.14 V, 85 C turned the precharge on only just before the edge on both layouts, with ``PCB`` of block 2 at 0.26 V (e543a64) and 0.37 V (this change) and the bitlines between 0.49 V and 0.88 V at the edge. The precharge then ran on until ``CLKB`` fell, and every read was right.
      - medium
      - The latch output ENLQ serves the control alone, and a four-finger inverter from ENLB drives the ENL line, so that ENAB and ``CLKB`` no longer wait for the line. ``CLKB`` then reached half the supply 2.50 ns after ``EN`` at 85 C and 2.74 ns at −40 C, at 1.14 V, and ENL 2.48 ns and 2.55 ns. ``rom_blocken`` raises the block select about 1 ns after ENL, so at the edge it stood at 1.05 V and 1.0 V, the precharge gate's input PC at 0.64 V and 0.65 V, and the precharge had still not turned on. At 1.2 V, 85 C the precharge turned on 0.54 ns after the edge (PCB of block 2 at half the supply 4.51 ns after ``EN``), while on e543a64 it did not turn on in that cycle. Every read of these runs was right. So the rule that the setup time holds a full precharge from 0 V is not met at ss for a block entered from standby, on either layout, and only just missed for one entered by its address. The setup time is still provisional, and its characterisation on the extracted macro must include the entry from standby. A shorter path from ``EN`` and the block address to ``PCB`` through ``rom_ctrl`` and ``rom_blocken`` is left to that work.
-     - No signed-off bench. The decks and waveforms are in ``build/wake``, which is not kept: ``wake_ss_85_1.14V``, ``wake_ss_m40_1.14V``, ``wake_ss_85_1.2V`` and ``entry_ss_85_1.14V`` on this change, and ``wake_old_ss_85_1.14V``, ``wake_old_ss_85_1.2V`` and ``entry_old_ss_85_1.14V`` on e543a64, each about 13 CPU minutes of ngspice alone. The ``ctrl`` cell bench gives the delay from ``EN`` to ``CLKB`` into 140 fF as 1685 ps at tt 27 C and 2611 ps at ss, 1.14 V, 85 C.
+     - No signed-off bench. The decks and waveforms are in ``build/wake``, which is not kept: ``wake_ss_85_1.14V``, ``wake_ss_m40_1.14V``, ``wake_ss_85_1.2V`` and ``entry_ss_85_1.14V`` on this change, and ``wake_old_ss_85_1.14V``, ``wake_old_ss_85_1.2V`` and ``entry_old_ss_85_1.14V`` on e543a64, each about 13 CPU minutes of ngspice alone. The ``ctrl`` cell bench gives the delay from ``EN`` to ``CLKB`` into 140 fF as 1685 ps at tt 27 C and 2611 ps at ss, 1.14 V, 85 C. The datasheet setup covers the woken block: its search on the RC path gave 4.8125 ns at −40 C and 4.53 ns at 85 C, the largest of the setup searches, so the datasheet gives 5.3 ns. The short read form reads a block woken from standby at that edge at every corner, and the ``margin`` bench's woken case does so at all 15 corners and in the 40 samples (finding 37).
 
 Review of the extraction plan and the two-core budget
 -----------------------------------------------------
@@ -267,12 +267,12 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - The margin run was priced at 45 s on the RC path, while the path costs about 6 s of ngspice per simulated ns and the margin cases need several periods, so 55 runs would take 110 to 180 CPU minutes.
      - high
      - The margin cases are packed into the fewest periods with ``.ic`` for the starting states, the run is priced on the trimmed path before the bench lands, and the next lever is chosen from its profile.
-     - One run of the four cases, priced with a deck that is not kept: four periods in two transients, the second made by ``alter`` on ``EN`` for the woken block, with the column, mux outputs and latches set by ``.ic``, and the trip point found after the reads by a switch that ties ``SENSE_TP`` to a copy of the sense inverter's output. On the trimmed path it took 200 CPU seconds at tt 27 C against 224 on the untrimmed path, run side by side, and 169 at ss, 1.14 V, 85 C, so 55 runs come to about 180 CPU minutes, over the whole two-core budget. Three quarters of a run is the transient, 5.5 Newton iterations a point at about 80 ms each, two thirds of that factoring, and the rest the two operating points and parsing. The supply mesh sets the factoring: a copy of the untrimmed path with every ``VDD`` and ``VSS`` piece joined ran 2.4 times faster and read the bitline 24 mV higher at ss, so the next lever is an extraction of the path that keeps the signal nets' resistance and a coarser supply mesh, held to signoff's RC figures. At ss, 1.14 V, 85 C with the provisional 4 ns setup, the entered and the woken block's bitlines stood at 403 mV and 419 mV at the strobe, margins of −267 mV and −252 mV, while every word read right through the sense node. The margin bench itself comes with the timing parameters (issue 27).
+     - One run of the four cases, priced with a deck that is not kept: four periods in two transients, the second made by ``alter`` on ``EN`` for the woken block, with the column, mux outputs and latches set by ``.ic``, and the trip point found after the reads by a switch that ties ``SENSE_TP`` to a copy of the sense inverter's output. On the trimmed path it took 200 CPU seconds at tt 27 C against 224 on the untrimmed path, run side by side, and 169 at ss, 1.14 V, 85 C, so 55 runs come to about 180 CPU minutes, over the whole two-core budget. Three quarters of a run is the transient, 5.5 Newton iterations a point at about 80 ms each, two thirds of that factoring, and the rest the two operating points and parsing. The supply mesh sets the factoring: a copy of the untrimmed path with every ``VDD`` and ``VSS`` piece joined ran 2.4 times faster and read the bitline 24 mV higher at ss, so the next lever is an extraction of the path that keeps the signal nets' resistance and a coarser supply mesh, held to signoff's RC figures. At ss, 1.14 V, 85 C with the provisional 4 ns setup, the entered and the woken block's bitlines stood at 403 mV and 419 mV at the strobe, margins of −267 mV and −252 mV, while every word read right through the sense node. The bench as built runs four periods in two transients and 10 ns after the last strobe for the trip point; signoff sim ran its 56 runs (15 corners, 40 samples and the one-corner row) in 138 s to 208 s each, 170 minutes in all, with eight to nine single-threaded runs on the machine's eight cores, so the 55 runs of the locked rows cost about 168 minutes, near the price.
    * - 34
      - ``precharge_tenth_margin`` was to fail ``spec:bitline_margin``, which runs at all 15 corners on the rebuilt and re-extracted path.
      - high
      - A project row of the margin at one corner is what the fault fails, and the locked 15-corner row stays.
-     - Not built yet. Comes with the margin bench and the precharge faults (issue 27); ``goarom:fault:precharge_tenth`` stays in ``signoff/pending``.
+     - The row ``bitline_margin_ss_85`` holds the margin at ss 85 C, 1.14 V, the corner and supply of the datasheet timing. The one-finger precharge does not fail it (414 mV, finding 3), so the patch is a listed miss in ``tests/test_precharge_tenth.py`` and not a ``[[fault]]``; ``goarom:fault:precharge_tenth`` stays in ``signoff/pending`` with the analysis.
    * - 35
      - The trimmed path cannot stand in for the macro in the Liberty: its contents are made up, three blocks have no cells and it has two test ports.
      - high
@@ -287,4 +287,24 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - A block woken from standby waits for ``EN`` to pass the latch and for ``CLKB`` to rise before it precharges, so it can get less precharge than any case of the margin list.
      - medium
      - The margin bench adds a 1 read in a block woken from standby at the setup edge with its column at 0 V, at all 15 corners and in the 40 samples, and the short read form adds the same read.
-     - Not built yet. Comes with the margin bench and the short read form's new read (issue 27). The priced margin deck of finding 33 holds the case.
+     - The ``margin`` bench's woken case starts in standby with the column at 0 V and raises ``EN`` with the address at the setup edge (signoff sim signoff/rom256x8.toml margin on the RC path: least margin 405.9 mV at fs −40 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V). The short read form reads 189 in block 2 woken at the setup edge after 166 left seven columns at 0 V and one period in standby, and prints 0 errors at ss 85 C and tt 27 C on the C-only macro.
+
+Timing characterisation
+-----------------------
+
+The timing parameters were searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V (report "Timing parameters"). One fault of the design came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 38
+     - The access time at ss 85 C, 1.14 V is 17.23 ns against the 15 ns of the specification. The datasheet setup of 5.3 ns is set by a block woken from standby (4.8125 ns searched at −40 C) and a block entered by its address (4.625 ns), which reaches its precharge 4.66 ns after the block bit at 85 C (report "Critical path against the macro"). The minimum high time of 9.1 ns is set by the 0 read of the far word (8.20 ns searched at 85 C). In a run of that read with a 12 ns high phase and a 50 ps step, the block clock crossed half the supply 1.58 ns after ``CLK``, the far wordline 3.08 ns, the far bitline 4.08 ns, the column multiplexer's output 4.93 ns, and the sense node reached the trip point at 6.63 ns and 150 mV under it at 6.93 ns. The sense output rose at 7.53 ns, and the master latch needs the rest before the falling edge. Clock-to-``Q`` adds 2.83 ns. The optimiser's 8.6 ns was taken on the schematic with the wire of the bit tile alone and a 4 ns setup, so it missed the channel and sense lines.
+     - high
+     - Not fixed in this change. The cures in order of their share: a wordline driver of more than one finger (the optimiser chose one for energy, and the energy row has more than 6 pJ of room), a block clock stage in ``rom_blocken`` sized for the driver's pull-up current, a shorter path from the block bits and ``EN`` to the precharge clock, and the supply and ``CLKB`` cures of finding 32 for clock-to-``Q``. Each changes the layout, so the timing must be searched again after it.
+     - The ``access`` bench at ss 85 C, 1.14 V on the RC path, 17.23 ns with every word right (``signoff sim signoff/rom256x8.toml access``); ``rom256x8:spec:access_time`` stays in ``signoff/pending`` with the figure.

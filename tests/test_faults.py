@@ -13,7 +13,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def copy_of_project(folder):
-    for part in ("goarom", "cells"):
+    for part in ("goarom", "cells", "rom"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     return folder
 

@@ -1,39 +1,23 @@
-"""The read bench of a macro: hard words in the short form, every address in the full form, both at the setup edge."""
+"""The read bench of a macro, hard words in the short form and every address in the full form, and the minimum-supply
+bench on the same reads."""
 
 import argparse
 import dataclasses
-import math
 import sys
 from pathlib import Path
 
-from goarom.rom import netlist, pattern
+from goarom.rom import netlist, pattern, timing_file
 
 ROOT = netlist.ROOT
 GEOMETRY = ROOT / "rom" / "rom256x8.toml"
+TIMING = ROOT / "rom" / "rom256x8_timing.toml"
 BENCHES = ROOT / "benches"
 FORMS = ("short", "full")
 WAVES = "read.txt"
-TITLES = {"short": "hard words of {name} read at the setup edge, compared with its contents at the falling edge",
-          "full": "every address of {name} read at the setup edge, compared with its contents at the falling edge"}
-
-# provisional timing, until the setup, hold and phase times are characterised on the extracted macro; the setup
-# and low sums are of cell-bench figures at ss, 1.14 V (85 C, the precharge at -40 C), each rounded up to ROUND_NS
-CELL_BENCHES = ROOT / "reports" / "cell_benches.md"
-SETUP_PATH = {"rom_selbuf, address to block select": ("selbuf", "ss_85", "delay_ps"),
-              "rom_blocken, block entry to precharge on": ("blocken", "ss_85", "enter_ps"),
-              "rom_precharge, 64-cell bitline from 0 V": ("precharge", "ss_m40", "charge_ps")}
-LOW_PATH = {"rom_blocken, clock fall to precharge on": ("blocken", "ss_85", "pcb_ps"),
-            "rom_precharge, 64-cell bitline from 0 V": ("precharge", "ss_m40", "charge_ps")}
-CLOCK_Q = ("sense", "ss_85", "clk_q_ps")
-MARGIN = 1.3
-# the cell benches miss the macro's wiring: a high time summed from them (4.5 ns) read every 0 of the short deck
-# as 1 on the extracted rom256x8 at ss, so the high time is the shortest of a sweep of 5.5, 6.5 and 7.5 ns that
-# read every word there at 1.2 V, with a margin
-HIGH_SWEEP_NS = {"rom256x8": {"ss_m40": 6.5, "ss_85": 7.5}}
-HIGH_MARGIN = 1.2
-ROUND_NS = 0.5
-# the pattern bench's hold, not derived from any cell figure
-HOLD_NS = pattern.HOLD_NS
+TITLES = {"short": "hard words of {name} at the datasheet timing, compared with its contents at the falling edge",
+          "full": "every address of {name} at the datasheet timing, compared with its contents at the falling edge"}
+VMIN_TITLES = {"short": "lowest supply at which {name} reads the hard words of the read bench, found by bisection",
+               "full": "lowest supply at which {name} reads every address, found by bisection"}
 
 # a coarse step, which the error control refines at the edges. The short deck that signoff sim ran on the
 # schematic at tt 27 C, run again in ngspice with a step of 100 ps, read the same words with strobe levels within
@@ -41,6 +25,11 @@ HOLD_NS = pattern.HOLD_NS
 # the strobes. signoff sim of the short deck on the schematic took about 55 CPU seconds at tt 27 C and at ss 85 C,
 # 1.14 V
 STEP_PS = 1000
+
+# supply bisection: the corner's own supply first, then STEPS halvings of the span down to FLOOR_V, which is
+# taken as failing without a run
+FLOOR_V = 0.6
+STEPS = 6
 
 
 class ReadError(Exception):
@@ -53,59 +42,40 @@ class Timing:
     hold_ns: float
     high_ns: float
     low_ns: float
-    notes: tuple
+    clock_q_ns: float
 
     def clock(self):
         """The low phase holds the hold and the setup, so the address changes at both ends of its window."""
         return pattern.Clock(max(self.low_ns, self.setup_ns + self.hold_ns), self.high_ns, self.hold_ns)
 
-
-def _rounded(picoseconds, margin):
-    return math.ceil(picoseconds * margin / 1000 / ROUND_NS - 1e-9) * ROUND_NS
-
-
-def _terms(path):
-    return " + ".join(f"{value:g}p ({name})" for name, value in path.items())
+    def change_ns(self, at_setup):
+        """When a period's address and EN change, after the falling edge that starts it."""
+        return self.clock().low_ns - self.setup_ns if at_setup else self.hold_ns
 
 
-def cell_figure(bench, corner, figure, report=CELL_BENCHES):
-    """One figure of the cell-bench report, in its own unit."""
+@dataclasses.dataclass(frozen=True)
+class Read:
+    """One clock period of a deck: its address, EN at its rising edge, and whether both change at the setup edge."""
+
+    address: int
+    enabled: bool = True
+    at_setup: bool = False
+
+
+def timing(path=TIMING):
     try:
-        text = Path(report).read_text()
-    except OSError as error:
-        raise ReadError(f"cannot read the cell-bench report {report}: {error.strerror}") from None
-    for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 6 and cells[0] == bench and cells[1] == corner and cells[3] == figure:
-            try:
-                return float(cells[4])
-            except ValueError:
-                raise ReadError(f"{report}: {bench} {figure} at {corner} is {cells[4]!r}, not a number") from None
-    raise ReadError(f"{report} has no {bench} {figure} at {corner}")
-
-
-def timing(geometry, report=CELL_BENCHES):
-    setup_path = {name: cell_figure(*key, report) for name, key in SETUP_PATH.items()}
-    low_path = {name: cell_figure(*key, report) for name, key in LOW_PATH.items()}
-    clock_q = cell_figure(*CLOCK_Q, report)
-    if geometry.name not in HIGH_SWEEP_NS:
-        raise ReadError(f"{geometry.source}: no high time has been swept on the extracted {geometry.name}")
-    swept = HIGH_SWEEP_NS[geometry.name]
-    setup = _rounded(sum(setup_path.values()), MARGIN)
-    slowest = max(swept.values())
-    high = _rounded(slowest * 1000, HIGH_MARGIN)
-    low = _rounded(sum(low_path.values()), MARGIN)
-    sweep = ", ".join(f"{value:g}n at {corner}" for corner, value in swept.items())
-    notes = (f"setup {setup:g}n >= {MARGIN:g} x ({_terms(setup_path)})",
-             f"high {high:g}n >= {HIGH_MARGIN:g} x {slowest:g}n, the shortest swept high time that read every word on "
-             f"the extracted {geometry.name} ({sweep}, 1.2 V)",
-             f"low {low:g}n >= {MARGIN:g} x ({_terms(low_path)}), stretched to setup + hold",
-             f"hold {HOLD_NS:g}n, the pattern bench's")
-    result = Timing(setup, HOLD_NS, high, low, notes)
-    clock = result.clock()
-    if clock_q * MARGIN / 1000 + pattern.EARLY_PS / 1000 > clock.period_ns:
-        raise ReadError(f"a period of {clock.period_ns:g} ns leaves no valid Q before the strobe of the next word")
-    return result
+        values = timing_file.load(path)
+    except timing_file.TimingError as error:
+        raise ReadError(str(error)) from None
+    plan = Timing(values["setup_ns"], values["hold_ns"], values["high_ns"], values["low_ns"], values["clock_q_ns"])
+    period = plan.clock().period_ns
+    if plan.hold_ns <= -plan.high_ns:
+        raise ReadError(f"the timing file {path}: a hold of {plan.hold_ns:g} ns moves the address before the rising "
+                        f"edge of the read that it ends")
+    if plan.clock_q_ns + pattern.EARLY_PS / 1000 >= period:
+        raise ReadError(f"the timing file {path}: a period of {period:g} ns leaves no valid Q before the strobe of "
+                        f"the next word, {plan.clock_q_ns:g} ns of clock to Q and {pattern.EARLY_PS} ps ahead")
+    return plan
 
 
 def _cells(geometry):
@@ -219,6 +189,27 @@ def zero_setup(geometry, zero, used):
     return max(candidates, key=lambda word: (flips(word), -word))
 
 
+def woken_pair(geometry, used):
+    """Two words of one block and mux position for a block woken with columns at 0 V, with the bits that rise.
+
+    The most bits first, then the block farthest from the periphery.
+    """
+    found = [(len(bits), geometry.split.place(before)[0], -before, -after, bits)
+             for before, after, bits in _pairs(geometry, used)]
+    if not found:
+        raise ReadError(f"{geometry.contents.path}: no two words left on one block and mux position read a 0 and "
+                        f"then a 1 on the same column for the block woken from standby")
+    best = max(found, key=lambda item: item[:4])
+    return -best[2], -best[3], best[4]
+
+
+def next_block(geometry, word):
+    """The same row and mux position in the next block."""
+    split = geometry.split
+    block, row, mux = split.place(word)
+    return split.word((block + 1) % split.blocks, row, mux)
+
+
 def hard_reads(geometry):
     """The short read order and a comment for each case."""
     split = geometry.split
@@ -230,7 +221,7 @@ def hard_reads(geometry):
     used |= {before, after}
     away = other_block(geometry, before, used)
     used.add(away)
-    addresses = [before, away, after]
+    reads = [Read(before), Read(away), Read(after, at_setup=True)]
 
     notes = [f"1 in a block just entered: {before} ({_where(geometry, before)}) leaves the columns of "
              f"{_pins(geometry, entered)} at 0 V, {away} moves to block {split.place(away)[0]}, and {after} enters "
@@ -238,13 +229,13 @@ def hard_reads(geometry):
              f"precharge from near 0 V within the setup time (most columns of any pair left; Design review of the "
              f"architecture, finding 1)"]
 
-    if split.place(addresses[-1])[0] != zero_block:
+    if split.place(after)[0] != zero_block:
         setup = zero_setup(geometry, zero, used)
         used.add(setup)
-        addresses.append(setup)
+        reads.append(Read(setup))
         notes.append(f"{setup} ({_where(geometry, setup)}) sets up the farthest 0 in its own block, so its column "
                      f"starts fully precharged")
-    addresses.append(zero)
+    reads.append(Read(zero))
     block, row, _ = split.place(zero)
     column = split.column(zero_bit, split.place(zero)[2])
     where = "the far ends of its wordline and bitline" if corner else "the farthest 0 that the contents hold"
@@ -252,36 +243,167 @@ def hard_reads(geometry):
                  f"{column} of block {block}, row {row}, {where}")
 
     if low != zero:
-        addresses.append(low)
-    addresses.append(high)
+        reads.append(Read(low))
+    reads.append(Read(high))
     notes.append(f"1 straight after 0: {high} ({_where(geometry, high)}) after {low} on the same columns, rising "
                  f"on {_pins(geometry, rising)} (most bits of any pair)")
-    return addresses, notes
+
+    # the address leaves the block in standby, so that its precharge cannot start before ENL falls
+    asleep, woken, risen = woken_pair(geometry, used)
+    parked = next_block(geometry, asleep)
+    reads += [Read(asleep), Read(parked, enabled=False), Read(woken, at_setup=True)]
+    notes.append(f"1 in a block woken from standby: {asleep} ({_where(geometry, asleep)}) leaves the columns of "
+                 f"{_pins(geometry, risen)} at 0 V, EN falls as the address moves to {parked} in block "
+                 f"{split.place(parked)[0]}, and Q holds {asleep} through one period in {pattern.STANDBY} with the "
+                 f"clock running. EN rises with the address of {woken} at the setup edge, so block "
+                 f"{split.place(woken)[0]} wakes and precharges those columns from near 0 V before it reads 1 on them "
+                 f"(most columns of any pair left; Design review of the architecture, finding 37)")
+    return reads, notes
 
 
-def deck_text(geometry, form, geometry_path):
-    plan = timing(geometry)
+def reads_of(geometry, form):
     if form == "short":
-        addresses, notes = hard_reads(geometry)
-    else:
-        addresses = pattern.order(geometry)
-        notes = ["every address once, column group by column group, so that a 1 follows a 0 on each column"]
+        return hard_reads(geometry)
+    return ([Read(address) for address in pattern.order(geometry)],
+            ["every address once, column group by column group, so that a 1 follows a 0 on each column"])
+
+
+def shown(reads):
+    """The word that Q must show at the strobe of each period: the one read, or in standby the one held."""
+    words = []
+    for read in reads:
+        words.append(read.address if read.enabled or not words else words[-1])
+    return words
+
+
+def vmin_control(geometry, reads, clock):
+    """Bisects the supply in one run, judging every strobe after each transient, and prints the lowest that passed."""
+    words, bits, count = geometry.contents.words, geometry.bits, len(reads)
+    strobes = " ".join(f"{(n + 2) * clock.period_ns - pattern.EARLY_PS / 1000:.12g}n" for n in range(count))
+    wants = [f"compose want{pin} values {' '.join(words[address][bits - 1 - pin] for address in shown(reads))}"
+             for pin in range(bits)]
+    pins = " ".join(str(pin) for pin in range(bits))
+    return [
+        "* strobe times, and the level that each output must show at each",
+        f"compose strobes values {strobes}",
+        *wants,
+        "",
+        "* bisection state, kept in the constants plot across resets",
+        "let top = @vdd[dc]",
+        f"let low = {FLOOR_V:g}",
+        "let high = top",
+        "let supply = top",
+        "let step = 0",
+        "let failed = 0",
+        "let wrong = 0",
+        "let n = 0",
+        "let i = 0",
+        "let when = 0",
+        "let last = 0",
+        "let fraction = 0",
+        "let level = 0",
+        "let good = 0",
+        "let bad = 0",
+        "",
+        f"while step le {STEPS}",
+        "  save " + " ".join(f"v(q{pin})" for pin in range(bits)),
+        f"  tran {STEP_PS:g}p {pattern.stop_ns(clock, count):g}n",
+        "",
+        "  * judge every strobe; one that the run did not reach is wrong",
+        "  let last = time[length(time) - 1]",
+        "  let wrong = 0",
+        "  let n = 0",
+        "  while n lt length(strobes)",
+        "    let when = strobes[n]",
+        "    if when ge last",
+        "      let wrong = wrong + 1",
+        "    else",
+        "      let i = nint(mean(time le when) * length(time)) - 1",
+        "      let fraction = (when - time[i]) / (time[i + 1] - time[i])",
+        "      let bad = 0",
+        f"      foreach pin {pins}",
+        "        let level = q{$pin}[i] + (q{$pin}[i + 1] - q{$pin}[i]) * fraction",
+        f"        let good = want{{$pin}}[n] * (level gt {pattern.HIGH:g} * supply) + (1 - want{{$pin}}[n]) * "
+        f"(level lt {pattern.LOW:g} * supply)",
+        "        if good eq 0",
+        "          let bad = 1",
+        "        end",
+        "      end",
+        "      let wrong = wrong + bad",
+        "    end",
+        "    let n = n + 1",
+        "  end",
+        f'  echo "vmin: $&wrong of {count} strobes wrong at $&supply V"',
+        "",
+        "  * the first run is at the supply of the corner, and must pass",
+        "  if step eq 0",
+        "    if wrong gt 0",
+        '      echo "vmin: no volts, because the run at the supply of the corner read wrong"',
+        "      let failed = 1",
+        "      break",
+        "    end",
+        "  else",
+        "    if wrong eq 0",
+        "      let high = supply",
+        "    else",
+        "      let low = supply",
+        "    end",
+        "  end",
+        "  destroy all",
+        "  let step = step + 1",
+        f"  if step le {STEPS}",
+        "    let supply = (low + high) / 2",
+        "    alterparam vdd = $&supply",
+        "    reset",
+        "  end",
+        "end",
+        "",
+        "if failed eq 0",
+        '  echo "volts = $&high"',
+        "end",
+    ]
+
+
+def reads_deck(geometry, reads, geometry_path, plan, title, notes=(), timing_path=TIMING, control=None):
+    """A deck of reads at the given timing; with control, its lines replace the transient and wrdata."""
     clock = plan.clock()
-    lines = [*notes, "", "provisional timing, not yet characterised:", *plan.notes,
-             f"address change {clock.change_ns:g}n after each falling edge, {plan.setup_ns:g}n before the rising edge"]
-    return pattern.deck_text(geometry, addresses, geometry_path, clock, TITLES[form], lines, WAVES,
-                             "goarom.rom.read", STEP_PS)
+    source = Path(timing_path).resolve()
+    source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+    placed = [str(read.address) for read in reads if read.at_setup]
+    change = f"address and EN change {plan.hold_ns:g}n after each falling edge"
+    if placed:
+        change += f", except that those of {' and '.join(placed)} change {plan.setup_ns:g}n before the rising edge"
+    lines = [*notes, "",
+             f"timing of {source}: setup {plan.setup_ns:g}n, hold {plan.hold_ns:g}n, high {plan.high_ns:g}n, "
+             f"low {plan.low_ns:g}n, clock to Q {plan.clock_q_ns:g}n",
+             f"low phase {clock.low_ns:g}n, the longer of the low time and setup + hold", change]
+    enables = None if all(read.enabled for read in reads) else [int(read.enabled) for read in reads]
+    changes = [plan.change_ns(read.at_setup) for read in reads]
+    return pattern.deck_text(geometry, [read.address for read in reads], geometry_path, clock, title, lines, WAVES,
+                             "goarom.rom.read", STEP_PS, enables, changes, control)
 
 
-def deck_path(form, folder=BENCHES):
-    return Path(folder) / f"read_{form}.sp"
+def deck_text(geometry, form, geometry_path, timing_path=TIMING, bench="read"):
+    plan = timing(timing_path)
+    reads, notes = reads_of(geometry, form)
+    if bench == "vmin":
+        bisection = (f"bisection: the supply of the corner first, then {STEPS} halvings of the span from {FLOOR_V:g} V "
+                     f"up to it, {(1.2 - FLOOR_V) / 2 ** STEPS * 1000:g} mV at 1.2 V")
+        return reads_deck(geometry, reads, geometry_path, plan, VMIN_TITLES[form], [bisection, "", *notes],
+                          timing_path, vmin_control(geometry, reads, plan.clock()))
+    return reads_deck(geometry, reads, geometry_path, plan, TITLES[form], notes, timing_path)
 
 
-def write_decks(geometry_path=GEOMETRY, folder=BENCHES):
+def deck_path(form, folder=BENCHES, bench="read"):
+    return Path(folder) / f"{bench}_{form}.sp"
+
+
+def write_decks(geometry_path=GEOMETRY, folder=BENCHES, timing_path=TIMING):
     geometry = netlist.load(geometry_path)
     relative = Path(geometry_path).resolve().relative_to(ROOT)
-    for form in FORMS:
-        deck_path(form, folder).write_text(deck_text(geometry, form, relative))
+    for bench in ("read", "vmin"):
+        for form in FORMS:
+            deck_path(form, folder, bench).write_text(deck_text(geometry, form, relative, timing_path, bench))
 
 
 def post(form, folder=None, vdd=None, decks=BENCHES):
@@ -291,9 +413,10 @@ def post(form, folder=None, vdd=None, decks=BENCHES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Writes the read decks, or judges a run of one.")
+    parser = argparse.ArgumentParser(description="Writes the read and vmin decks, or judges a run of a read deck.")
     parser.add_argument("action", choices=["deck", "post"])
     parser.add_argument("--geometry", default=GEOMETRY, type=Path)
+    parser.add_argument("--timing", default=TIMING, type=Path, help="characterised timing file (deck)")
     parser.add_argument("--form", default="short", help="short or full (post)")
     parser.add_argument("--decks", default=BENCHES, type=Path, help="folder of the decks")
     parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR)")
@@ -301,7 +424,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.action == "deck":
-            write_decks(args.geometry, args.decks)
+            write_decks(args.geometry, args.decks, args.timing)
             return 0
         errors, read = post(args.form, args.folder, args.vdd, args.decks)
     except (ReadError, pattern.PatternError, netlist.NetlistError) as error:

@@ -56,7 +56,41 @@ The decoder check, `python3 -m goarom.checks.decoder GEOMETRY... [--layout build
 
 The `pattern` bench, `benches/pattern.sp`, is typed out by `python3 -m goarom.rom.pattern deck` from `rom/rom16x16.toml`. It reads every address of `rom16x16` once in a 10 ns clock, in an order that puts a 1 read straight after a 0 read on as many bitlines as it can (a test finds one on every bitline that holds both values, for each of the three 16x16 images), and its post script, `python3 -m goarom.rom.pattern post`, compares `Q` 50 ps before each falling edge with the contents. A level between 20% and 80% of `VDD` is an error, and so is every word of the order that the run did not reach. It prints `errors` and `words`. signoff runs it on the extracted `rom16x16` at all 15 corners; the project's row `pattern_errors_tt` holds the same figure at tt 27 C alone, for the read faults. Its `tran` step is 1 ns, which read the same words as a 100 ps step. signoff runs it on the C-only extraction of `rom16x16`, where a run at tt 27 C took 66 CPU seconds against 292 on the RC netlist, with the same words read (report "Extraction comparison").
 
-The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read deck` types out `benches/read_short.sp` and `benches/read_full.sp` from `rom/rom256x8.toml`, and the pattern bench's post judges both. The short form, the one that CI runs at all 15 corners, reads six words that it chooses from the contents: a block's columns left at 0 V and entered again at the setup edge for a 1 on all of them, the farthest 0 (row 31, column 15 of block 3), and a 1 straight after it on the same columns. The address changes 4 ns before the rising edge. The setup and low times are sums of cell-bench figures at ss, 1.14 V with a 30% margin, read from `reports/cell_benches.md`, and the high time of 9 ns is the shortest of a sweep on the extracted macro that read every word at ss, plus 20% (design review, finding 28). These are provisional until the timing parameters are characterised. On the extracted macro at ss, 1.14 V, 85 C the 4 ns do not finish a precharge from 0 V before the rising edge, neither for a block entered by its address nor for one entered as `EN` rises after standby, and the reads come right only because the precharge runs on past the edge or the sense node's pull-up charges the bitline through the multiplexers (design review, finding 31). The full form reads all 256 addresses and runs only with `-D form=full`, with a limit of 120 minutes.
+The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read deck` types out `benches/read_short.sp` and `benches/read_full.sp` from `rom/rom256x8.toml`, and the pattern bench's post judges both. The timing is read from `rom/rom256x8_timing.toml`, the datasheet timing at ss, 1.14 V. The clock is low for the longer of the minimum low time and setup plus hold and high for the minimum high time, and the address and `EN` change the hold time after each falling edge. The reads that are placed at the setup edge change them exactly the setup time before the rising edge instead. The generator fails, naming the file, when the file or one of its keys is missing, a figure is not a finite number, a figure other than the hold is not positive, the hold reaches back to the rising edge, or the period leaves no valid `Q` 50 ps before the next falling edge. Keys that it does not know are ignored. The short form, the one that CI runs at all 15 corners, reads eight words in nine periods, chosen from the contents:
+
+| case | periods | what the case holds |
+|---|---|---|
+| block just entered | 154, 218, 138 | 154 leaves the columns of block 2 at 0 V, 218 moves to block 3, and 138 enters block 2 at the setup edge with a 1 on all eight columns (design review, finding 1) |
+| farthest 0 | 227, 255 | 227 sets up block 3, and 255 reads 0 from column 15, row 31 |
+| 1 straight after 0 | 254 | a 1 on all eight columns that 255 left at 0 V |
+| block woken from standby | 166, standby, 189 | 166 leaves seven columns of block 2 at 0 V, `EN` falls as the address moves to 230 in block 3, the clock runs for one period with `EN` low, and `EN` rises with the address of 189 at the setup edge, which reads 1 on those columns (design review, finding 37) |
+
+The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the provisional figures that the timing file holds now (setup 5.5 ns, hold 0.5 ns, high 9 ns, low 6 ns, clock-to-Q 2.8 ns) the period is 15 ns and every read of the short form changes its address 5.5 ns before the rising edge. `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` on the C-only extraction of this tree each printed 0 errors and 8 words, in 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
+
+The `vmin` bench finds the lowest supply at which `rom256x8` reads every word of the read bench. `python3 -m goarom.rom.read deck` also types out `benches/vmin_short.sp` and `benches/vmin_full.sp`, with the stimulus and order of the read deck of the same form, and every stimulus level written as `{vdd}`. In one ngspice run the control script simulates the deck at the corner's own supply and then bisects six times between 0.6 V and that supply, with `alterparam vdd` and `reset` before each transient. After each transient it judges every strobe of the order as the read post does, with a 1 above 80% and a 0 below 20% of the present supply, and a supply that reads every word becomes the upper end of the interval, any other the lower end. It prints `volts`, the upper end after the last step, so the figure is at most 9.375 mV above the lowest passing supply at a 1.2 V corner. The bisection takes 0.6 V as failing without a run and assumes that no supply above a passing one fails. If a word reads wrong at the corner's own supply, the script prints no `volts`, so the row fails, and echoes why. The row `vmin` runs at tt 27 C on the C-only extraction. `signoff sim signoff/rom256x8.toml vmin --corner tt_27` on this tree printed 0.95625 V, over the stretch limit of 0.9 V. Seven of the 9 strobes read wrong at 0.9 V, and one at 0.9375 V and at 0.946875 V. The command took 541 s of user time for its seven transients and the extraction. The full form simulates 25.6 times as long, about 231 CPU minutes from that run, so the bench has a limit of 360 minutes.
+
+The timing rows run on the RC extraction of `rom256x8_path`, whose far column carries the bit of `Q0` on `BL_TP` and `SENSE_TP`. Their decks are typed out by `goarom/rom/cycles.py`, which packs the cases of the margin bench into two transients. The first enters the far block from word 1, which differs from word 254 in every address bit, at the setup edge with the block's columns and mux outputs at 0 V by `.ic`, and reads 254 (a 1 on every output), then 255 (the full row, a 0 on every output) and 254 again (a 1 straight after a 0). The second starts in standby with the columns at 0 V and raises `EN` and changes the address to 254 together at the setup edge, so the block is woken from standby. Every output register starts at `Q` = 0, so the four reads give both edges of `Q`. The inner nets are named as in the schematic, which signoff maps onto its extraction.
+
+| case | read | what it holds |
+|---|---|---|
+| entered | 254 after word 1, columns from 0 V | a block entered at the setup edge (design review, finding 1) |
+| zero | 255 after 254 | a 0 from a fully precharged column on the fully loaded row, at the minimum high time (second review, case 2) |
+| after_zero | 254 after 255 | a 1 straight after a 0 on the same column, at the minimum low time (finding 3) |
+| woken | 254 after standby, columns from 0 V | a block woken from standby by `EN` at the setup edge (findings 31 and 37) |
+
+The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) at ss, 1.14 V, −40 C and 85 C, with a fixed number of bisection steps. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C.
+
+| parameter | datasheet | searched, worse corner |
+|---|---|---|
+| setup of `A` and `EN` before the rising edge | 5.3 ns | 4.8125 ns, a block woken by `EN` at −40 C (4.625 ns for the address alone) |
+| hold of `A` after the falling edge | 0 ns | −4.625 ns at 85 C |
+| hold of `EN` after the rising edge | 0 ns | −1.28 ns at 85 C |
+| minimum high time | 9.1 ns | 8.20 ns at 85 C |
+| minimum low time | 3.0 ns | 2.66 ns at −40 C |
+| clock-to-`Q`, falling edge to the last `Q` within 10% of its rail | 3.11 ns | measured at −40 C at the datasheet timing |
+| maximum high time | longer than 100 us | no margin under 150 mV within the run at fs, ff or sf 85 C |
+
+At the datasheet timing the period is 14.4 ns, because the address changes at the falling edge and must be stable the setup time before the rising one, so the minimum low time is not reached in a read that changes the address. `signoff sim signoff/rom256x8.toml margin access` on the RC path at this timing printed a least margin of 405.9 mV over the 15 corners at 1.2 V (at fs −40 C), 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V, and an access time of 17.23 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The margin runs took 138 s to 208 s each with eight to nine runs on eight cores, and the access run, at its 100 ps step, 273 s. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step and takes the levels at each strobe: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. After the last strobe a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on for 10 ns, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34).
 
 `python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it prints 0.804 uA at tt 27 C, with the clock running, and 69.4 uA at ff 85 C, with it stopped low (design review, finding 30).
 
@@ -144,7 +178,7 @@ All other metal of li1, met1, met2 and met3 is written under OBS as the rectangl
     make          # install the package, build every layout and netlist into build/, write the LEFs and run the cell benches
     make test     # run the unit tests
 
-The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project.
+The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. The patch `tests/faults/precharge_tenth.patch` keeps one bitline precharge finger of ten in the layout and the schematic of `rom256x8`. It is not a `[[fault]]` of the sign-off, because neither the access row nor the margin row catches it at the datasheet timing: `tests/test_precharge_tenth.py` applies it to a copy, runs the margin and access decks on the patched path's schematic at ss 85 C, 1.14 V, and lists both catches as misses (design review, finding 34).
 
 | fault | planted bug | must fail |
 |---|---|---|
