@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from goarom.rom import cycles, netlist, timing_file
+from goarom.rom import cycles, netlist, pattern, timing_file
 
 ROOT = netlist.ROOT
 GEOMETRY = ROOT / "rom" / "rom256x8.toml"
@@ -58,12 +58,9 @@ def reads(deck):
 def waves(path, outputs):
     """Time and each Q from wrdata columns (time, value, time, value, ...)."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise AccessError(f"cannot read the waveforms {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * outputs:
-        raise AccessError(f"{path}: expected {2 * outputs} columns of samples, found {data.shape[1]}")
-    return data[:, 0], [data[:, 2 * n + 1] for n in range(outputs)]
+        return pattern.read_waves(path, outputs)
+    except pattern.PatternError as error:
+        raise AccessError(str(error)) from None
 
 
 def settled(times, level, start, end, want_high, vdd):
@@ -121,11 +118,8 @@ def post(deck=DECK, folder=None, vdd=None):
     return judge(read_list, traces, float(supply))
 
 
-def write_deck(geometry_path=GEOMETRY, deck=DECK, timing_path=None):
-    geometry = netlist.load(geometry_path)
-    timing = timing_file.load(timing_path or TIMING)
-    relative = Path(geometry_path).resolve().relative_to(ROOT)
-    Path(deck).write_text(deck_text(geometry, timing, relative))
+def write_deck(geometry_path=GEOMETRY, deck=DECK, timing_path=TIMING):
+    cycles.write_deck(deck_text, geometry_path, deck, timing_path)
 
 
 def main(argv=None):

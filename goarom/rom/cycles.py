@@ -2,8 +2,9 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
-from goarom.rom import pattern
+from goarom.rom import netlist, pattern, timing_file
 
 # the first transient enters the far block at the setup edge with its column at 0 V, reads the full row and then
 # the row read as 1 straight after it; the second wakes the macro from standby by EN at the setup edge
@@ -324,3 +325,11 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
               f"  echo \"the trip point moved $&drift mV in the last {SETTLE_NS:g} ns of the run, more than {drift_mv:g}\"",
               "else", "  echo \"mv = $&mv\"", "end", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def write_deck(render, geometry_path, deck, timing_path):
+    """Types out a deck from a geometry and the datasheet timing; render takes both and the geometry's path."""
+    geometry = netlist.load(geometry_path)
+    sheet = timing_file.load(timing_path)
+    relative = Path(geometry_path).resolve().relative_to(netlist.ROOT)
+    Path(deck).write_text(render(geometry, sheet, relative))

@@ -23,11 +23,8 @@ def deck_text(geometry, timing, source):
     return cycles.deck_text(geometry, bench, notes=notes, step_ns=STEP_NS)
 
 
-def write_deck(geometry_path=GEOMETRY, deck=DECK, timing_path=None):
-    geometry = netlist.load(geometry_path)
-    timing = timing_file.load(timing_path or TIMING)
-    relative = Path(geometry_path).resolve().relative_to(ROOT)
-    Path(deck).write_text(deck_text(geometry, timing, relative))
+def write_deck(geometry_path=GEOMETRY, deck=DECK, timing_path=TIMING):
+    cycles.write_deck(deck_text, geometry_path, deck, timing_path)
 
 
 def main(argv=None):
