@@ -69,7 +69,8 @@ checks-delays:
 timing:
 	signoff extract signoff/rom256x8.toml rom256x8_path --to build/extracted_rc --out build/signoff/extract_path
 	$(PYTHON) -m goarom.rom.timing search --workers $(TEST_WORKERS)
-	$(PYTHON) -m goarom.rom.timing datasheet --workers $(TEST_WORKERS)
+	$(PYTHON) -m goarom.rom.leak --extracted build/extracted_rc/rom256x8_path.spice --workers $(TEST_WORKERS)
+	$(PYTHON) -m goarom.rom.timing datasheet --workers $(TEST_WORKERS) --leak build/leak/leak.json
 	$(PYTHON) -m goarom.rom.read deck
 	$(PYTHON) -m goarom.rom.access deck
 	$(PYTHON) -m goarom.rom.margin

@@ -209,3 +209,16 @@ def test_collect_fails_on_a_short_or_garbled_search(tmp_path):
     (tmp_path / "setup_ss_85" / "step1" / "step.sp").write_text("title\n")
     with pytest.raises(timing.TimingError, match="names no searched value"):
         timing.collect(tmp_path, ["setup"], ["ss_85"])
+
+
+def test_leak_section():
+    leaks = [{"corner": "sf_85", "vdd": 1.2, "max_high_us": None, "held_us": 100.0, "trip_mv": 556.8,
+              "end_margin_mv": 333.2, "least_margin_mv": 333.2, "analysis_s": 190.0},
+             {"corner": "ff_85", "vdd": 1.2, "max_high_us": 42.0, "held_us": 100.0, "trip_mv": 652.2,
+              "end_margin_mv": 120.0, "least_margin_mv": 120.0, "analysis_s": 193.0}]
+    text = timing.leak_text(leaks)
+    assert "| sf_85 | 1.2 | 556.8 | longer than the run of 100 us | 333.2 | 333.2 | 190 |" in text
+    assert "| ff_85 | 1.2 | 652.2 | 42 us |" in text
+    assert timing.leak_text([]) == ""
+    with pytest.raises(timing.TimingError, match="cannot be read"):
+        timing.leak_text([{"corner": "sf_85"}])

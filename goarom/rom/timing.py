@@ -306,10 +306,39 @@ of the searches are not kept.
 | corner | access (ns) | clock to Q (ns) | least margin (mV) |
 |---|---|---|---|
 {confirm}
+{leak}"""
+
+LEAK_HEAD = """
+## Maximum high time
+
+`python3 -m goarom.rom.leak` reads the 1 of the far column, whose other cells are contacted, and holds `CLK` high
+for the length of its run, at the corner's supply. The maximum high time is the time until the bitline margin
+of that 1 falls to 150 mV against the trip point found at the end of the same run; a run that ends first gives
+only its length as a bound.
+
+| corner | supply (V) | trip point (mV) | maximum high time | margin at the end (mV) | least margin (mV) | analysis (s) |
+|---|---|---|---|---|---|---|
 """
 
 
-def report_text(results, sheet, confirmed, netlist_note, folder):
+def leak_text(leaks):
+    """The maximum-high-time section from the results that goarom.rom.leak writes."""
+    if not leaks:
+        return ""
+    lines = []
+    for result in leaks:
+        try:
+            held = (f"{result['max_high_us']:.4g} us" if result["max_high_us"] is not None
+                    else f"longer than the run of {result['held_us']:.4g} us")
+            lines.append(f"| {result['corner']} | {result['vdd']:g} | {result['trip_mv']:.1f} | {held} | "
+                         f"{result['end_margin_mv']:.1f} | {result['least_margin_mv']:.1f} | "
+                         f"{result['analysis_s']:.0f} |")
+        except (KeyError, TypeError, ValueError) as error:
+            raise TimingError(f"a leak result cannot be read: {error!r}") from None
+    return LEAK_HEAD + "\n".join(lines) + "\n"
+
+
+def report_text(results, sheet, confirmed, netlist_note, folder, leaks=()):
     searches = "\n".join(f"| {s.name} | {s.about} | {', '.join(s.judged)} |" for s in SEARCHES)
     runs = ["| search | corner | result (ns) | last failing step (ns) | runs | folder |", "|---|---|---|---|---|---|"]
     for result in results:
@@ -341,7 +370,7 @@ def report_text(results, sheet, confirmed, netlist_note, folder):
     return HEAD.format(setup=SAFE["setup"], hold=SAFE["hold"], high=SAFE["high"], low=SAFE["low"], steps=STEPS,
                        margin=MARGIN_MV, guard_min=GUARD_MIN_NS, round_ns=ROUND_NS, searches=searches,
                        runs=netlist_note + "\n\n" + "\n".join(runs), sheet="\n".join(lines),
-                       confirm_runs="confirm_*", confirm=confirm)
+                       confirm_runs="confirm_*", confirm=confirm, leak=leak_text(leaks))
 
 
 def toml_text(sheet):
@@ -361,6 +390,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", default=list(CORNERS))
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--note", default="", help="a sentence on the netlist and commit, for the report")
+    parser.add_argument("--leak", type=Path, help="leak.json of python3 -m goarom.rom.leak, for the report")
     args = parser.parse_args(argv)
     saved = args.out / "searches.json"
     try:
@@ -382,13 +412,19 @@ def main(argv=None):
             results = json.loads(saved.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise TimingError(f"cannot read the searches {saved}: {error}") from None
+        leaks = []
+        if args.leak:
+            try:
+                leaks = json.loads(args.leak.read_text())
+            except (OSError, json.JSONDecodeError) as error:
+                raise TimingError(f"cannot read the leak results {args.leak}: {error}") from None
         sheet = datasheet(results)
         confirmed = confirm(sheet, args.corners, args.out, args.extracted, args.workers)
         sheet["clock_q_ns"] = clock_q(confirmed)
         failing = [f"{entry['corner']} margin {entry['mv']:.1f} mV" for entry in confirmed
                    if entry["kind"] == "margin" and not entry["passes"]]
         TIMING.write_text(toml_text(sheet))
-        REPORT.write_text(report_text(results, sheet, confirmed, args.note, args.out))
+        REPORT.write_text(report_text(results, sheet, confirmed, args.note, args.out, leaks))
         (args.out / "confirmed.json").write_text(json.dumps(confirmed, indent=1) + "\n")
         if failing:
             raise TimingError(f"the margin deck fails at the datasheet timing: {', '.join(failing)}")

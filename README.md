@@ -65,9 +65,9 @@ The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read d
 | 1 straight after 0 | 254 | a 1 on all eight columns that 255 left at 0 V |
 | block woken from standby | 166, standby, 189 | 166 leaves seven columns of block 2 at 0 V, `EN` falls as the address moves to 230 in block 3, the clock runs for one period with `EN` low, and `EN` rises with the address of 189 at the setup edge, which reads 1 on those columns (design review, finding 37) |
 
-The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the provisional figures that the timing file holds now (setup 5.5 ns, hold 0.5 ns, high 9 ns, low 6 ns, clock-to-Q 2.8 ns) the period is 15 ns and every read of the short form changes its address 5.5 ns before the rising edge. `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` on the C-only extraction of this tree each printed 0 errors and 8 words, in 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
+The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the datasheet figures (setup 5.3 ns, hold 0 ns, high 9.1 ns, low 3 ns) the period is 14.4 ns and every read of the short form changes its address 5.3 ns before the rising edge. In `.ci/run` at c6d6730 it printed 0 errors and 8 words at each of the 15 corners. At the provisional timing that the file held before the search (setup 5.5 ns, high 9 ns, low 6 ns), `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` took 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
 
-The `vmin` bench finds the lowest supply at which `rom256x8` reads every word of the read bench. `python3 -m goarom.rom.read deck` also types out `benches/vmin_short.sp` and `benches/vmin_full.sp`, with the stimulus and order of the read deck of the same form, and every stimulus level written as `{vdd}`. In one ngspice run the control script simulates the deck at the corner's own supply and then bisects six times between 0.6 V and that supply, with `alterparam vdd` and `reset` before each transient. After each transient it judges every strobe of the order as the read post does, with a 1 above 80% and a 0 below 20% of the present supply, and a supply that reads every word becomes the upper end of the interval, any other the lower end. It prints `volts`, the upper end after the last step, so the figure is at most 9.375 mV above the lowest passing supply at a 1.2 V corner. The bisection takes 0.6 V as failing without a run and assumes that no supply above a passing one fails. If a word reads wrong at the corner's own supply, the script prints no `volts`, so the row fails, and echoes why. The row `vmin` runs at tt 27 C on the C-only extraction. `signoff sim signoff/rom256x8.toml vmin --corner tt_27` on this tree printed 0.95625 V, over the stretch limit of 0.9 V. Seven of the 9 strobes read wrong at 0.9 V, and one at 0.9375 V and at 0.946875 V. The command took 541 s of user time for its seven transients and the extraction. The full form simulates 25.6 times as long, about 231 CPU minutes from that run, so the bench has a limit of 360 minutes.
+The `vmin` bench finds the lowest supply at which `rom256x8` reads every word of the read bench. `python3 -m goarom.rom.read deck` also types out `benches/vmin_short.sp` and `benches/vmin_full.sp`, with the stimulus and order of the read deck of the same form, and every stimulus level written as `{vdd}`. In one ngspice run the control script simulates the deck at the corner's own supply and then bisects six times between 0.6 V and that supply, with `alterparam vdd` and `reset` before each transient. After each transient it judges every strobe of the order as the read post does, with a 1 above 80% and a 0 below 20% of the present supply, and a supply that reads every word becomes the upper end of the interval, any other the lower end. It prints `volts`, the upper end after the last step, so the figure is at most 9.375 mV above the lowest passing supply at a 1.2 V corner. The bisection takes 0.6 V as failing without a run and assumes that no supply above a passing one fails. If a word reads wrong at the corner's own supply, the script prints no `volts`, so the row fails, and echoes why. The row `vmin` runs at tt 27 C on the C-only extraction. `signoff sim signoff/rom256x8.toml vmin --corner tt_27` printed 0.95625 V at the provisional timing and again at the datasheet timing, over the stretch limit of 0.9 V. Seven of the 9 strobes read wrong at 0.9 V, and one at 0.9375 V and at 0.946875 V. The command took 541 s of user time for its seven transients and the extraction. The full form simulates 25.6 times as long, about 231 CPU minutes from that run, so the bench has a limit of 360 minutes.
 
 The timing rows run on the RC extraction of `rom256x8_path`, whose far column carries the bit of `Q0` on `BL_TP` and `SENSE_TP`. Their decks are typed out by `goarom/rom/cycles.py`, which packs the cases of the margin bench into two transients. The first enters the far block from word 1, which differs from word 254 in every address bit, at the setup edge with the block's columns and mux outputs at 0 V by `.ic`, and reads 254 (a 1 on every output), then 255 (the full row, a 0 on every output) and 254 again (a 1 straight after a 0). The second starts in standby with the columns at 0 V and raises `EN` and changes the address to 254 together at the setup edge, so the block is woken from standby. Every output register starts at `Q` = 0, so the four reads give both edges of `Q`. The inner nets are named as in the schematic, which signoff maps onto its extraction.
 
@@ -78,7 +78,7 @@ The timing rows run on the RC extraction of `rom256x8_path`, whose far column ca
 | after_zero | 254 after 255 | a 1 straight after a 0 on the same column, at the minimum low time (finding 3) |
 | woken | 254 after standby, columns from 0 V | a block woken from standby by `EN` at the setup edge (findings 31 and 37) |
 
-The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) at ss, 1.14 V, −40 C and 85 C, with a fixed number of bisection steps. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C.
+The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) at ss, 1.14 V, −40 C and 85 C, with a fixed number of bisection steps. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C, and `make timing` runs all three and writes their figures into the report.
 
 | parameter | datasheet | searched, worse corner |
 |---|---|---|
@@ -98,7 +98,7 @@ At the datasheet timing the period is 14.4 ns, because the address changes at th
 
 `python3 -m goarom.rom.extraction run` and `compare` judge the C-only netlists that the word, charge and leakage rows run on against the RC ones, bench by bench at one corner: the words read and `Q` at each strobe within 50 mV for `read` at ss 85 C and `pattern` at tt 27 C, and the energy and the standby current within 5% at tt 27 C (report "Extraction comparison"). It is run by hand when a block's layout or the extraction changes, because its RC energy run alone takes about 47 CPU minutes, and is not part of CI.
 
-The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns, until the timing is characterised on the extracted macro.
+The optimiser, `python3 -m goarom.opt` (`make optimise`, with `WORKERS` ngspice runs at once), chooses the split `M`, the block count `B`, the precharge fingers (10 to 16) and the driver fingers (1 to 8) of `rom256x8` for the least read energy, and writes them to `rom/rom256x8.toml`. It uses Optuna rather than pymoo because the constraints are hard limits on one objective, so a constrained TPE sampler with a fixed seed and trial count suits it, and a front of energy against delay is not needed to pick a point. Each (M, B) pair gets its own study, which starts from the smallest sizes. A trial renders the decks of `goarom/opt/templates/` for its geometry, writes the schematic macro with the netlister into a run folder of its own and runs ngspice on one thread per deck, with the KLU solver. The bitline and wordline of every cell get the wire capacitance of the inner lines of the extracted `rom_bittile`. A deck that fails or prints no figure fails the trial, and Optuna keeps it out of the choice. Trials screen on the first four reads of the fixed 32-read pattern, and the best screening point of each pair is run again on all 32. The constraints are the access-time and standby rows of the limits file and a first precharge from 0 V within the setup time at ss, 1.14 V, -40 C and 85 C. The setup time of these decks is a provisional 4 ns and the clock high time 5 ns. The characterised datasheet gives 5.3 ns and 9.1 ns (report "Timing parameters"), and the optimiser's table was not run again at them.
 
 The search in `reports/optimiser.md` ran six trials on each of the nine pairs with nine workers on eight cores in 159 minutes. Every pair's best point met the constraints, and the least energy was M = 2, B = 4 (32 rows a block), ten precharge fingers and a one-finger driver:
 

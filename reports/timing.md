@@ -63,3 +63,16 @@ of the searches are not kept.
 |---|---|---|---|
 | ss_m40 | 17.507 | 3.107 | 490.5 |
 | ss_85 | 17.228 | 2.828 | 468.7 |
+
+## Maximum high time
+
+`python3 -m goarom.rom.leak` reads the 1 of the far column, whose other cells are contacted, and holds `CLK` high
+for the length of its run, at the corner's supply. The maximum high time is the time until the bitline margin
+of that 1 falls to 150 mV against the trip point found at the end of the same run; a run that ends first gives
+only its length as a bound.
+
+| corner | supply (V) | trip point (mV) | maximum high time | margin at the end (mV) | least margin (mV) | analysis (s) |
+|---|---|---|---|---|---|---|
+| fs_85 | 1.2 | 785.4 | longer than the run of 100 us | 405.2 | 396.5 | 200 |
+| ff_85 | 1.2 | 652.2 | longer than the run of 100 us | 542.6 | 530.8 | 193 |
+| sf_85 | 1.2 | 556.8 | longer than the run of 100 us | 333.2 | 333.2 | 190 |
