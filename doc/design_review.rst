@@ -267,7 +267,7 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - The margin run was priced at 45 s on the RC path, while the path costs about 6 s of ngspice per simulated ns and the margin cases need several periods, so 55 runs would take 110 to 180 CPU minutes.
      - high
      - The margin cases are packed into the fewest periods with ``.ic`` for the starting states, the run is priced on the trimmed path before the bench lands, and the next lever is chosen from its profile.
-     - One run of the four cases, priced with a deck that is not kept: four periods in two transients, the second made by ``alter`` on ``EN`` for the woken block, with the column, mux outputs and latches set by ``.ic``, and the trip point found after the reads by a switch that ties ``SENSE_TP`` to a copy of the sense inverter's output. On the trimmed path it took 200 CPU seconds at tt 27 C against 224 on the untrimmed path, run side by side, and 169 at ss, 1.14 V, 85 C, so 55 runs come to about 180 CPU minutes, over the whole two-core budget. Three quarters of a run is the transient, 5.5 Newton iterations a point at about 80 ms each, two thirds of that factoring, and the rest the two operating points and parsing. The supply mesh sets the factoring: a copy of the untrimmed path with every ``VDD`` and ``VSS`` piece joined ran 2.4 times faster and read the bitline 24 mV higher at ss, so the next lever is an extraction of the path that keeps the signal nets' resistance and a coarser supply mesh, held to signoff's RC figures. At ss, 1.14 V, 85 C with the provisional 4 ns setup, the entered and the woken block's bitlines stood at 403 mV and 419 mV at the strobe, margins of −267 mV and −252 mV, while every word read right through the sense node. The bench as built runs four periods in two transients and 10 ns after the last strobe for the trip point; signoff sim ran its 56 runs (15 corners, 40 samples and the one-corner row) in 138 s to 208 s each, 170 minutes in all, with eight to nine single-threaded runs on the machine's eight cores, so the 55 runs of the locked rows cost about 168 minutes, near the price.
+     - One run of the four cases, priced with a deck that is not kept: four periods in two transients, the second made by ``alter`` on ``EN`` for the woken block, with the column, mux outputs and latches set by ``.ic``, and the trip point found after the reads by a switch that ties ``SENSE_TP`` to a copy of the sense inverter's output. On the trimmed path it took 200 CPU seconds at tt 27 C against 224 on the untrimmed path, run side by side, and 169 at ss, 1.14 V, 85 C, so 55 runs come to about 180 CPU minutes, over the whole two-core budget. Three quarters of a run is the transient, 5.5 Newton iterations a point at about 80 ms each, two thirds of that factoring, and the rest the two operating points and parsing. The supply mesh sets the factoring: a copy of the untrimmed path with every ``VDD`` and ``VSS`` piece joined ran 2.4 times faster and read the bitline 24 mV higher at ss, so the next lever is an extraction of the path that keeps the signal nets' resistance and a coarser supply mesh, held to signoff's RC figures. At ss, 1.14 V, 85 C with the provisional 4 ns setup, the entered and the woken block's bitlines stood at 403 mV and 419 mV at the strobe, margins of −267 mV and −252 mV, while every word read right through the sense node. The bench as built runs four periods in two transients and 10 ns after the last strobe for the trip point; signoff sim ran its 56 runs (15 corners, 40 samples and the one-corner row) in 138 s to 208 s each, 170 minutes in all, with eight to nine single-threaded runs on the machine's eight cores, so the 55 runs of the locked rows cost about 168 minutes, near the price. ``.ci/run`` on a clean clone of c6d6730 held to two cores then took 148 min 29 s and 280 CPU minutes, so ``goarom:budget:two_cores`` stands in ``signoff/pending`` again with that figure.
    * - 34
      - ``precharge_tenth_margin`` was to fail ``spec:bitline_margin``, which runs at all 15 corners on the rebuilt and re-extracted path.
      - high

@@ -209,18 +209,18 @@ The levers of the plan tried on the RC macro before the extraction changed moved
 | resistors over 100 kOhm left out where a path of smaller ones joins their ends, first 20 ns of the short read deck | 1.47 instead of 1.56 million non-zeros, the same CPU time |
 | energy deck at the default `reltol` and a 25 ns cap | 46 CPU minutes against 72 at `reltol = 1e-4`, with the same figure to 0.11% (report "Energy per read") |
 
-`.ci/run` on a clean clone of d78cfd5, held to two cores with `taskset -c 0,1` while other runs shared the machine's other cores, was green in 59 min 52 s of wall time and 103 CPU minutes, with a last signoff line of SIGNOFF OPEN and every open item on a row of `signoff/pending`:
+`.ci/run` on a clean clone of c6d6730, held to two cores with `taskset -c 0,1` while another run used the machine's other six cores, was green in 148 min 29 s of wall time and 280 CPU minutes, with a last signoff line of SIGNOFF OPEN and every open item on a row of `signoff/pending`. That is over the 60 minutes of the plan and over CI's hard limit of 120 minutes, and `goarom:budget:two_cores` stands in `signoff/pending` with the figure. The run beside it, on six cores (`taskset -c 2-7`), took 71 min 3 s and 289 CPU minutes.
 
-| step | wall time on 2 cores | note |
-|---|---|---|
-| `make` | 150 s | |
-| `make test` | 664 s | 655 tests; the three decoder-check tests take 10 CPU minutes of it |
-| `make checks` | 878 s | the layout checks, the re-simulation and the path check, two at a time; the path check is an RC extraction and about 650 CPU seconds of ngspice |
-| signoff, lef, drc, lvs and pex | 207 s | |
-| signoff, spec | 1,469 s | two runs at a time on the C-only netlists, per run: `read` 74 s to 87 s a corner (1,201 s for 15), `pattern` 39 s to 56 s (740 s), `energy` 463 s, `standby` 42 s and 51 s, `enable` 5 s |
-| signoff, faults | 430 s | |
+| step | wall time on 2 cores | on 6 cores | note |
+|---|---|---|---|
+| `make` | 146 s | 144 s | |
+| `make test` | 924 s | 442 s | the offset test, the precharge-fault misses and the minimum-supply stand-ins run ngspice on schematics |
+| `make checks` | 834 s | 665 s | |
+| signoff, lef, drc, lvs and pex | 137 s | 72 s | |
+| signoff, spec | 6,689 s | 2,646 s | `margin` 56 runs of 138 s to 208 s each, `access` one run of 273 s at its 100 ps step, `vmin` seven transients, `read` 15 runs of nine periods, `pattern` 15 runs, `energy`, `standby` and `enable` as before |
+| signoff, faults | 314 s | 365 s | |
 
-The same commit took 45 min 7 s on six cores (`taskset -c 2-7`) beside it. The run before the change, on 92f4f6e with every block extracted with resistance, took 150 min 58 s on two cores. So the run meets its 60 minutes, by 8 s on a shared machine, and has no room for the access and margin benches on the path: one run of the four margin cases costs about 200 CPU seconds on the trimmed path, and its 55 runs would take about 180 CPU minutes (design review, finding 33). No corner, row or read was dropped. The levers in use are the extraction by use, the trimmed path, KLU, the 1 ns `tran` step of the read and pattern decks, six reads in seven periods in the short read deck, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the checks two at a time, and the energy deck's tolerance and cap.
+The margin bench is the new cost: its 55 runs of the locked rows take about 150 CPU minutes on the RC path, near the price that finding 33 measured, and they alone fill more than the two-core budget's room. No corner, sample or case was dropped. The next lever is the one that finding 33 names, an RC extraction of the path with a coarser supply mesh, held to signoff's RC figures and given to signoff through its `extracted` key; a run of the untrimmed path with its supplies joined was 2.4 times faster. The levers in use are the extraction by use, the trimmed path, KLU, the four margin cases in four periods of two transients with `.ic` for the starting states, the 1 ns `tran` step of the read, pattern and margin decks, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the checks two at a time, and the energy deck's tolerance and cap.
 
 ## Requirements
 
