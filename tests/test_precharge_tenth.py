@@ -55,7 +55,7 @@ def runs(patched, tmp_path_factory):
         (folder / f"{kind}.sp").write_text(deck)
         log = characterise.ngspice(folder, f"{kind}.sp")
         if margins:
-            return timing.figures(log)
+            return characterise.parse(log, ["mv"])
         return access.post(folder / f"{kind}.sp", folder, VDD)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -70,13 +70,15 @@ def test_the_patch_leaves_one_finger_a_column(patched):
     assert column.count("sky130_fd_pr__pfet_01v8_lvt") == 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: one finger in ten keeps the margin over 150 mV at the datasheet "
-                                       "timing (414 mV on the RC path at ss 85 C, 1.14 V)")
+@pytest.mark.xfail(strict=True, reason="listed miss, not caught: the precharge starts about 0.6 ns before the edge at "
+                                       "the datasheet setup, long enough for one finger, so the margin stays at 414 mV "
+                                       "on the RC path at ss 85 C, 1.14 V")
 def test_the_margin_row_catches_one_finger_in_ten(runs):
-    assert float(runs["margin"]["mv"]) < 150
+    assert runs["margin"]["mv"] < 150
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with one finger in ten every word still reads right, and the "
-                                       "access time moves by less than 0.1 ns (17.23 ns on the RC path)")
+@pytest.mark.xfail(strict=True, reason="listed miss, not caught: one finger in ten still charges the column before "
+                                       "the wordline rises, so every word reads right in 17.23 ns on the RC path, as "
+                                       "without the fault")
 def test_the_access_bench_catches_one_finger_in_ten(runs):
     assert not all(read["right"] for read in runs["access"])

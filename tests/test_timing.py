@@ -41,7 +41,7 @@ def test_least_margin_of_two_cases_in_both_orders():
     (log(wrong_entered=0, mv=1), "printed no mv_entered"),
     (log(mv_entered=300, wrong_entered=0), "did not settle"),
     (log(mv_entered="", wrong_entered=0, mv=1), "printed no mv_entered"),
-    (log(mv_entered="nan", wrong_entered=0, mv=1), "margin nan"),
+    (log(mv_entered="nan", wrong_entered=0, mv=1), "mv_entered is nan"),
     (log(mv_entered="1x", wrong_entered=0, mv=1), "not a number"),
     (log(mv_entered=1, wrong_entered=0, mv=1) + "mv = 2\n", "printed twice"),
 ])

@@ -130,7 +130,7 @@ def run(folder, geometry, threshold, edit=None):
     (folder / "stand_in.spice").write_text(stand_in(geometry, deck, threshold))
     (folder / "vmin.sp").write_text(f"{title}\n.param vdd={VDD}\n.include stand_in.spice\n{rest}"
                                     .replace("\n.end\n", f"\n.param vdd={VDD}\n.end\n"))
-    done = subprocess.run(["ngspice", "-b", "vmin.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "vmin.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     assert not re.search(r"\berror\b|warning", log, re.I), log

@@ -145,6 +145,17 @@ def rise_pair(geometry, zero):
     return -best[2], -best[3], best[4]
 
 
+def _best_pair(geometry, used, preference, what):
+    """The pair with the most bits rising, then the preferred block, then the lowest words."""
+    found = [(len(bits), preference(geometry.split.place(before)[0]), -before, -after, bits)
+             for before, after, bits in _pairs(geometry, used)]
+    if not found:
+        raise ReadError(f"{geometry.contents.path}: no two words left on one block and mux position read a 0 and "
+                        f"then a 1 on the same column{what}")
+    best = max(found, key=lambda item: item[:4])
+    return -best[2], -best[3], best[4]
+
+
 def entry_pair(geometry, used, zero_block):
     """Two words of one block and mux position for a block entered with columns at 0 V, with the bits that rise.
 
@@ -152,13 +163,7 @@ def entry_pair(geometry, used, zero_block):
     """
     if geometry.split.blocks < 2:
         raise ReadError(f"{geometry.contents.path}: one block, so no block can be entered from another")
-    found = [(len(bits), geometry.split.place(before)[0] == zero_block, -before, -after, bits)
-             for before, after, bits in _pairs(geometry, used)]
-    if not found:
-        raise ReadError(f"{geometry.contents.path}: no two words left on one block and mux position read a 0 and "
-                        f"then a 1 on the same column")
-    best = max(found, key=lambda item: item[:4])
-    return -best[2], -best[3], best[4]
+    return _best_pair(geometry, used, lambda block: block == zero_block, "")
 
 
 def other_block(geometry, word, used):
@@ -194,13 +199,7 @@ def woken_pair(geometry, used):
 
     The most bits first, then the block farthest from the periphery.
     """
-    found = [(len(bits), geometry.split.place(before)[0], -before, -after, bits)
-             for before, after, bits in _pairs(geometry, used)]
-    if not found:
-        raise ReadError(f"{geometry.contents.path}: no two words left on one block and mux position read a 0 and "
-                        f"then a 1 on the same column for the block woken from standby")
-    best = max(found, key=lambda item: item[:4])
-    return -best[2], -best[3], best[4]
+    return _best_pair(geometry, used, lambda block: block, " for the block woken from standby")
 
 
 def next_block(geometry, word):

@@ -29,7 +29,6 @@ GUARD_MIN_NS = 0.2
 ROUND_NS = 0.1
 # the other phases stay at these while one is searched
 SAFE = {"setup": 7.0, "hold": 0.5, "high": 10.0, "low": 8.0}
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 class TimingError(Exception):
@@ -81,31 +80,18 @@ def flat(deck):
     return re.sub(r"xdut\.(\w+)\.(\w+)", r"xdut.\1_\2", deck)
 
 
-def figures(log):
-    """Every 'name = number' line; a repeated name fails."""
-    found = {}
-    for name, value in FIGURE.findall(log):
-        if name in found:
-            raise TimingError(f"{name} is printed twice")
-        found[name] = value
-    return found
-
-
 def verdict(log, judged):
     """Whether a step passes, with the least margin of the judged cases; an unprinted or garbled figure fails."""
-    found = figures(log)
+    try:
+        found = characterise.parse(log, ())
+    except characterise.BenchError as error:
+        raise TimingError(str(error)) from None
     least, why = math.inf, []
     for case in judged:
         for name in (f"mv_{case}", f"wrong_{case}"):
             if name not in found:
                 raise TimingError(f"the run printed no {name}")
-        try:
-            margin, wrong = float(found[f"mv_{case}"]), float(found[f"wrong_{case}"])
-        except ValueError:
-            raise TimingError(f"{case}: margin {found[f'mv_{case}']!r} or flag {found[f'wrong_{case}']!r} is not a "
-                              f"number") from None
-        if not math.isfinite(margin):
-            raise TimingError(f"{case}: margin {margin}")
+        margin, wrong = found[f"mv_{case}"], found[f"wrong_{case}"]
         if wrong:
             why.append(f"{case} reads wrong")
         elif margin < MARGIN_MV:
