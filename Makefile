@@ -12,12 +12,14 @@ all: install build views cell-benches
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --editable .
 
-# the tile's schematic is typed out from its contents on every build
+# the tile's schematic is typed out from its contents on every build; goarom.rom.hrhc copies the critical path and
+# extracts it in the kit's hrhc Magic style, about 20 s
 build:
 	$(PYTHON) cells/rom_bittile.py
 	$(PYTHON) -m goarom.build
 	$(PYTHON) -m goarom.rom.netlist rom/rom16x16.toml rom/rom256x8.toml
 	$(PYTHON) -m goarom.rom.macro rom/rom16x16.toml rom/rom256x8.toml
+	$(PYTHON) -m goarom.rom.hrhc
 	$(PYTHON) -m goarom.rom.pattern deck
 	$(PYTHON) -m goarom.rom.read deck
 	$(PYTHON) -m goarom.rom.power deck

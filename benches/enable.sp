@@ -9,9 +9,9 @@ Vclk clk 0 pulse(0 {vdd} 1n 30p 30p 2.97n 6n)
 Ven en 0 pwl(0 {vdd} 8n {vdd} 8.03n 0 14n 0 14.03n {vdd})
 * the addressed cell discharges the bitline in cycles 2 and 3
 Vrd rd 0 pwl(0 0 7.2n 0 7.23n {vdd} 9.5n {vdd} 9.53n 0 13.2n 0 13.23n {vdd} 15.5n {vdd} 15.53n 0)
-Xc clk en clkb enl men vdd vss rom_ctrl
-Xb vdd vdd enl clk clkb bclk pcb vdd vss rom_blocken
-Xs sn men clkb q vdd vss rom_sense
+Xc clk en clkb clkp enl men pcs vdd vss rom_ctrl
+Xb vdd vdd enl clk clkp bclk pcb vdd vss rom_blocken
+Xs sn pcs men clkb q vdd vss rom_sense
 Xd sn rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 Csn sn 0 20f
 Cq q 0 10f

@@ -1,5 +1,5 @@
-* block enable: BCLK = CLK and SEL drives the wordline drivers, PCB = not (CLKB and SEL) the precharge
-.subckt rom_blocken BA BB ENL CLK CLKB BCLK PCB VDD VSS
+* block enable: BCLK = CLK and SEL drives the wordline drivers, PCB = not (CLKP and SEL) the precharge
+.subckt rom_blocken BA BB ENL CLK CLKP BCLK PCB VDD VSS
 * SEL is the AND of the block's address lines and the latched enable
 XN1 N1 BA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN2 N2 BB N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -13,7 +13,7 @@ XP4 SEL SELB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 X1 SEL CLK BCLKB VDD VSS rom_blocken_nand2
 X2 BCLKB BCLK VDD VSS rom_blocken_inv4
 * precharge clock, buffered by four and sixteen fingers, so that PCB is off before a wordline rises
-X3 SEL CLKB PC VDD VSS rom_blocken_nand2
+X3 SEL CLKP PC VDD VSS rom_blocken_nand2
 X4 PC PCX VDD VSS rom_blocken_inv4
 X5 PCX PCB VDD VSS rom_blocken_inv4
 X6 PCX PCB VDD VSS rom_blocken_inv4

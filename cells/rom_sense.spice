@@ -1,7 +1,7 @@
 * sense inverter with its precharge and hold, and a master-slave output register; Q follows SN
-.subckt rom_sense SN MEN CLKB Q VDD VSS
-* SN is pulled to VDD whenever MEN is low: every low phase and all of standby
-XPRE SN MEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
+.subckt rom_sense SN PCS MEN CLKB Q VDD VSS
+* SN is pulled to VDD whenever PCS is low: each low phase once the master has closed, and all of standby
+XPRE SN PCS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35
 * a weak keeper holds SN high while the sense output is low
 XKEEP SN SO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.48 l=1
 XN0 SO SN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15

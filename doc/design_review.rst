@@ -26,7 +26,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A precharge sized by the optimiser could fall under the 0.42 um minimum once cut to a tenth, so the planted fault crashed ngspice instead of being caught, and no bench shortened the precharge.
      - high
      - The precharge is at least ten equal fingers of at least 0.42 um, and the fault keeps one. ``access`` and ``margin`` run at the minimum low time.
-     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The margin and access decks read a 1 straight after a 0 on the same column and a block entered at the setup edge, at the datasheet's minimum high time. The patch ``tests/faults/precharge_tenth.patch`` keeps one finger in ten in the layout and schematic, and neither deck catches it at the datasheet timing: on the RC path at ss 85 C, 1.14 V the least margin stays at 414 mV and the access run reads every word in 17.23 ns, as without the fault. The low phase is never shorter than setup plus hold, 5.3 ns, and the entered block's precharge turns on about 0.6 ns before the edge, which one 0.42 um finger needs to charge the 32-cell column. ``tests/test_precharge_tenth.py`` lists both catches as misses, and the sign-off holds no such ``[[fault]]``; ``goarom:fault:precharge_tenth`` stays in ``signoff/pending`` with this analysis.
+     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The margin and access decks read a 1 straight after a 0 on the same column and a block entered at the setup edge, at the datasheet's minimum high time. The patch ``tests/faults/precharge_tenth.patch`` keeps one finger in ten in the layout and schematic, and neither deck catches it at the datasheet timing: on the path's schematic at ss 85 C, 1.14 V the least margin stays at 467.5 mV and the access run reads every word, as without the fault (``pytest --runxfail tests/test_precharge_tenth.py``). The low phase is never shorter than 6.2 ns, and the entered block's address arrives 5.7 ns before the edge, time enough for one 0.42 um finger on the 32-cell column. ``tests/test_precharge_tenth.py`` lists both catches as misses, and the sign-off holds no such ``[[fault]]``; ``goarom:fault:precharge_tenth`` stays in ``signoff/pending`` with this analysis.
    * - 4
      - The CI budget was planned on too small a netlist and came to about 134 CPU minutes, over the hour on 2 cores.
      - high
@@ -61,7 +61,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - With ``EN`` low nothing held the sense nodes, which could float near the inverter threshold and draw current.
      - medium
      - The sense nodes are held at ``VDD`` while ``EN`` is low, and no node that drives a gate floats in standby.
-     - One pfet in ``rom_sense`` pulls the sense node to ``VDD`` whenever MEN is low, which covers every low phase and all of standby, because MEN stays low while the latched enable is low. Every node of the cell is driven by static gates. The ``standby`` bench holds ``EN`` low on the extracted ``rom256x8`` with the clock stopped low, running and stopped high, and its post fails the run when a gate net is off its rails or held by nothing; at tt 27 C and ff 85 C it found no such net.
+     - One pfet in ``rom_sense`` pulls the sense node to ``VDD`` whenever PCS is low, which covers every low phase once the master latch has closed and all of standby, because PCS = not (CLKB or ENAB) and ENAB is high while the macro is idle. Every node of the cell is driven by static gates. The ``standby`` bench holds ``EN`` low on the extracted ``rom256x8`` with the clock stopped low, running and stopped high, and its post fails the run when a gate net is off its rails or held by nothing; at tt 27 C and ff 85 C it found no such net.
    * - 11
      - A full read of 256 words exceeds the 30-minute run limit at each corner.
      - medium
@@ -236,7 +236,7 @@ The change that holds ``CLKB`` low in standby was judged with the runs named bel
    * - 30
      - After finding 29 the ``standby`` bench on the extracted ``rom256x8`` printed 2.306 uA at tt 27 C with the clock running at 10 MHz, over the 2 uA of the row ``standby_current``, and 0.593 uA with the clock stopped low. ``rom_ctrl`` drove ``CLKB`` from ``CLK`` alone, so in standby it still charged about 0.14 pF of channel wire, slave latch gates and block enable inputs in every cycle.
      - high
-     - ``rom_ctrl`` gates the inverted clock: CLKB = not CLK and (ENL or ENH). ENH is ENL latched again while ``CLK`` is high. MEN sets it and a high phase with ENL low clears it, so it holds the enable of the last read through the low phase after it. ENL alone would not do, because it falls at the falling edge after a read in which ``EN`` fell while ``CLK`` was high, and the slave latches must stay open for that whole low phase. The gate is one NOR stage from ``CLK``: eight clock fingers, whose pull-ups are fed through one shared node from ten header pfets on ENAB = not (ENL or ENH), and one ENAB nfet that holds ``CLKB`` low in standby. The falling edge of ``CLKB`` at the rising clock edge still goes through parallel nfets alone, now eight. The enable latch is clocked by a one-finger inverter of its own, and ENL leaves the cell through a four-finger inverter (finding 31). The new ``ctrl`` cell bench drives 140 fF with the extracted cell: ``CLKB`` rises in 788 ps at tt 27 C and 1141 ps at ss, 1.14 V, 85 C, and falls in 153 ps and 243 ps. The same deck on the extracted cell of commit e543a64 gave 848 ps and 1219 ps for the rise and 294 ps and 487 ps for the fall (runs ``ctrl_tt_27_1.2V`` and ``ctrl_ss_85_1.14V`` under ``build/benches/cells`` and ``build/benches/base``). ``rom_ctrl`` grows from 34 to 79 devices and from 20.725 um to 46.745 um in width. In ``rom256x8`` it now stands after the block enables, beside the sense stack, so that the block enables keep their places next to the select buffers. The macro becomes 327.87 um by 70.43 um (23,092 um2, from 23,505 um2) with 40 channel tracks instead of 42, and ``rom16x16`` 142.215 um by 45.405 um (from 117.115 um in width).
+     - ``rom_ctrl`` gates the inverted clock: CLKB = not CLK and (ENL or ENH). ENH is ENL latched again while ``CLK`` is high. MEN sets it and a high phase with ENL low clears it, so it holds the enable of the last read through the low phase after it. ENL alone would not do, because it falls at the falling edge after a read in which ``EN`` fell while ``CLK`` was high, and the slave latches must stay open for that whole low phase. The gate was one NOR stage from ``CLK``: eight clock fingers, whose pull-ups were fed through one shared node from ten header pfets on ENAB = not (ENL or ENH), and one ENAB nfet that holds ``CLKB`` low in standby (finding 39 gives the present sizes). The falling edge of ``CLKB`` at the rising clock edge still went through parallel nfets alone, then eight. The enable latch is clocked by a one-finger inverter of its own, and ENL leaves the cell through a four-finger inverter (finding 31). The new ``ctrl`` cell bench drives 140 fF with the extracted cell: ``CLKB`` rises in 788 ps at tt 27 C and 1141 ps at ss, 1.14 V, 85 C, and falls in 153 ps and 243 ps. The same deck on the extracted cell of commit e543a64 gave 848 ps and 1219 ps for the rise and 294 ps and 487 ps for the fall (runs ``ctrl_tt_27_1.2V`` and ``ctrl_ss_85_1.14V`` under ``build/benches/cells`` and ``build/benches/base``). ``rom_ctrl`` grew from 34 to 79 devices and from 20.725 um to 46.745 um in width. In ``rom256x8`` it stands after the block enables, beside the sense stack, so that the block enables keep their places next to the select buffers. The macro became 327.87 um by 70.43 um (23,092 um2, from 23,505 um2) with 40 channel tracks instead of 42, and ``rom16x16`` 142.215 um by 45.405 um (from 117.115 um in width).
      - ``signoff sim signoff/rom256x8.toml standby --corner tt_27,ff_85`` printed 0.804 uA at tt 27 C (0.589 uA stopped low, 0.572 uA stopped high) and 69.43 uA at ff 85 C, with all 5251 gate nets held (report "Standby current"), so ``standby_current`` is met and leaves ``signoff/pending``. The deck now also holds ENH and the slave latches at the operating point, because a first run at ff 85 C left a slave latch balanced at 0.593 V. ``signoff sim ... enable`` at tt_27, ss_85 and ff_m40 gave 0 errors of 7 checks. The bench now also requires ``CLKB`` to stay high through the low phase after the read in which ``EN`` falls. On the hand-written schematics, run in ngspice alone (not kept), a control gated by ENL alone passed the six older checks only through a short pulse on ``CLKB`` and failed the new one at all three corners. ``signoff sim ... read --corner ss_85,ff_m40,tt_27`` gave 0 errors and 6 words at each corner, and ``signoff sim ... pattern --corner tt_27`` 0 errors and 32 words on ``rom16x16``. ``python3 -m goarom.rom.delays`` found the precharge turning off 827 ps ahead of the wordline at tt and 1275 ps ahead at ss, 1.14 V, 85 C, against 600 ps and 910 ps, with the wordline 67 ps and 96 ps later than before (report "Critical path against the macro"). The cell benches moved a little, clock-to-Q from 1245 ps to 1225 ps and the precharge-on delay of ``rom_blocken`` from 1209 ps to 1191 ps at ss, 1.14 V, 85 C. ``python3 -m goarom.opt.resim`` gave 1.431 pJ a read on the schematic macro, 2.57% over the optimiser's table, and 8.631 ns, 0.06% under it, and ``python3 -m goarom.opt.hand`` 0.987 pJ, 29.2% under the table. The standby, enable and read benches were not run at the other corners.
    * - 31
      - With ``CLKB`` gated, a block entered as ``EN`` rises after standby can precharge only once ENL and then ``CLKB`` have risen. A copy of the run deck that signoff writes for the short read at ss_85 was changed to hold ``EN`` low through the read of 218 and to raise it with the address of 138, 4 ns before the rising edge, so that 138 reads 1 on the eight columns of block 2 that 154 left at 0 V. On the extracted macro at ss, 1.14 V, 85 C, with the ENL line driven by the latch itself, ENL reached half the supply 2.3 ns after ``EN`` and ``CLKB`` had not risen by the edge. Block 2 did not precharge in that cycle at all, and 138 read right only because the sense node's pull-up charged the selected bitlines through the multiplexers to 0.29 V. The same deck on the layout of commit e543a64, whose ``CLKB`` runs free, fared no better: ENL reached half the supply 2.85 ns after ``EN``, the select ``SEL`` of block 2 stood at 0.09 V at the edge, and the precharge never turned on. With ``EN`` high throughout, the unchanged deck at ss, 1.14 V, 85 C turned the precharge on only just before the edge on both layouts, with ``PCB`` of block 2 at 0.26 V (e543a64) and 0.37 V (this change) and the bitlines between 0.49 V and 0.88 V at the edge. The precharge then ran on until ``CLKB`` fell, and every read was right.
@@ -292,7 +292,7 @@ The fourth review measured the macro at 76d503e, where every block was extracted
 Timing characterisation
 -----------------------
 
-The timing parameters were searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V (report "Timing parameters"). One fault of the design came out of it.
+The timing parameters were searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V (report "Timing parameters"). One fault of the design came out of it, and a later one of the read cycle.
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +308,8 @@ The timing parameters were searched on the RC extraction of ``rom256x8_path`` at
      - high
      - Not fixed in this change. The cures, none of them tried yet: a wordline driver of more than one finger (the optimiser chose one for energy, and the energy row has more than 6 pJ of room), a block clock stage in ``rom_blocken`` sized for the driver's pull-up current, a shorter path from the block bits and ``EN`` to the precharge clock, and the supply and ``CLKB`` cures of finding 32 for clock-to-``Q``. Each changes the layout, so the timing must be searched again after it. The driver alone was tried: the geometry with a wordline driver of 2 and of 4 fingers, built, extracted with resistance and searched for the high time at ss 85 C, 1.14 V as above, needed 8.91 ns in both cases, 0.7 ns more than with one finger. In a run of the 4-finger path the block clock crossed half the supply 2.03 ns after ``CLK`` and the far wordline 3.83 ns, against 1.58 ns and 3.08 ns, because the driver's pull-ups take their current from the block clock, whose stage in ``rom_blocken`` has four fingers. So the block clock stage must grow with the driver.
      - The ``access`` bench at ss 85 C, 1.14 V on the RC path, 17.23 ns with every word right (``signoff sim signoff/rom256x8.toml access``); ``rom256x8:spec:access_time`` stays in ``signoff/pending`` with the figure.
+   * - 39
+     - Precharge reached the sense node on ``CLK`` falling, before MEN closed the master latches, so a 0 was recharged.
+     - high
+     - CLKP and PCS wait for MEN to fall.
+     - ``margin`` reads where MEN falls; row ``bitline_margin_edge``.

@@ -34,7 +34,8 @@ PLAN = [
     ("selbuf", ["delay_ps", "s_rise_ps", "s_fall_ps", "sb_rise_ps", "sb_fall_ps"],
      [("tt_27", None), ("ss_85", 1.14)]),
     ("blocken", ["enter_ps", "bclk_ps", "pcb_off_ps", "pcb_ps"], [("tt_27", None), ("ss_85", 1.14)]),
-    ("ctrl", ["wake_ps", "clkb_fall_ps", "clkb_rise_ps"], [("tt_27", None), ("ss_85", 1.14)]),
+    ("ctrl", ["wake_ps", "clkb_fall_ps", "clkb_rise_ps", "clkp_fall_ps", "clkp_rise_ps", "clkp_after_men_ps", "pcs_fall_ps"],
+     [("tt_27", None), ("ss_85", 1.14), ("ff_m40", None)]),
 ]
 
 
@@ -56,7 +57,7 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | all seven | inputs low, clock low, precharge off with its bitlines held at 0 V, mux inputs at 0 V with IN0 selected |
 | colmux2 | rom_colmux2 | the selected input falls after the precharge; OUT drives the sense node of one rom_sense, each input in its own copy |
 | selbuf | rom_selbuf | A toggles; S and SB drive the S0 and S0B lines of eight rom_colmux8 (32 pass gates of 0.42 um each) with the tree inputs at 0 V |
-| ctrl | rom_ctrl | CLKB drives 140 fF. The wake is timed from EN rising in a low phase after a cycle with EN low, the clock edges with EN high |
+| ctrl | rom_ctrl | CLKB, CLKP and MEN drive 60 fF each and PCS 70 fF. The wake is timed from EN rising in a low phase after a cycle with EN low, the clock edges with EN high, and clkp_after_men from MEN falling to CLKP rising |
 
 """
 

@@ -197,8 +197,8 @@ Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 2n 40p 40p 3.96n 8n)
 Ven en 0 {vdd}
 Vrd rd 0 pulse(0 {vdd} 2.3n 40p 40p 3n 16n)
-Xc clk en clkb enl men vdd vss rom_ctrl
-Xs sn men clkb q vdd vss rom_sense
+Xc clk en clkb clkp enl men pcs vdd vss rom_ctrl
+Xs sn pcs men clkb q vdd vss rom_sense
 Xd sn rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 Csn sn 0 20f
 Cq q 0 10f
@@ -243,7 +243,7 @@ Vpcb pcb 0 pulse(0 {{vdd}} 1n 30p 30p 2.5n 4n)
 {chr(10).join(selects)}
 {chr(10).join(inputs)}
 Xm in0 in1 in2 in3 in4 in5 in6 in7 out s0 s0b s1 s1b s2 s2b pcb vdd vss rom_colmux8
-Xs out vdd vss q vdd vss rom_sense
+Xs out vdd vdd vss q vdd vss rom_sense
 .control
 set num_threads=1
 tran 2p 32n
@@ -276,8 +276,8 @@ Vclk clk 0 pulse(0 {{vdd}} 4n 40p 40p 4n 10n)
 Ven en 0 {{vdd}}
 Vba ba 0 {{vdd}}
 Vbb bb 0 {{vdd}}
-Xc clk en clkb enl men vdd vss rom_ctrl
-Xb ba bb enl clk clkb bclk pcb vdd vss rom_blocken
+Xc clk en clkb clkp enl men pcs vdd vss rom_ctrl
+Xb ba bb enl clk clkp bclk pcb vdd vss rom_blocken
 {chr(10).join(loads)}
 .control
 set num_threads=1
@@ -330,3 +330,34 @@ wrdata wave.txt v(a) v(s) v(sb)
         bench = figure("selbuf", "tt_27", name)
         # the hand-written pair has none of the cell's own wiring or drain area, so it is a little faster
         assert 1 <= bench / found[0] < 1.1, f"{name}: bench {bench:.0f} ps, hand-written pair {found[0]:.0f} ps"
+
+
+def test_precharge_clock_against_second_simulation(tmp_path):
+    """The control clocked without a standby cycle, its edges read from waveforms rather than measures."""
+    text = """control cell clocked from the start
+.include corner.inc
+.include netlists.inc
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} 2n 40p 40p 4n 9n)
+Ven en 0 {vdd}
+Xc clk en clkb clkp enl men pcs vdd vss rom_ctrl
+Cclkb clkb 0 60f
+Cclkp clkp 0 60f
+Cmen men 0 60f
+Cpcs pcs 0 70f
+.control
+set num_threads=1
+tran 5p 20n
+wrdata wave.txt v(clk) v(men) v(clkp) v(pcs)
+.endc
+.end
+"""
+    times, (clock, men, clkp, pcs) = waveform(tmp_path, "ctrl", text, ["rom_ctrl"])
+    checks = {"clkp_after_men_ps": delays(times, men, clkp, 0.6, False, True),
+              "clkp_rise_ps": delays(times, clock, clkp, 0.6, False, True),
+              "pcs_fall_ps": delays(times, clock, pcs, 0.6, False, False)}
+    for name, found in checks.items():
+        assert found, f"no {name} edge in the second simulation"
+        bench = figure("ctrl", "tt_27", name)
+        assert bench > 0 and abs(bench / found[0] - 1) < 0.1, f"{name}: bench {bench:.0f} ps, second simulation {found[0]:.0f} ps"

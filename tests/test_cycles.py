@@ -110,7 +110,45 @@ def test_margin_deck(geometry):
     assert "if bl_zero gt sn_zero" in deck
     assert "if bl_entered lt sn_entered" in deck
     assert deck.count("\nlet mv = ") == 1
-    assert re.search(r'if drift gt 2\n.*\nelse\n  echo "mv = \$&mv"\nend', deck)
+    assert re.search(r'if drift gt 2\n.*\nelse\n  if open gt 0\n.*\n  else\n    echo "mv = \$&mv"\n  end\nend', deck)
+
+
+def test_margin_deck_reads_where_men_falls(geometry):
+    deck = cycles.deck_text(geometry, bench_timing())
+    assert deck.count("\nlet men_gap = v(xdut.men) - 0.5 * supply\n") == 2
+    assert "find v(bl_tp) at=" not in deck and "find v(sense_tp) at=3" not in deck
+    # zero from its strobe to the next rise, after_zero to the end of the first transient, woken to the tie
+    for case, start, end in (("entered", 15.5, 21.5), ("zero", 30.5, 36.5), ("after_zero", 45.5, 50.5),
+                             ("woken", 15.5, 15.5 + cycles.TIE_NS)):
+        when = f"when men_gap=0 fall=1 from={start:g}n to={end:g}n"
+        assert f"\nmeas tran men_{case} {when}\n" in deck
+        assert f"\n  meas tran bl_{case} find v(bl_tp) {when}\n" in deck
+        assert f"\n  meas tran sn_{case} find v(sense_tp) {when}\n" in deck
+        assert f"\nlet men_{case} = -1\nmeas tran men_{case} " in deck
+        assert f"\nif $closed_{case} gt 0\n" in deck
+
+
+def test_the_tie_closes_after_the_last_window(geometry):
+    woken = cycles.plan(geometry, bench_timing())["transients"][1]
+    assert woken["windows"]["woken"][1] == pytest.approx(woken["tie"])
+    assert woken["stop"] - woken["tie"] == pytest.approx(cycles.TRIP_TAIL_NS - cycles.TIE_NS)
+    assert woken["stop"] - woken["tie"] > 8.0
+
+
+def test_a_slow_clock_keeps_its_half_points(geometry):
+    fast = cycles.deck_text(geometry, bench_timing(), margins=False, waves="access.txt")
+    assert "Vclk clk 0 pwl(0 0 6.5n 0 6.55n {vdd} 15.5n {vdd} 15.55n 0 " in fast
+    slow = cycles.deck_text(geometry, cycles.datasheet(5.5, 0.5, 9.0, 6.0, clock_edge_ns=1.25))
+    assert "Vclk clk 0 pwl(0 0 5.9n 0 7.15n {vdd} 14.9n {vdd} 16.15n 0 " in slow
+    assert "alter @vclk[pwl] = [ 0 0 5.9n 0 7.15n $&supply 14.9n $&supply 16.15n 0 ]" in slow
+    assert "Va1 a1 0 pwl(0 0 1n 0 1.05n {vdd})" in slow
+    assert "meas tran men_zero when men_gap=0 fall=1 from=29.9n to=35.9n" in slow
+
+
+@pytest.mark.parametrize("edge", [0.0, 6.0, 9.5, float("nan")])
+def test_a_clock_edge_that_does_not_fit_is_refused(edge):
+    with pytest.raises(cycles.CyclesError, match="clock edge"):
+        cycles.datasheet(5.5, 0.5, 9.0, 6.0, clock_edge_ns=edge)
 
 
 def test_access_deck_has_no_tie(geometry):

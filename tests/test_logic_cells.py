@@ -183,7 +183,7 @@ def test_fingers_of_one_net_apart_fail(layout):
 def test_ctrl_gates_its_inverted_clock(layout):
     from goarom.cells import control
     drawn = control.ctrl(layout)
-    assert drawn.spice.splitlines()[0] == ".subckt rom_ctrl CLK EN CLKB ENL MEN VDD VSS"
+    assert drawn.spice.splitlines()[0] == ".subckt rom_ctrl CLK EN CLKB CLKP ENL MEN PCS VDD VSS"
     found = Counter(("p" if "pfet" in line[5] else "n", line[2], frozenset(line[1:4:2]))
                     for line in devices(drawn.spice))
     assert found[("p", "ENAB", frozenset({"VCLKB", "VDD"}))] == control.HEADER_FINGERS + 1
@@ -197,10 +197,58 @@ def test_ctrl_gates_its_inverted_clock(layout):
     assert found[("p", "ENLB", frozenset({"ENL", "VDD"}))] == control.ENABLE_FINGERS
 
 
+def test_ctrl_precharge_clock_waits_for_the_master(layout):
+    from goarom.cells import control
+    found = Counter(("p" if "pfet" in line[5] else "n", line[2], frozenset(line[1:4:2]))
+                    for line in devices(control.ctrl(layout).spice))
+    # pull-up of CLKP: ENAB header, MEN stage and clock pfets in series, and no path that skips MEN
+    assert found[("p", "ENAB", frozenset({"VCLKP", "VDD"}))] == control.PRECHARGE_HEADER_FINGERS
+    assert found[("p", "MEN", frozenset({"VCLKP", "VCLKM"}))] == control.MASTER_FINGERS
+    assert found[("n", "MEN", frozenset({"VCLKM", "VSS"}))] == control.MASTER_FINGERS
+    assert found[("p", "CLK", frozenset({"CLKP", "VCLKM"}))] == control.PRECHARGE_CLOCK_FINGERS
+    assert found[("n", "CLK", frozenset({"CLKP", "VSS"}))] == control.PRECHARGE_CLOCK_FINGERS
+    assert found[("n", "ENAB", frozenset({"CLKP", "VSS"}))] == 1
+    assert found[("p", "ENAB", frozenset({"VCLKM"}))] == 1
+    assert not [key for key in found if key[0] == "p" and "VCLKP" in key[2] and key[1] not in ("ENAB", "MEN")]
+    # CLKP drives only the precharge nor inside the cell, which drives PCS through two inverters
+    assert sum(count for key, count in found.items() if key[1] == "CLKP") == 2
+    assert found[("n", "PCSB", frozenset({"PCS", "VSS"}))] == control.PRECHARGE_FINGERS
+    assert found[("p", "PCSB", frozenset({"PCS", "VDD"}))] == control.PRECHARGE_FINGERS
+
+
+def test_sense_precharge_on_its_own_gate(layout):
+    from goarom.cells import control
+    drawn = control.sense(layout)
+    assert drawn.spice.splitlines()[0] == ".subckt rom_sense SN PCS MEN CLKB Q VDD VSS"
+    found = Counter(("p" if "pfet" in line[5] else "n", line[2], frozenset(line[1:4:2]))
+                    for line in devices(drawn.spice))
+    assert found[("p", "PCS", frozenset({"SN", "VDD"}))] == 1
+    assert not [key for key in found if key[0] == "p" and key[1] == "MEN" and "SN" in key[2]]
+
+
 def test_ctrl_with_an_even_header_fails(layout):
     from goarom.cells import control
     with pytest.raises(tech.TechError, match="odd header"):
         control.ctrl(layout, header_fingers=8)
+
+
+def test_ctrl_with_an_even_master_stage_fails(layout):
+    from goarom.cells import control
+    with pytest.raises(tech.TechError, match="odd MEN"):
+        control.ctrl(layout, master_fingers=8)
+
+
+def test_tracked_net_without_a_pad_fails(layout):
+    stage = logic.inverter("i", "A", "Y")
+    with pytest.raises(tech.TechError, match="no pad of B"):
+        logic.gate_row(layout, "bad", [stage], ["A", "Y", "VDD", "VSS"], tracked={"B": 2000})
+
+
+def test_tracked_single_pad_gets_a_track(layout):
+    stage = logic.inverter("i", "A", "Y")
+    drawn = logic.gate_row(layout, "one", [stage], ["A", "Y", "VDD", "VSS"], tracked={"A": 3000})
+    metal, shape = drawn.ports["A"][0]
+    assert metal == "met3" and shape.right >= 3000
 
 
 def test_nand_of_four_fails():
@@ -258,7 +306,7 @@ def test_block_enable_of_three_lines_fails(layout):
 def test_block_enable_of_one_line(layout):
     from goarom.cells import control
     drawn = control.blocken(layout, lines=1, name="blocken1")
-    assert drawn.spice.splitlines()[0] == ".subckt blocken1 BA ENL CLK CLKB BCLK PCB VDD VSS"
+    assert drawn.spice.splitlines()[0] == ".subckt blocken1 BA ENL CLK CLKP BCLK PCB VDD VSS"
 
 
 def test_column_mux_ports_and_devices(layout):

@@ -152,7 +152,7 @@ def geometry():
 def test_the_offset_copy_moves_only_the_gate_of_xn0():
     text = SENSE.read_text()
     copy = offset_cell(text, OFFSET_V)
-    assert ".subckt rom_sense_offset SN MEN CLKB Q VDD VSS" in copy
+    assert ".subckt rom_sense_offset SN PCS MEN CLKB Q VDD VSS" in copy
     assert ".ends rom_sense_offset" in copy
     assert "VOFFSET SN SNOFF dc 0.1" in copy
     assert re.search(r"^XN0 SO SNOFF VSS VSS ", copy, re.M)
@@ -257,7 +257,8 @@ def test_a_missing_or_garbled_mv_in_the_log_fails():
 def test_an_unsettled_trip_point_prints_no_mv(geometry):
     """The deck prints mv only under its settling test, so a drifting trip point reaches judge as a missing mv."""
     deck = margin_deck(geometry)
-    assert re.search(r'^if drift gt \S+\n  echo "the trip point moved .*\nelse\n  echo "mv = \$&mv"\nend$', deck, re.M)
+    assert re.search(r'^if drift gt \S+\n  echo "the trip point moved .*\nelse\n  if open gt 0\n.*\n  else\n'
+                     r'    echo "mv = \$&mv"\n  end\nend$', deck, re.M)
 
 
 # the runs

@@ -279,7 +279,7 @@ def op_deck(geometry, cell, tmp_path):
         ports = [port.lower() for port in netlist.block_ports(geometry, path=cell == geometry.path)]
         fixed = {"clk": "0", "en": "{vdd}"}
         probe = "bl_tp" if cell == geometry.path else "q0"
-    driven = [port for port in ports if port == "vss" or port in fixed or port.startswith("a") or port == "clkb"]
+    driven = [port for port in ports if port == "vss" or port in fixed or port.startswith("a") or port == "clkp"]
     sources = [f"V{port} {port} 0 {fixed.get(port, '0')}" for port in driven]
     deck = tmp_path / f"{cell}.sp"
     deck.write_text(OP_DECK.format(cell=cell, sources="\n".join(sources), nets=" ".join(ports), probe=probe))

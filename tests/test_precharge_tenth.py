@@ -70,15 +70,15 @@ def test_the_patch_leaves_one_finger_a_column(patched):
     assert column.count("sky130_fd_pr__pfet_01v8_lvt") == 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, not caught: the precharge starts about 0.6 ns before the edge at "
-                                       "the datasheet setup, long enough for one finger, so the margin stays at 414 mV "
-                                       "on the RC path at ss 85 C, 1.14 V")
+@pytest.mark.xfail(strict=True, reason="listed miss, not caught: at the datasheet setup the entered block's precharge "
+                                       "has time enough for one finger, so the margin on the path's schematic at ss "
+                                       "85 C, 1.14 V stays at 467.5 mV")
 def test_the_margin_row_catches_one_finger_in_ten(runs):
     assert runs["margin"]["mv"] < 150
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss, not caught: one finger in ten still charges the column before "
-                                       "the wordline rises, so every word reads right in 17.23 ns on the RC path, as "
+                                       "the wordline rises, so every word reads right on the path's schematic, as "
                                        "without the fault")
 def test_the_access_bench_catches_one_finger_in_ten(runs):
     assert not all(read["right"] for read in runs["access"])

@@ -37,6 +37,22 @@ def test_least_margin_of_two_cases_in_both_orders():
     assert timing.verdict(second, ["zero", "after_zero"])[1] == 180
 
 
+def test_step_without_a_read_fails_as_a_step():
+    text = log(wrong_entered=1) + "entered: MEN does not fall through half the supply between 18 ns and 22 ns\n"
+    passes, least, why = timing.verdict(text + "no mv: MEN did not fall in 1 cases\n", ["entered"])
+    assert not passes and least == float("-inf") and why == ["entered: MEN does not fall"]
+    # without the deck's own account of the missing case the run is garbled
+    with pytest.raises(timing.TimingError, match="did not settle"):
+        timing.verdict(text, ["entered"])
+
+
+def test_a_step_tolerates_only_the_failed_measures_of_men():
+    import re
+    assert not re.search(timing.STEP_TROUBLE, "Error: measure  men_entered  when(WHEN) : out of interval", re.I)
+    assert re.search(timing.STEP_TROUBLE, "Error: measure  bl_entered failed", re.I)
+    assert re.search(timing.STEP_TROUBLE, "Warning: singular matrix:  check node clkp", re.I)
+
+
 @pytest.mark.parametrize("text, message", [
     (log(wrong_entered=0, mv=1), "printed no mv_entered"),
     (log(mv_entered=300, wrong_entered=0), "did not settle"),

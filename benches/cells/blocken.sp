@@ -8,10 +8,10 @@ Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 3n 30p 30p 2.97n 8n)
 Ven en 0 {vdd}
 Vba ba 0 {vdd}
-* the block is entered at 1 ns, while the clock is low
+* the block is entered at 1 ns, while the clock is low; the run ends before the second rising edge, at 11 ns
 Vbb bb 0 pwl(0 0 1n 0 1.03n {vdd})
-Xc clk en clkb enl men vdd vss rom_ctrl
-Xb ba bb enl clk clkb bclk pcb vdd vss rom_blocken
+Xc clk en clkb clkp enl men pcs vdd vss rom_ctrl
+Xb ba bb enl clk clkp bclk pcb vdd vss rom_blocken
 
 Xw0 vss bclk wl0 vdd vss rom_wldrv
 Xw1 vss bclk wl1 vdd vss rom_wldrv
@@ -84,7 +84,7 @@ Xp3 vdd vdd vdd vdd pcb vdd rom_precharge
 
 .control
 set num_threads=1
-tran 5p 8n
+tran 5p 11n
 let half = v(vdd)[0] / 2
 meas tran enter trig v(bb) val=$&half rise=1 targ v(pcb) val=$&half fall=1
 meas tran on trig v(clk) val=$&half rise=1 targ v(bclk) val=$&half rise=1

@@ -10,21 +10,21 @@ Vpcb pcb 0 pwl(0 0 1n 0 1.03n {vdd})
 Vin fall 0 pwl(0 {vdd} 1.5n {vdd} 1.53n 0)
 
 Xm0 fall vdd vdd vdd vdd vdd vdd vdd out0 vss vdd vss vdd vss vdd pcb vdd vss rom_colmux8
-Xs0 out0 vdd vss q0 vdd vss rom_sense
+Xs0 out0 vdd vdd vss q0 vdd vss rom_sense
 Xm1 vdd fall vdd vdd vdd vdd vdd vdd out1 vdd vss vss vdd vss vdd pcb vdd vss rom_colmux8
-Xs1 out1 vdd vss q1 vdd vss rom_sense
+Xs1 out1 vdd vdd vss q1 vdd vss rom_sense
 Xm2 vdd vdd fall vdd vdd vdd vdd vdd out2 vss vdd vdd vss vss vdd pcb vdd vss rom_colmux8
-Xs2 out2 vdd vss q2 vdd vss rom_sense
+Xs2 out2 vdd vdd vss q2 vdd vss rom_sense
 Xm3 vdd vdd vdd fall vdd vdd vdd vdd out3 vdd vss vdd vss vss vdd pcb vdd vss rom_colmux8
-Xs3 out3 vdd vss q3 vdd vss rom_sense
+Xs3 out3 vdd vdd vss q3 vdd vss rom_sense
 Xm4 vdd vdd vdd vdd fall vdd vdd vdd out4 vss vdd vss vdd vdd vss pcb vdd vss rom_colmux8
-Xs4 out4 vdd vss q4 vdd vss rom_sense
+Xs4 out4 vdd vdd vss q4 vdd vss rom_sense
 Xm5 vdd vdd vdd vdd vdd fall vdd vdd out5 vdd vss vss vdd vdd vss pcb vdd vss rom_colmux8
-Xs5 out5 vdd vss q5 vdd vss rom_sense
+Xs5 out5 vdd vdd vss q5 vdd vss rom_sense
 Xm6 vdd vdd vdd vdd vdd vdd fall vdd out6 vss vdd vdd vss vdd vss pcb vdd vss rom_colmux8
-Xs6 out6 vdd vss q6 vdd vss rom_sense
+Xs6 out6 vdd vdd vss q6 vdd vss rom_sense
 Xm7 vdd vdd vdd vdd vdd vdd vdd fall out7 vdd vss vdd vss vdd vss pcb vdd vss rom_colmux8
-Xs7 out7 vdd vss q7 vdd vss rom_sense
+Xs7 out7 vdd vdd vss q7 vdd vss rom_sense
 
 .control
 set num_threads=1

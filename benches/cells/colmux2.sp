@@ -10,9 +10,9 @@ Vpcb pcb 0 pwl(0 0 1n 0 1.03n {vdd})
 Vin fall 0 pwl(0 {vdd} 1.5n {vdd} 1.53n 0)
 
 Xm0 fall vdd out0 vss vdd pcb vdd vss rom_colmux2
-Xs0 out0 vdd vss q0 vdd vss rom_sense
+Xs0 out0 vdd vdd vss q0 vdd vss rom_sense
 Xm1 vdd fall out1 vdd vss pcb vdd vss rom_colmux2
-Xs1 out1 vdd vss q1 vdd vss rom_sense
+Xs1 out1 vdd vdd vss q1 vdd vss rom_sense
 
 .control
 set num_threads=1

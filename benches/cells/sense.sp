@@ -6,17 +6,17 @@ sense inverter threshold and output register clock-to-Q
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* threshold: the master stays open, so the sense-node pfet is off while SN is swept
+* threshold: the master stays open and PCS high keeps the sense-node pfet off while SN is swept
 Vment ment 0 {vdd}
 Vsnt snt 0 0
-Xt snt ment vss qt vdd vss rom_sense
+Xt snt vdd ment vss qt vdd vss rom_sense
 
 * clock-to-Q: cycles 1 and 3 discharge the sense node, cycles 2 and 4 leave it precharged
 Vclk clk 0 pulse(0 {vdd} 1n 30p 30p 2.97n 6n)
 Ven en 0 {vdd}
 Vrd rd 0 pulse(0 {vdd} 1.2n 30p 30p 2.4n 12n)
-Xc clk en clkb enl men vdd vss rom_ctrl
-Xs sn men clkb q vdd vss rom_sense
+Xc clk en clkb clkp enl men pcs vdd vss rom_ctrl
+Xs sn pcs men clkb q vdd vss rom_sense
 Xd sn rd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 Csn sn 0 20f
 Cq q 0 10f

@@ -295,8 +295,12 @@ def device_lines(stage, style):
     return lines
 
 
-def _route(sketch, placed, style, name):
-    """Joins each net that chaining does not on a metal 3 track, through metal 2 stubs over its pads."""
+def _route(sketch, placed, style, name, tracked=None):
+    """Joins each net that chaining does not on a metal 3 track, through metal 2 stubs over its pads.
+
+    tracked gives nets that get a track even from a single pad, and the x that their track reaches.
+    """
+    tracked = tracked or {}
     terminals = {}
     for n, done in enumerate(placed):
         for net, pads in done.pads.items():
@@ -310,12 +314,16 @@ def _route(sketch, placed, style, name):
             others = [x for terms in terminals.values() for x, _, _ in terms]
             x = max(done.outputs, key=lambda column: min([abs(column - other) for other in others] or [0]))
             terminals[net].append((x, style.track, done))
-    routed = {net: terms for net, terms in terminals.items() if len(terms) > 1}
+    missing = [net for net in tracked if net not in terminals]
+    if missing:
+        raise tech.TechError(f"{name}: no pad of {', '.join(missing)} to start a track from")
+    routed = {net: terms for net, terms in terminals.items() if len(terms) > 1 or net in tracked}
     if not routed:
         return {}
 
     # metal 3 tracks by left-edge packing of each net's span
-    spans = sorted((min(x for x, _, _ in terms) - M3_TRACK // 2, max(x for x, _, _ in terms) + M3_TRACK // 2, net)
+    spans = sorted((min(x for x, _, _ in terms) - M3_TRACK // 2,
+                    max([x for x, _, _ in terms] + [tracked.get(net, 0)]) + M3_TRACK // 2, net)
                    for net, terms in routed.items())
     tracks, ends = {}, [None] * len(style.tracks())
     for left, right, net in spans:
@@ -349,13 +357,14 @@ def _route(sketch, placed, style, name):
     return boxes
 
 
-def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
+def gate_row(layout, name, stages, ports, style=DECODE, labels=True, tracked=None):
     """Stages abutted left to right between a ground rail with substrate taps and a supply rail with n-well taps.
 
     A stage whose left pad sits at the track level takes the previous stage's output on
     the extended track, and a stage with a source other than VDD takes it from the low
-    pad of the stage before. Every other net with more than one terminal, and every port
-    that is a pad net, is joined on a metal 3 track. ports lists the cell's ports in order.
+    pad of the stage before. Every other net with more than one terminal is joined on a
+    metal 3 track, and so is a net of tracked, which maps it to the x that its track must
+    reach. ports lists the cell's ports in order.
     """
     style.check()
     sketch = Sketch(layout)
@@ -398,7 +407,7 @@ def gate_row(layout, name, stages, ports, style=DECODE, labels=True):
             box = done.track
             done.track = kdb.Box(box.left, box.bottom, done.right - R["m1.2"] // 2 - tech.GRID, box.top)
         sketch.rect("met1", *_coords(done.track))
-    tracks = _route(sketch, placed, style, name)
+    tracks = _route(sketch, placed, style, name, tracked)
 
     ground = tap_strip(layout, "ptap", width)
     supply = tap_strip(layout, "ntap", width, height=2 * style.supply_half)

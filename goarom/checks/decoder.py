@@ -35,7 +35,7 @@ def deck_text(geometry, vdd):
     ports = netlist.decoder_ports(geometry)
     # no .options klu: with KLU the first operating point of the 16x16 decoder failed dynamic gmin
     # stepping, and the sweep of a three-block-bit decoder took 790 s instead of 313 s
-    fixed = {"CLK": vdd, "CLKB": 0, "ENL": vdd, "VDD": vdd, "VSS": 0}
+    fixed = {"CLK": vdd, "CLKP": 0, "ENL": vdd, "VDD": vdd, "VSS": 0}
     lines = [f"decoder check of {geometry.decoder}", ".include corner.inc", ".include netlists.inc",
              "Vaddress address 0 0"]
     for port in ports:

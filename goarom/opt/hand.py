@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from goarom import characterise
-from goarom.cells.control import CLOCK_FINGERS
+from goarom.cells.control import CLOCK_FINGERS, MASTER_FINGERS, PRECHARGE_CLOCK_FINGERS, PRECHARGE_FINGERS
 from goarom.opt import resim, search, trial as trials
 from goarom.rom import contents as rom_contents
 from goarom.rom import netlist
@@ -58,8 +58,8 @@ def switched(found, caps, wire, reads=trials.READS):
     nodes that rise: every bitline with a contacted cell on the addressed row and the tree
     nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders
     of every block when the row changes, the selects of each changed column and block bit,
-    the block's clocks (twice when the read leaves a block), the inverted clock of the control
-    and the sense cells. CLK and the address lines come from the pins.
+    the block's clocks (twice when the read leaves a block), the inverted and precharge clocks
+    of the control and the sense cells. CLK and the address lines come from the pins.
     """
     split = found.split
     n, p, pre = caps["n"], caps["p"], caps["pre"]
@@ -85,11 +85,17 @@ def switched(found, caps, wire, reads=trials.READS):
                        + fingers * (drain + gate) + first * (drain + gate))
     wordline_clock = rows * gate + 4 * (drain + gate)
     sense = bits * (pre["gate"] + 4 * gate)
-    # the inverted clock: two latch gates of each sense cell and one of each block enable, from the clock fingers
-    # and the enable pull-down of the control, whose header node stays charged while it reads. The control's
-    # own latch takes a one-finger CLKI.
-    inverted_clock = ((2 * bits + split.blocks) * gate + (CLOCK_FINGERS + 1) * n["drain"] + CLOCK_FINGERS * p["drain"]
+    # the inverted clock: two latch gates of each sense cell, from the clock fingers and the enable pull-down of the
+    # control, whose header node stays charged while it reads. The control's own latch takes a one-finger CLKI.
+    inverted_clock = (2 * bits * gate + (CLOCK_FINGERS + 1) * n["drain"] + CLOCK_FINGERS * p["drain"]
                       + 2 * gate + drain)
+    # the precharge clock: one gate of each block enable and the PCS nor; the node between its MEN stage and clock
+    # pfets; and PCS, the gate of the sense-node and block-multiplexer precharge, with its buffer
+    inverted_clock += ((split.blocks + 1) * gate + (PRECHARGE_CLOCK_FINGERS + 1) * n["drain"]
+                       + PRECHARGE_CLOCK_FINGERS * p["drain"])
+    inverted_clock += MASTER_FINGERS * (drain + gate) + PRECHARGE_CLOCK_FINGERS * p["drain"]
+    inverted_clock += (bits * (split.blocks - 1) * pre["gate"] + PRECHARGE_FINGERS * drain
+                       + (PRECHARGE_FINGERS + 1) * gate + 3 * drain)
     order = pattern.energy_reads(found.words)[:reads]
     parts = dict.fromkeys(["bitlines", "trees", "wordline", "decode", "selects", "clocks", "sense"], 0.0)
     previous = order[-1]

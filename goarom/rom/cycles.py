@@ -17,14 +17,17 @@ EDGE_NS = pattern.EDGE_PS / 1000
 LEAD_NS = 1.0
 # the trip-point tie closes this long after the last strobe, and the run goes on for TRIP_TAIL_NS after that
 # strobe; the trip point must then have settled to within DRIFT_MV over the last SETTLE_NS. On the path at
-# ss, 1.14 V and -40 C it came within 1.4 mV of its final value 8 ns after the tie, and moved by 0.5 mV/ns then
-TIE_NS = 0.5
-TRIP_TAIL_NS = 10.0
+# ss, 1.14 V and -40 C it came within 1.4 mV of its final value 8 ns after the tie, and moved by 0.5 mV/ns then.
+# The tie waits for the master latch of the last read to close: at ss, 1.14 V, 85 C MEN fell 1.3 ns after the
+# clock pin on the RC path, and 1.6 ns after the middle of a 1 ns clock edge on the hrhc path
+TIE_NS = 4.0
+TRIP_TAIL_NS = 13.5
 SETTLE_NS = 1.0
 DRIFT_MV = 2.0
-# bitline and sense node are sampled just before the strobe edge, Q just before the next one or the end of its
-# transient, which must leave time for clock-to-Q (3.11 ns at ss, 1.14 V, -40 C)
-BEFORE_NS = 0.025
+# bitline and sense node are read where MEN, the master enable of every rom_sense, falls through half the
+# supply after the strobe's falling clock edge and before the next rising one; Q is read just before the next
+# falling edge or the end of its transient, which must leave time for clock-to-Q (3.11 ns at ss, 1.14 V, -40 C)
+MEN = "v(xdut.men)"
 Q_BEFORE_NS = 0.05
 MIN_TAIL_NS = 4.0
 
@@ -46,6 +49,7 @@ class Timing:
     enable_setup_ns: float = None
     enable_hold_ns: float = None
     tail_ns: float = 5.0
+    clock_edge_ns: float = EDGE_NS
 
     def __post_init__(self):
         for name in ("setup_ns", "high_ns", "low_ns", "tail_ns"):
@@ -59,12 +63,21 @@ class Timing:
             raise CyclesError(f"enable_setup_ns must be positive, not {self.enable_setup_ns}")
         if self.tail_ns < MIN_TAIL_NS:
             raise CyclesError(f"a tail of {self.tail_ns} ns leaves Q of the last read no time to settle")
+        edge = self.clock_edge_ns
+        if not (math.isfinite(edge) and 0 < edge < min(self.high_ns, self.low_ns, LEAD_NS + self.setup_ns)):
+            raise CyclesError(f"a clock edge of {edge} ns does not fit the high, low and setup times")
 
 
-def datasheet(setup_ns, hold_ns, high_ns, low_ns, tail_ns=5.0):
+def datasheet(setup_ns, hold_ns, high_ns, low_ns, tail_ns=5.0, clock_edge_ns=EDGE_NS):
     """The bench timing from datasheet values: every address change exactly at the setup edge."""
     low = max(low_ns, setup_ns + hold_ns)
-    return Timing(setup_ns, low - setup_ns, high_ns, low, tail_ns=tail_ns)
+    return Timing(setup_ns, low - setup_ns, high_ns, low, tail_ns=tail_ns, clock_edge_ns=clock_edge_ns)
+
+
+def clock_shift(timing):
+    """How far each clock ramp starts before its pin time, so that every 50% point stays where a
+    ramp of EDGE_NS puts it."""
+    return (timing.clock_edge_ns - EDGE_NS) / 2
 
 
 def words(geometry):
@@ -123,8 +136,14 @@ def _transient(reads, timing, en_start, last, trip):
         if case:
             checks[case] = falls[n + 1] - Q_BEFORE_NS if n + 1 < len(falls) else stop - 0.01
     tie = falls[-1] + TIE_NS if trip else None
+    shift = clock_shift(timing)
+    windows = {}
+    for n, (case, _) in enumerate(reads):
+        if case:
+            end = falls[n] + timing.low_ns - shift if n + 1 < len(falls) else (tie if trip else stop)
+            windows[case] = (falls[n] - shift, end)
     return {"clock": clock, "address": address, "enable": enable, "strobes": strobes, "checks": checks,
-            "changes": changes, "stop": stop, "tie": tie, "falls": falls}
+            "changes": changes, "stop": stop, "tie": tie, "falls": falls, "windows": windows}
 
 
 def plan(geometry, timing, cases=CASES, trip=True):
@@ -154,23 +173,27 @@ def plan(geometry, timing, cases=CASES, trip=True):
     return {"zero": zero, "one": one, "away": away, "transients": built}
 
 
-def source(name, node, changes, high="{vdd}"):
-    """A pwl source from (time in ns, level) pairs; the first pair is the level at 0."""
+def source(name, node, changes, high="{vdd}", edge_ns=EDGE_NS, shift_ns=0.0):
+    """A pwl source from (time in ns, level) pairs; the first pair is the level at 0. Each ramp lasts
+    edge_ns and starts shift_ns before its time."""
     points = [f"0 {high if changes[0][1] else 0}"]
     for (_, before), (time, level) in zip(changes, changes[1:]):
         if level != before:
-            points += [f"{time:.6g}n {high if before else 0}", f"{time + EDGE_NS:.6g}n {high if level else 0}"]
+            start = time - shift_ns
+            points += [f"{start:.6g}n {high if before else 0}", f"{start + edge_ns:.6g}n {high if level else 0}"]
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def vector(changes):
+def vector(changes, edge_ns=EDGE_NS, shift_ns=0.0):
     """The same levels as an alter vector, with the supply taken from the run."""
     points = []
     last = changes[0][1]
     points.append(f"0 {'$&supply' if last else 0}")
     for time, level in changes[1:]:
         if level != last:
-            points += [f"{time:.6g}n {'$&supply' if last else 0}", f"{time + EDGE_NS:.6g}n {'$&supply' if level else 0}"]
+            start = time - shift_ns
+            points += [f"{start:.6g}n {'$&supply' if last else 0}",
+                       f"{start + edge_ns:.6g}n {'$&supply' if level else 0}"]
             last = level
     return f"[ {' '.join(points)} ]"
 
@@ -194,23 +217,38 @@ def _stimulus(geometry, entry, tie):
     return sources
 
 
+def _ramps(name, timing):
+    """Edge and shift of a source's ramps: the clock's own, every other source's EDGE_NS."""
+    if name == "Vclk":
+        return {"edge_ns": timing.clock_edge_ns, "shift_ns": clock_shift(timing)}
+    return {"edge_ns": EDGE_NS, "shift_ns": 0.0}
+
+
 def _case_lines(geometry, case, entry, expected):
-    """Measures of one case, and its level and wrong flag kept in variables across transients."""
-    strobe = entry["strobes"][case] - BEFORE_NS
+    """Measures of one case, and its level, closing flag and wrong flag kept in variables across transients.
+
+    The level is read where MEN falls through half the supply inside the case's window; a case without
+    that crossing keeps closed_<case> at 0 and no level.
+    """
+    start, end = entry["windows"][case]
     check = entry["checks"][case]
-    lines = [f"meas tran bl_{case} find v(bl_tp) at={strobe:.6g}n",
-             f"meas tran sn_{case} find v(sense_tp) at={strobe:.6g}n"]
+    when = f"when men_gap=0 fall=1 from={start:.6g}n to={end:.6g}n"
+    lines = [f"let men_{case} = -1", f"meas tran men_{case} {when}", f"set closed_{case} = 0",
+             f"if men_{case} ge 0", f"  set closed_{case} = 1",
+             f"  meas tran bl_{case} find v(bl_tp) {when}",
+             f"  meas tran sn_{case} find v(sense_tp) {when}"]
+    if EXPECTED[case]:
+        lines += [f"  let level = sn_{case}", f"  if bl_{case} lt sn_{case}", f"    let level = bl_{case}", "  end"]
+    else:
+        lines += [f"  let level = sn_{case}", f"  if bl_{case} gt sn_{case}", f"    let level = bl_{case}", "  end"]
+    lines += [f"  set level_{case} = \"$&level\"", "end"]
     lines += [f"meas tran q{n}_{case} find v(q{n}) at={check:.6g}n" for n in range(geometry.bits)]
     lines.append("let wrong = 0")
     for j, bit in enumerate(expected):
         pin = _pin(geometry, j)
         test = f"{pin}_{case} lt hi" if bit == "1" else f"{pin}_{case} gt lo"
         lines += [f"if {test}", "  let wrong = 1", "end"]
-    if EXPECTED[case]:
-        lines += [f"let level = sn_{case}", f"if bl_{case} lt sn_{case}", f"  let level = bl_{case}", "end"]
-    else:
-        lines += [f"let level = sn_{case}", f"if bl_{case} gt sn_{case}", f"  let level = bl_{case}", "end"]
-    lines += [f"set level_{case} = \"$&level\"", f"set wrong_{case} = \"$&wrong\""]
+    lines.append(f"set wrong_{case} = \"$&wrong\"")
     return lines
 
 
@@ -235,12 +273,13 @@ def read_lines(geometry, p):
 
 
 def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, drift_mv=DRIFT_MV, waves=None,
-              includes=(), margins=True):
+              includes=(), margins=True, cell=None):
     """A deck that reads the cases, finds the trip point at the end and prints mv and each case's margin.
 
     A case that reads a wrong Q prints the negative supply as its margin. mv is printed only
-    when the trip point has settled. Without margins the deck only writes Q of each transient
-    to waves, with a line for each read that a post can judge.
+    when the trip point has settled and MEN fell in the window of every case. Without margins
+    the deck only writes Q of each transient to waves, with a line for each read that a post
+    can judge. cell names another subcircuit with the ports of geometry.path.
     """
     p = plan(geometry, timing, cases, trip=margins)
     zero, one, away = p["zero"], p["one"], p["away"]
@@ -250,7 +289,7 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
     transients = p["transients"]
     ports = ["clk", "en"] + [f"a{n}" for n in range(geometry.address_bits)] + [f"q{n}" for n in range(geometry.bits)]
     first = transients[0]
-    netlist = [f"{name} {node} 0 {'pwl(0 0 1 0)' if name == 'Vtie' else source(name, node, changes)[len(name) + len(node) + 4:]}"
+    netlist = [f"{name} {node} 0 pwl(0 0 1 0)" if name == "Vtie" else source(name, node, changes, **_ramps(name, timing))
                for name, node, changes in _stimulus(geometry, first, len(transients) == 1 if margins else None)]
     ordered = [case for case in CASES if case in cases]
     ic = ["v(bl_tp)=0"] + [f"v(xdut.bl{far}_{c})=0" for c in range(geometry.columns) if c != column]
@@ -258,7 +297,7 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
     ic += [f"v(xdut.xsense{j}.{node})={{vdd}}" for j in range(geometry.bits) for node in ("mq", "sq")]
     ic.append("v(xdut.xctrl.enh)=0")
     lines = [
-        title or f"bitline margin of {geometry.path} against the trip point of its own sense inverter",
+        title or f"bitline margin of {cell or geometry.path} against the trip point of its own sense inverter",
         *(f"* {note}" for note in notes),
         f"* words: {away} in block {geometry.split.place(away)[0]}, then {one} (read as 1) and {zero} (the full "
         f"row, read as 0) of block {far}; column {column} on {pin.upper()} is bl_tp",
@@ -274,7 +313,7 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         *netlist,
-        f"Xdut {' '.join(ports)} sense_tp bl_tp vdd vss {geometry.path}",
+        f"Xdut {' '.join(ports)} sense_tp bl_tp vdd vss {cell or geometry.path}",
         "",
         *(tie_lines(bit) if margins else []),
         "* the far block's columns and mux outputs start at 0 V, as in a block left long ago, every output",
@@ -292,7 +331,7 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
     for n, entry in enumerate(transients):
         last = n == len(transients) - 1
         if n:
-            lines += [f"alter @{name.lower()}[pwl] = {vector(changes)}"
+            lines += [f"alter @{name.lower()}[pwl] = {vector(changes, **_ramps(name, timing))}"
                       for name, node, changes in _stimulus(geometry, entry, last if margins else None)]
         elif last and margins:
             lines.append(f"alter @vtie[pwl] = {vector([(0.0, 0), (entry['tie'], 1)])}")
@@ -300,6 +339,7 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
         if not margins:
             lines.append(f"wrdata {entry['name']}_{waves} " + " ".join(f"v(q{k})" for k in range(geometry.bits)))
             continue
+        lines.append(f"let men_gap = {MEN} - 0.5 * supply")
         for case in ordered:
             if case in entry["strobes"]:
                 word = one if EXPECTED[case] else zero
@@ -311,19 +351,27 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
                       "let drift = abs(trip - trip_early) * 1000"]
     if not margins:
         return "\n".join(lines + [".endc", ".end", ""])
+    lines.append("let open = 0")
+    windows = {case: entry["windows"][case] for entry in transients for case in entry["windows"]}
     for n, case in enumerate(ordered):
+        start, end = windows[case]
+        lines.append(f"let m_{case} = -supply * 1000")
+        lines.append(f"if $closed_{case} gt 0")
         if EXPECTED[case]:
-            lines.append(f"let m_{case} = ($level_{case} - trip) * 1000")
+            lines.append(f"  let m_{case} = ($level_{case} - trip) * 1000")
         else:
-            lines.append(f"let m_{case} = (trip - $level_{case}) * 1000")
-        lines += [f"if $wrong_{case} gt 0", f"  let m_{case} = -supply * 1000", "end"]
+            lines.append(f"  let m_{case} = (trip - $level_{case}) * 1000")
+        lines += [f"  if $wrong_{case} gt 0", f"    let m_{case} = -supply * 1000", "  end",
+                  f"  echo \"mv_{case} = $&m_{case}\"", "else", "  let open = open + 1",
+                  f"  echo \"{case}: MEN does not fall through half the supply between {start:.6g} ns and {end:.6g} ns\"",
+                  "end"]
         lines += [f"let mv = m_{case}"] if not n else [f"if m_{case} lt mv", f"  let mv = m_{case}", "end"]
-        lines += [
-                  f"echo \"mv_{case} = $&m_{case}\"", f"echo \"wrong_{case} = $wrong_{case}\""]
+        lines.append(f"echo \"wrong_{case} = $wrong_{case}\"")
     lines += ["let trip_mv = trip * 1000", "echo \"trip_mv = $&trip_mv\"", "echo \"trip_drift = $&drift\"",
               f"if drift gt {drift_mv:g}",
               f"  echo \"the trip point moved $&drift mV in the last {SETTLE_NS:g} ns of the run, more than {drift_mv:g}\"",
-              "else", "  echo \"mv = $&mv\"", "end", ".endc", ".end", ""]
+              "else", "  if open gt 0", "    echo \"no mv: MEN did not fall in $&open cases\"", "  else",
+              "    echo \"mv = $&mv\"", "  end", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

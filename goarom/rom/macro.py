@@ -434,6 +434,8 @@ MUX_PCB_LINE = 1215
 
 JOG_PITCH = 500
 SENSE_SIDE = 600
+# nets that run down the sense stack on metal 2
+SENSE_NETS = ("PCS", "MEN", "CLKB")
 # a sense node floats high while its neighbours fall on a 0, so sense-node lines keep three tracks apart
 SENSE_PITCH = 3 * M3_PITCH
 # pairs of sense rows share a supply rail; their ground strips abut, so the rows' metal 3 tracks clear
@@ -521,11 +523,11 @@ class Block:
             else:
                 wiring.vertical("met3", lines[j], line_bottom, level, M3_WIRE)
             self.sense_lines.append(box(lines[j] - M3_WIRE // 2, line_bottom or channel_top, lines[j] + M3_WIRE // 2, level))
-            for net in ("MEN", "CLKB"):
+            for net in SENSE_NETS:
                 _, track = placed_box(sense, trans, net)
                 wiring.via2(x0 + sense_column(sense, net), track.center().y)
         top = y0 + geometry.bits * GATE_ROW + (geometry.bits - 1) // 2 * SENSE_GAP
-        for net, column in (("MEN", sense_column(sense, "MEN")), ("CLKB", sense_column(sense, "CLKB"))):
+        for net, column in ((net, sense_column(sense, net)) for net in SENSE_NETS):
             wiring.vertical("met2", x0 + column, channel_top, top - 100, M2_WIRE)
             pins.append(Pin(net, x0 + column, "top"))
         self.sense_rails = []
@@ -550,11 +552,11 @@ class Block:
         for n, (drawn, trans) in enumerate(self.selects):
             wanted += [(f"CS{n}", drawn, trans, "S"), (f"CS{n}B", drawn, trans, "SB")]
         drawn, trans = self.enable
-        wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"),
+        wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKP", drawn, trans, "CLKP"),
                    ("BCLK0", drawn, trans, "BCLK"), ("PCB0", drawn, trans, "PCB")]
         drawn, trans = self.control
         wanted += [("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"), ("ENL", drawn, trans, "ENL"),
-                   ("MEN", drawn, trans, "MEN")]
+                   ("MEN", drawn, trans, "MEN"), ("CLKP", drawn, trans, "CLKP"), ("PCS", drawn, trans, "PCS")]
         pins, taken = [], []
         for net, drawn, trans, port in wanted:
             x = riser(self.wiring, drawn, trans, port, top, avoid=taken + self.strap_xs())
@@ -767,7 +769,7 @@ class Block:
                      Pin("CS0B", right + 400 + M3_PITCH + 200, "top")]
         sense_pins = [Pin(f"SN{j}", x_sense - SENSE_SIDE - j * SENSE_PITCH, "top") for j in range(geometry.bits)]
         sense = control.sense(self.layout)
-        sense_pins += [Pin(net, x_sense + sense_column(sense, net), "top") for net in ("MEN", "CLKB")]
+        sense_pins += [Pin(net, x_sense + sense_column(sense, net), "top") for net in SENSE_NETS]
         channel = Channel(bottom + top_pins + sense_pins, straps=self.straps[:2],
                           quiet=[f"SN{j}" for j in range(geometry.bits)])
         channel.assign()
@@ -901,7 +903,7 @@ STACK_GAP = 1000
 # select lines of the flipped four-input mux: pad port, line metal and line height in the row's frame;
 # the pads stand too close for one metal, so three lines step away on metal 2
 BMUX_SELECTS = (("S0B", "BS0B", "met3", 150), ("S0", "BS0", "met3", 965), ("S1B", "BS1B", "met3", 1600),
-                ("S1", "BS1", "met3", 2405), ("PCB", "CLK", "met2", 4400))
+                ("S1", "BS1", "met3", 2405), ("PCB", "PCS", "met2", 4400))
 BMUX_PAD_X = 260
 SELECT_STEP = 700
 
@@ -1093,11 +1095,11 @@ class Macro(Block):
             for port, net in zip(("BA", "BB"), netlist.block_lines(geometry, block)):
                 if net != "VDD":
                     wanted.append((net, drawn, trans, port))
-            wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"),
+            wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKP", drawn, trans, "CLKP"),
                        (f"BCLK{block}", drawn, trans, "BCLK"), (f"PCB{block}", drawn, trans, "PCB")]
         drawn, trans = self.control
         wanted += [("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"), ("ENL", drawn, trans, "ENL"),
-                   ("MEN", drawn, trans, "MEN")]
+                   ("MEN", drawn, trans, "MEN"), ("CLKP", drawn, trans, "CLKP"), ("PCS", drawn, trans, "PCS")]
         pins, taken = [], []
         for net, drawn, trans, port in wanted:
             x = riser(self.wiring, drawn, trans, port, top, avoid=taken + self.straps)
@@ -1125,7 +1127,7 @@ class Macro(Block):
             for block in range(geometry.split.blocks):
                 pins.append(Pin(f"MO{block}_{j}", left + self.bmux.ports[f"IN{block}"][0][1].center().x, "top"))
         pins += [Pin(net, x, "top") for (_, net, _, _), x in zip(BMUX_SELECTS, self.select_xs)]
-        pins += [Pin(net, self.x_sense + sense_column(self.sense, net), "top") for net in ("MEN", "CLKB")]
+        pins += [Pin(net, self.x_sense + sense_column(self.sense, net), "top") for net in SENSE_NETS]
         return pins
 
     def pcb_x(self, section):
@@ -1263,7 +1265,7 @@ class Macro(Block):
 
         pins = self.draw_senses(self.x_sense, top + STACK_GAP, channel_top, lines=self.sense_lines_x,
                                 line_bottom=y_mux + BMUX_OUT_VIA)
-        planned = sorted((net, self.x_sense + sense_column(self.sense, net)) for net in ("MEN", "CLKB"))
+        planned = sorted((net, self.x_sense + sense_column(self.sense, net)) for net in SENSE_NETS)
         if sorted((pin.net, pin.x) for pin in pins) != planned:
             raise MacroError(f"{geometry.name}: the sense stack's lines moved after the channel was routed")
 
@@ -1387,7 +1389,7 @@ class Decoder:
             for port, net in zip(("BA", "BB"), lines):
                 if net != "VDD":
                     wanted.append((net, drawn, trans, port))
-            wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKB", drawn, trans, "CLKB"),
+            wanted += [("ENL", drawn, trans, "ENL"), ("CLK", drawn, trans, "CLK"), ("CLKP", drawn, trans, "CLKP"),
                        (f"BCLK{block}", drawn, trans, "BCLK")]
         pins, taken = [], []
         for net, drawn, trans, port in wanted:
@@ -1484,7 +1486,7 @@ class Decoder:
             self.label(f"{name}B", *placed_box(drawn, trans, "SB"))
         for block, (drawn, trans) in enumerate(self.enables):
             self.label(f"PCB{block}", *placed_box(drawn, trans, "PCB"))
-            for port in ("CLK", "CLKB", "ENL"):
+            for port in ("CLK", "CLKP", "ENL"):
                 self.label(port, *placed_box(drawn, trans, port))
         for column in columns:
             for row, (track, _) in column.wordlines.items():

@@ -207,7 +207,7 @@ def enable_cell(geometry):
              f"XP3 SELB ENL VDD VDD {PFET} w=0.48 l=0.35",
              f"XN4 SEL SELB VSS VSS {NFET} w=0.42 l=0.15",
              f"XP4 SEL SELB VDD VDD {PFET} w=0.48 l=0.35"]
-    for clock, output, mid in (("CLK", "BCLKB", "N3"), ("CLKB", "PC", "N4")):
+    for clock, output, mid in (("CLK", "BCLKB", "N3"), ("CLKP", "PC", "N4")):
         lines += [f"XN{output} {mid} SEL VSS VSS {NFET} w=0.42 l=0.15",
                   f"XM{output} {output} {clock} {mid} VSS {NFET} w=0.42 l=0.15",
                   f"XP{output} {output} SEL VDD VDD {PFET} w=0.48 l=0.35",
@@ -216,7 +216,7 @@ def enable_cell(geometry):
         lines += [f"XN{stage}_{n} {output} {net} VSS VSS {NFET} w=0.42 l=0.15" for n in range(count)]
         lines += [f"XP{stage}_{n} {output} {net} VDD VDD {PFET} w=0.48 l=0.35" for n in range(count)]
     text = (f"* {name}: rom_blocken with a precharge clock of {first} and {fingers} fingers\n"
-            + _subckt(name, ["BA", "BB", "ENL", "CLK", "CLKB", "BCLK", "PCB", "VDD", "VSS"], lines))
+            + _subckt(name, ["BA", "BB", "ENL", "CLK", "CLKP", "BCLK", "PCB", "VDD", "VSS"], lines))
     return name, text
 
 
@@ -230,7 +230,7 @@ def selects(prefix, count):
 
 def decoder_ports(geometry):
     split = geometry.split
-    ports = [f"A{n}" for n in range(geometry.address_bits)] + ["CLK", "CLKB", "ENL"]
+    ports = [f"A{n}" for n in range(geometry.address_bits)] + ["CLK", "CLKP", "ENL"]
     ports += [f"PCB{block}" for block in range(split.blocks)] + selects("CS", split.mux_bits)
     # wordlines last, so that the supplies stay within the first 99 nodes
     return ports + selects("BS", split.block_bits) + ["VDD", "VSS"] + wordlines(geometry)
@@ -283,7 +283,7 @@ def decoder(geometry):
 
     # block enables
     for block in range(split.blocks):
-        lines.append(_line(f"XEN{block}", block_lines(geometry, block) + ["ENL", "CLK", "CLKB", f"BCLK{block}",
+        lines.append(_line(f"XEN{block}", block_lines(geometry, block) + ["ENL", "CLK", "CLKP", f"BCLK{block}",
                                                                           f"PCB{block}", "VDD", "VSS"], enable))
     return driver_text + enable_text + _subckt(geometry.decoder, decoder_ports(geometry), lines)
 
@@ -338,7 +338,7 @@ def block(geometry, path=False, wiring=None):
             return "BL_TP"
         return f"BL{block_index}_{column}"
 
-    lines = [_line("XCTRL", ["CLK", "EN", "CLKB", "ENL", "MEN", "VDD", "VSS"], "rom_ctrl")]
+    lines = [_line("XCTRL", ["CLK", "EN", "CLKB", "CLKP", "ENL", "MEN", "PCS", "VDD", "VSS"], "rom_ctrl")]
     lines.append(_line("XDEC", decoder_ports(geometry), geometry.decoder))
     subckts = [precharge_text]
     for index in range(split.blocks):
@@ -368,16 +368,16 @@ def block(geometry, path=False, wiring=None):
             lines.append(_line(f"XMUX{index}_{j}", inputs + [output] + selects("CS", split.mux_bits)
                                + [f"PCB{index}", "VDD", "VSS"], MUX[split.split]))
 
-    # block multiplexer, precharged in every low phase
+    # block multiplexer, precharged in every low phase once the master latches have closed
     if split.blocks > 1:
         for j in range(geometry.bits):
             inputs = [f"MO{index}_{j}" for index in range(split.blocks)]
             lines.append(_line(f"XBMUX{j}", inputs + [sense_nets[j]] + selects("BS", split.block_bits)
-                               + ["CLK", "VDD", "VSS"], MUX[split.blocks]))
+                               + ["PCS", "VDD", "VSS"], MUX[split.blocks]))
 
     # output bit j is the most significant first, so it drives Q of the reversed index
     for j in range(geometry.bits):
-        lines.append(_line(f"XSENSE{j}", [sense_nets[j], "MEN", "CLKB", f"Q{geometry.bits - 1 - j}", "VDD", "VSS"],
+        lines.append(_line(f"XSENSE{j}", [sense_nets[j], "PCS", "MEN", "CLKB", f"Q{geometry.bits - 1 - j}", "VDD", "VSS"],
                            "rom_sense"))
     return "".join(subckts) + _subckt(name, block_ports(geometry, path), lines)
 

@@ -23,6 +23,8 @@ STEPS = 6
 # a step passes when every judged word reads right and each judged case keeps the bitline margin of the
 # specification, so that the margin bench can hold at the datasheet timing
 MARGIN_MV = 150
+# a step's run may fail only the measures of MEN's fall, which verdict judges
+STEP_TROUBLE = r"^(?!.*\bmen_\w+).*(\berror\b|failed|could not find|warning|ignored)"
 # the datasheet adds to each searched minimum a tenth of it, at least 0.2 ns, rounded up to 0.1 ns
 GUARD = 0.1
 GUARD_MIN_NS = 0.2
@@ -81,13 +83,22 @@ def flat(deck):
 
 
 def verdict(log, judged):
-    """Whether a step passes, with the least margin of the judged cases; an unprinted or garbled figure fails."""
+    """Whether a step passes, with the least margin of the judged cases; an unprinted or garbled figure fails.
+
+    A case whose master latch never closes, so that the deck says MEN does not fall, is a failing step: it
+    is what a read that never happens looks like, for example with EN gone before the rising edge.
+    """
     try:
         found = characterise.parse(log, ())
     except characterise.BenchError as error:
         raise TimingError(str(error)) from None
-    least, why = math.inf, []
+    least, why, open_cases = math.inf, [], []
     for case in judged:
+        if f"mv_{case}" not in found and f"{case}: MEN does not fall through half the supply" in log:
+            open_cases.append(case)
+            why.append(f"{case}: MEN does not fall")
+            least = -math.inf
+            continue
         for name in (f"mv_{case}", f"wrong_{case}"):
             if name not in found:
                 raise TimingError(f"the run printed no {name}")
@@ -97,7 +108,7 @@ def verdict(log, judged):
         elif margin < MARGIN_MV:
             why.append(f"{case} margin {margin:.1f} mV")
         least = min(least, margin)
-    if "mv" not in found:
+    if "mv" not in found and not (open_cases and f"no mv: MEN did not fall in {len(open_cases)} cases" in log):
         raise TimingError("the run printed no mv: the trip point did not settle")
     return not why, least, why
 
@@ -137,7 +148,7 @@ def run_step(geometry, search, corner, value, folder, extracted):
                             includes=("corner.inc", "netlists.inc"))
     characterise.prepare(folder, corner, VDD, [extracted])
     (Path(folder) / "step.sp").write_text(flat(deck))
-    log = characterise.ngspice(folder, "step.sp")
+    log = characterise.ngspice(folder, "step.sp", trouble=STEP_TROUBLE)
     passes, least, why = verdict(log, search.judged)
     return passes, {"least_mv": least, "why": why}
 

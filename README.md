@@ -29,9 +29,11 @@ Layer numbers and the design rules are kept in `goarom/tech.py` under the rule n
 | `rom_selbuf` | `cells/rom_selbuf.spice` (hand-written) | select buffer of one address bit in a gate row, a two-finger inverter from A to SB and another from SB to S |
 | `rom_colmux2` | `cells/rom_colmux2.spice` (hand-written) | pass-nfet tree of two inputs at the bitline pitch with a precharge pfet on OUT; IN0 passes while S0 is low and IN1 while it is high |
 | `rom_colmux`, `rom_colmux8` | `cells/rom_colmux.spice`, `cells/rom_colmux8.spice` (hand-written) | balanced pass-nfet trees of four and eight inputs at the bitline pitch, a precharge pfet on every merged node |
-| `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low, clocked by a one-finger inverter of its own, and drives the latched enable ENL to the block enables through a four-finger inverter. The master enable is MEN = CLK and ENL. ENH holds ENL through the low phase after each high phase, and the inverted clock CLKB = not CLK and (ENL or ENH) is a NOR of eight clock fingers fed from ten header pfets on the enable. CLKB stays low in standby and still opens the slave latches after a read in which `EN` fell |
-| `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKB and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
-| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while MEN is low, a weak keeper (W = 0.48 um, L = 1 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
+| `rom_ctrl` | `cells/rom_ctrl.spice` (hand-written) | latches `EN` while `CLK` is low, clocked by a one-finger inverter of its own, and drives the latched enable ENL to the block enables through a four-finger inverter. The master enable is MEN = CLK and ENL. ENH holds ENL through the low phase after each high phase, and the inverted clock CLKB = not CLK and (ENL or ENH) is a NOR of four clock fingers fed from six header pfets on the enable; it opens the slave latches, stays low in standby and still opens them after a read in which `EN` fell. The precharge clock CLKP = not CLK and not MEN and (ENL or ENH) has six clock fingers fed through five MEN pfets from seven header pfets, so it falls with `CLK` but rises only after MEN has fallen, and PCS = not (CLKP or standby), buffered by four fingers, gates the sense-node and block-multiplexer precharge. No precharge reaches a sense node before the master latches have closed |
+| `rom_blocken` | `cells/rom_blocken.spice` (hand-written) | SEL = block address lines and ENL; BCLK = CLK and SEL to the wordline drivers, PCB = not (CLKP and SEL) to the precharge through inverters of four and sixteen fingers. The netlister gives a block of more than 160 precharge fingers a sized copy, one driver finger for every ten precharge fingers in steps of four, so that PCB turns the precharge off before the wordline rises |
+| `rom_sense` | `cells/rom_sense.spice` (hand-written) | sense-node pull-up while PCS is low, a weak keeper (W = 0.48 um, L = 1 um) on the sense node while the sense output is low, sense inverter, NAND master latch open on MEN, NAND slave latch open on CLKB |
+
+A read takes one clock cycle. While `CLK` is high the selected block's wordline is up, its precharge is off and the master latches follow the sense inverters. When `CLK` falls, MEN falls and the master latches close. Only then does the precharge clock CLKP rise, so the block precharge and, through PCS, the sense-node and block-multiplexer precharge start after the master latches hold the word. The slave latches open on CLKB, which rises on the falling edge without waiting for MEN, and pass the word to `Q`.
 
 The sense node `SN` of `rom_sense` is its input port, so that the critical path can bring it out as the test pin `SENSE_TP`. The predecoder, row decoder, wordline driver, control, block enable and sense cells are gate rows four bit rows (2.76 um) high, drawn by `goarom/cells/logic.py`. Each row carries a substrate tap strip under its ground rail and an n-well tap strip under its supply rail, centred on the row's edges, so that mirrored rows share them. The four row decoders and drivers of four bit rows stand side by side. Nets that join stages out of order run on metal 3 tracks over the row. In the wordline driver the block clock reaches the pull-up sources of the output inverter on local interconnect and a metal 1 strap over the p diffusion, because the decode column runs its wordline and select tracks across the driver on metal 2 and metal 3. Sizes are parameters of the generators; the signed-off cells use the default sizes above.
 
@@ -65,7 +67,7 @@ The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read d
 | 1 straight after 0 | 254 | a 1 on all eight columns that 255 left at 0 V |
 | block woken from standby | 166, standby, 189 | 166 leaves seven columns of block 2 at 0 V, `EN` falls as the address moves to 230 in block 3, the clock runs for one period with `EN` low, and `EN` rises with the address of 189 at the setup edge, which reads 1 on those columns (design review, finding 37) |
 
-The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the datasheet figures (setup 5.3 ns, hold 0 ns, high 9.1 ns, low 3 ns) the period is 14.4 ns and every read of the short form changes its address 5.3 ns before the rising edge. In `.ci/run` at c6d6730 it printed 0 errors and 8 words at each of the 15 corners. At the provisional timing that the file held before the search (setup 5.5 ns, high 9 ns, low 6 ns), `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` took 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
+The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the datasheet figures (setup 5.7 ns, hold 0 ns, high 8.3 ns, low 6.2 ns) the period is 14.5 ns, and every read of the short form changes its address 5.7 ns before the rising edge, 0.5 ns after the falling one. In `.ci/run` at c6d6730 it printed 0 errors and 8 words at each of the 15 corners. At the provisional timing that the file held before the search (setup 5.5 ns, high 9 ns, low 6 ns), `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` took 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
 
 The `vmin` bench finds the lowest supply at which `rom256x8` reads every word of the read bench. `python3 -m goarom.rom.read deck` also types out `benches/vmin_short.sp` and `benches/vmin_full.sp`, with the stimulus and order of the read deck of the same form, and every stimulus level written as `{vdd}`. In one ngspice run the control script simulates the deck at the corner's own supply and then bisects six times between 0.6 V and that supply, with `alterparam vdd` and `reset` before each transient. After each transient it judges every strobe of the order as the read post does, with a 1 above 80% and a 0 below 20% of the present supply, and a supply that reads every word becomes the upper end of the interval, any other the lower end. It prints `volts`, the upper end after the last step, so the figure is at most 9.375 mV above the lowest passing supply at a 1.2 V corner. The bisection takes 0.6 V as failing without a run and assumes that no supply above a passing one fails. If a word reads wrong at the corner's own supply, the script prints no `volts`, so the row fails, and echoes why. The row `vmin` runs at tt 27 C on the C-only extraction. `signoff sim signoff/rom256x8.toml vmin --corner tt_27` printed 0.95625 V at the provisional timing and again at the datasheet timing, over the stretch limit of 0.9 V. Seven of the 9 strobes read wrong at 0.9 V, and one at 0.9375 V and at 0.946875 V. The command took 541 s of user time for its seven transients and the extraction. The full form simulates 25.6 times as long, about 231 CPU minutes from that run, so the bench has a limit of 360 minutes.
 
@@ -82,15 +84,15 @@ The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make
 
 | parameter | datasheet | searched, worse corner |
 |---|---|---|
-| setup of `A` and `EN` before the rising edge | 5.3 ns | 4.8125 ns, a block woken by `EN` at −40 C (4.625 ns for the address alone) |
-| hold of `A` after the falling edge | 0 ns | −4.625 ns at 85 C |
-| hold of `EN` after the rising edge | 0 ns | −1.28 ns at 85 C |
-| minimum high time | 9.1 ns | 8.20 ns at 85 C |
-| minimum low time | 3.0 ns | 2.66 ns at −40 C |
-| clock-to-`Q`, falling edge to the last `Q` within 10% of its rail | 3.11 ns | measured at −40 C at the datasheet timing |
+| setup of `A` and `EN` before the rising edge | 5.7 ns | 5.094 ns, a block woken by `EN` at −40 C (4.906 ns for the address alone) |
+| hold of `A` after the falling edge | 0 ns | −3.688 ns at 85 C |
+| hold of `EN` after the rising edge | 0 ns | −1.20 ns at −40 C and 85 C |
+| minimum high time | 8.3 ns | 7.50 ns at −40 C |
+| minimum low time | 6.2 ns | 5.56 ns at −40 C, because the block precharge waits for the master latches |
+| clock-to-`Q`, falling edge to the last `Q` within 10% of its rail | 3.19 ns | measured at −40 C at the datasheet timing |
 | maximum high time | longer than 100 us | no margin under 150 mV within the run at fs, ff or sf 85 C |
 
-At the datasheet timing the period is 14.4 ns, because the address changes at the falling edge and must be stable the setup time before the rising one, so the minimum low time is not reached in a read that changes the address. `signoff sim signoff/rom256x8.toml margin access` on the RC path at this timing printed a least margin of 405.9 mV over the 15 corners at 1.2 V (at fs −40 C), 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V, and an access time of 17.23 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The margin runs took 138 s to 208 s each with eight to nine runs on eight cores, and the access run, at its 100 ps step, 273 s. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step and takes the levels at each strobe: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. After the last strobe a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on for 10 ns, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34).
+At the datasheet timing the period is 14.4 ns, because the address changes at the falling edge and must be stable the setup time before the rising one, so the minimum low time is not reached in a read that changes the address. `signoff sim signoff/rom256x8.toml margin access` on the RC path at this timing printed a least margin of 405.9 mV over the 15 corners at 1.2 V (at fs −40 C), 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V, and an access time of 17.23 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The margin runs took 138 s to 208 s each with eight to nine runs on eight cores, and the access run, at its 100 ps step, 273 s. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. signoff matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it and the row stays in `signoff/pending`.
 
 `python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it prints 0.804 uA at tt 27 C, with the clock running, and 69.4 uA at ff 85 C, with it stopped low (design review, finding 30).
 
@@ -113,7 +115,7 @@ The search in `reports/optimiser.md` ran six trials on each of the nine pairs wi
 
 No point of the search comes near the stretch row of standby at ff 85 C: the best is 47.6 uA, at M = 8. Across the pairs the energy falls with the smallest precharge and driver, because the precharge clock and the bitlines take most of it in the hand calculation below.
 
-`python3 -m goarom.opt --finals` runs only the best point of each pair of the report again on the present cells, rewrites that table and the geometry, and keeps the screening trials; it was run after the inverted clock and the wordline driver changed (design review, findings 28 and 29), and took 20 minutes with eight runs at once. `python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. It also counts the inverted clock of the control, which runs to every sense cell and block enable, and the control's own one-finger clock inverter. Times `VDD` squared, plus the standby current over the period, it gives 0.987 pJ for the chosen point, 29.2% under the table's 1.395 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
+`python3 -m goarom.opt --finals` runs only the best point of each pair of the report again on the present cells, rewrites that table and the geometry, and keeps the screening trials; it was run after the inverted clock and the wordline driver changed (design review, findings 28 and 29), and again after the precharge clock changed (finding 39), when it took 43 minutes with four runs at once and gave the chosen point 1.178 pJ and 8.796 ns. `python3 -m goarom.opt.resim` (`make checks`) renders the chosen point's decks again in a fresh folder, runs them two at a time, and fails when the energy or the access time is more than 5% from the table. It prints the CPU time of its ngspice runs. In runs of `.ci/run` on a clean clone on two cores it took 511 CPU seconds with KLU (commit a39167f) and 1140 with ngspice's default solver (commit 6491b9a), and both gave the table's energy and access time to four digits. `python3 -m goarom.opt.hand` (`make checks`) adds up the capacitance that a read of the pattern charges: the discharged bitlines and the mux tree nodes above each 0 bit, the wordline and its driver, the predecode lines and row decoders of every block when the row changes, the selects of each changed column and block bit, the block's precharge and wordline clocks (the precharge clock twice when a read leaves its block), and the sense cells, with the gate and drain capacitance of each device size read from the model by one operating point at tt 27 C. It also counts the inverted clock of the control, which runs to every sense cell and block enable, and the control's own one-finger clock inverter. Times `VDD` squared, plus the standby current over the period, it gives 1.048 pJ for the chosen point, 11.1% under the table's 1.178 pJ, inside the 30% that it must hold. The part it leaves out was not measured; the through-current of slow edges and nodes inside the gates are the likely remainder. The access time's clock-to-Q part, 2.26 ns from the falling edge to the last `Q` within 10% of its rail, stands against the sense cell bench's 1.76 ns to 50% of the rail at the same corner (report "Cell benches"), so no factor of two or swapped edge lies between them. The precharge times of the table stand against the cell benches at ss 85 C, 1.14 V: 1.73 ns from a block address change at the block enable to its precharge turning on (`blocken`) and 0.24 ns to charge a 64-cell bitline from 0 V (`precharge`) add up to 1.97 ns, against the table's 1.86 ns for 32-cell bitlines, so no factor of two lies between them.
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry: `prim_ring_p` and `rom_decoder` with a p-tap ring, `prim_ring_n` with an n-tap ring, and `rom16x16` with a p-tap ring and an n-tap ring around the wells of its precharge columns (`rom_precharge_col_f10`). The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
@@ -136,16 +138,16 @@ The block stands on one periphery row of gate cells (predecoders, select buffers
 | array | bit cells in groups of `M` columns at the multiplexer pitch of 2.05 um, with a ground strap column of 0.67 um between groups, poly contact pads at the left, a substrate tap strip with a metal 1 rail above and one with a local interconnect rail below, so that the bitlines pass on metal 1. |
 | precharge | a column of ten pfet fingers under every bitline, the gates joined across the gaps and to a poly contact on the left, the sources fed from a metal 2 rail below the columns, all inside an n-tap ring of local interconnect that the bitlines cross on metal 1. |
 | column multiplexers | `rom_colmux2` cells a poly space apart, the well, implants and rails filled across the gaps; the selects run on metal 3 and metal 2 to the right, the precharge gate on metal 2 to the left. |
-| sense stack | eight `rom_sense` rows, output bit 0 lowest, in pairs that share a supply rail; each sense node leaves on a metal 3 line of its own left of the stack, and the master enable and inverted clock run down the stack on metal 2. |
+| sense stack | eight `rom_sense` rows, output bit 0 lowest, in pairs that share a supply rail; each sense node leaves on a metal 3 line of its own left of the stack, and the precharge gate, master enable and inverted clock run down the stack on metal 2. |
 
 The channel carries every net between the row and what stands above it on horizontal metal 3 tracks, with metal 2 risers. A net whose riser comes down from above over one that rises from below takes a higher track, and a cycle is an error. The sense nodes float high while a neighbouring sense line falls on a 0, so no two of them take neighbouring tracks, and their lines beside the stack stand three tracks apart. A closed p-tap ring with a metal 1 band encloses the whole block. Pins are labelled on metal in the top cell: the address bits on the predecoders' metal 3 tracks and the select buffer's pad, `CLK` and `EN` on the control, `Q` on the sense outputs, `VDD` and `VSS` on the left straps. `rom_decoder` uses the same decode column, once for each block, over one channel and one periphery row; its taller 3-to-8 predecoder stands at the end of the row, 2 um apart, its supply rail joined through metal 2.
 
 | block | size | area | signoff |
 |---|---|---|---|
-| `rom16x16` | 142.215 x 45.405 um | 6457 um2 | drc, lvs, pex (capacitance only), lef |
+| `rom16x16` | 160.375 x 44.145 um | 7080 um2 | drc, lvs, pex (capacitance only), lef |
 | `rom_decoder` | 266.215 x 44.545 um | 11859 um2 | drc, lvs, pex |
-| `rom256x8` | 327.87 x 70.43 um | 23092 um2 | drc, lvs, pex (capacitance only), lef |
-| `rom256x8_path` | 327.87 x 70.43 um | 23092 um2 | drc, lvs, pex (with resistance) |
+| `rom256x8` | 327.87 x 71.06 um | 23298 um2 | drc, lvs, pex (capacitance only), lef |
+| `rom256x8_path` | 327.87 x 71.06 um | 23298 um2 | drc, lvs, pex (with resistance) |
 
 `rom256x8` stands on the same kind of periphery row and channel, with its four blocks side by side over them, each a decode column, wordline steps, array, precharge and column multiplexers as above. Between the second and third block stand the eight block multiplexers (`rom_colmux` cells, flipped so that their inputs face the channel) and the sense stack above them. Each block multiplexer's output bar rises on metal 3 straight to the sense line of its bit, so the sense nodes no longer cross the channel. The block multiplexers' selects and precharge gate run along the row on metal 3 and metal 2 and drop into the channel on its right. The outputs of the column multiplexers are the longest nets of the channel, and those of one block never take neighbouring tracks, because an unselected neighbour may fall while a 1 floats. The periphery row holds the predecoders, the select buffers, the four block enables, the control and the 3-to-8 predecoder, in that order, so that the control stands beside the sense stack that its inverted clock and master enable serve. It steps over the supply straps of each block, which run down through the channel into its rails, and the rails run on past the row's end to the last block's straps.
 
@@ -156,7 +158,7 @@ The channel carries every net between the row and what stands above it on horizo
 | every block drawn, blanks in the arrays (8346f91) | 3,265 | 51,933 | 41,118 |
 | trimmed (c5c0cd0) | 2,209 | 39,480 | 32,241 |
 
-The 256 bit cells of `rom16x16` take 122 um2 of its area, 1.9%, and the 2048 of `rom256x8` take 975 um2 of its 23,092 um2, 4.2%. In `rom256x8` the four decode columns take 42.3 um of the width of each block, the channel 25.9 um of the height (40 tracks), and the block multiplexers with the sense stack 56.1 um of the width between the halves. The macro meets the area row of the specification, 25,000 um2. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
+The 256 bit cells of `rom16x16` take 122 um2 of its area, 1.7%, and the 2048 of `rom256x8` take 975 um2 of its 23,298 um2, 4.2%. In `rom256x8` the four decode columns take 42.3 um of the width of each block, the channel 26.5 um of the height (41 tracks), and the block multiplexers with the sense stack 56.1 um of the width between the halves. The macro meets the area row of the specification, 25,000 um2. The decode column with its trunk and straps is 47.4 um wide and 11 um high, the sense stack 28.5 um by 23.8 um, and the periphery row with the channel below the array about 16 um high.
 
 `python3 -m goarom.rom.dump GEOMETRY GDS [--check]` reads the contents back from the drain contacts of a built layout. It takes a 420 nm by 1110 nm diffusion crossed by exactly two horizontal gates, with one source contact between them, as a bit pair, reads a contacted drain as 0, sorts the pairs into blocks of the geometry's rows and columns, and fails on any other contact in a pair, an incomplete grid or a layout with no bit pairs. With `--check` it fails, naming the first differing word and bit, unless the contents equal the geometry's; `make checks` runs it on `rom16x16`.
 

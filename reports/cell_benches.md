@@ -16,7 +16,7 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | all seven | inputs low, clock low, precharge off with its bitlines held at 0 V, mux inputs at 0 V with IN0 selected |
 | colmux2 | rom_colmux2 | the selected input falls after the precharge; OUT drives the sense node of one rom_sense, each input in its own copy |
 | selbuf | rom_selbuf | A toggles; S and SB drive the S0 and S0B lines of eight rom_colmux8 (32 pass gates of 0.42 um each) with the tree inputs at 0 V |
-| ctrl | rom_ctrl | CLKB drives 140 fF. The wake is timed from EN rising in a low phase after a cycle with EN low, the clock edges with EN high |
+| ctrl | rom_ctrl | CLKB, CLKP and MEN drive 60 fF each and PCS 70 fF. The wake is timed from EN rising in a low phase after a cycle with EN low, the clock edges with EN high, and clkp_after_men from MEN falling to CLKP rising |
 
 | bench | corner | supply | figure | value | run |
 |---|---|---|---|---|---|
@@ -70,26 +70,26 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | leakage | ff_85 | 1.2 V | rowdec2_na | 250.1 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | selbuf_na | 500.2 | leakage_ff_85_1.2V |
 | leakage | ff_85 | 1.2 V | colmux2_na | 247.9 | leakage_ff_85_1.2V |
-| sense | tt_27 | 1.2 V | clk_q_rise_ps | 753 | sense_tt_27_1.2V |
-| sense | tt_27 | 1.2 V | clk_q_fall_ps | 743.1 | sense_tt_27_1.2V |
-| sense | tt_27 | 1.2 V | clk_q_ps | 753 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_rise_ps | 788.7 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_fall_ps | 782.6 | sense_tt_27_1.2V |
+| sense | tt_27 | 1.2 V | clk_q_ps | 788.7 | sense_tt_27_1.2V |
 | sense | tt_27 | 1.2 V | vtrip_mv | 672.1 | sense_tt_27_1.2V |
-| sense | ss_85 | 1.14 V | clk_q_rise_ps | 1223 | sense_ss_85_1.14V |
-| sense | ss_85 | 1.14 V | clk_q_fall_ps | 1199 | sense_ss_85_1.14V |
-| sense | ss_85 | 1.14 V | clk_q_ps | 1223 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_rise_ps | 1276 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_fall_ps | 1257 | sense_ss_85_1.14V |
+| sense | ss_85 | 1.14 V | clk_q_ps | 1276 | sense_ss_85_1.14V |
 | sense | ss_85 | 1.14 V | vtrip_mv | 671.9 | sense_ss_85_1.14V |
-| sense | ff_m40 | 1.2 V | clk_q_rise_ps | 534.1 | sense_ff_m40_1.2V |
-| sense | ff_m40 | 1.2 V | clk_q_fall_ps | 532 | sense_ff_m40_1.2V |
-| sense | ff_m40 | 1.2 V | clk_q_ps | 534.1 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_rise_ps | 561.1 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_fall_ps | 561.8 | sense_ff_m40_1.2V |
+| sense | ff_m40 | 1.2 V | clk_q_ps | 561.8 | sense_ff_m40_1.2V |
 | sense | ff_m40 | 1.2 V | vtrip_mv | 655.9 | sense_ff_m40_1.2V |
 | colmux | tt_27 | 1.2 V | mux_ps | 235 | colmux_tt_27_1.2V |
 | colmux | tt_27 | 1.2 V | mux_best_ps | 228.8 | colmux_tt_27_1.2V |
 | colmux | ss_85 | 1.14 V | mux_ps | 473.5 | colmux_ss_85_1.14V |
 | colmux | ss_85 | 1.14 V | mux_best_ps | 462.3 | colmux_ss_85_1.14V |
 | colmux2 | tt_27 | 1.2 V | mux_ps | 46.95 | colmux2_tt_27_1.2V |
-| colmux2 | tt_27 | 1.2 V | mux_best_ps | 46.55 | colmux2_tt_27_1.2V |
-| colmux2 | ss_85 | 1.14 V | mux_ps | 74.5 | colmux2_ss_85_1.14V |
-| colmux2 | ss_85 | 1.14 V | mux_best_ps | 73.81 | colmux2_ss_85_1.14V |
+| colmux2 | tt_27 | 1.2 V | mux_best_ps | 46.54 | colmux2_tt_27_1.2V |
+| colmux2 | ss_85 | 1.14 V | mux_ps | 74.49 | colmux2_ss_85_1.14V |
+| colmux2 | ss_85 | 1.14 V | mux_best_ps | 73.8 | colmux2_ss_85_1.14V |
 | selbuf | tt_27 | 1.2 V | s_rise_ps | 445 | selbuf_tt_27_1.2V |
 | selbuf | tt_27 | 1.2 V | s_fall_ps | 655.7 | selbuf_tt_27_1.2V |
 | selbuf | tt_27 | 1.2 V | sb_rise_ps | 285.3 | selbuf_tt_27_1.2V |
@@ -102,15 +102,30 @@ at 0 V, and leakage is the static supply current of each cell in its standby sta
 | selbuf | ss_85 | 1.14 V | delay_ps | 1012 | selbuf_ss_85_1.14V |
 | blocken | tt_27 | 1.2 V | enter_ps | 1057 | blocken_tt_27_1.2V |
 | blocken | tt_27 | 1.2 V | bclk_ps | 1572 | blocken_tt_27_1.2V |
-| blocken | tt_27 | 1.2 V | pcb_off_ps | 816.6 | blocken_tt_27_1.2V |
-| blocken | tt_27 | 1.2 V | pcb_ps | 747.2 | blocken_tt_27_1.2V |
-| blocken | ss_85 | 1.14 V | enter_ps | 1722 | blocken_ss_85_1.14V |
+| blocken | tt_27 | 1.2 V | pcb_off_ps | 822.1 | blocken_tt_27_1.2V |
+| blocken | tt_27 | 1.2 V | pcb_ps | 1586 | blocken_tt_27_1.2V |
+| blocken | ss_85 | 1.14 V | enter_ps | 1723 | blocken_ss_85_1.14V |
 | blocken | ss_85 | 1.14 V | bclk_ps | 2346 | blocken_ss_85_1.14V |
-| blocken | ss_85 | 1.14 V | pcb_off_ps | 1201 | blocken_ss_85_1.14V |
-| blocken | ss_85 | 1.14 V | pcb_ps | 1191 | blocken_ss_85_1.14V |
-| ctrl | tt_27 | 1.2 V | wake_ps | 1685 | ctrl_tt_27_1.2V |
-| ctrl | tt_27 | 1.2 V | clkb_fall_ps | 153.2 | ctrl_tt_27_1.2V |
-| ctrl | tt_27 | 1.2 V | clkb_rise_ps | 787.8 | ctrl_tt_27_1.2V |
-| ctrl | ss_85 | 1.14 V | wake_ps | 2611 | ctrl_ss_85_1.14V |
-| ctrl | ss_85 | 1.14 V | clkb_fall_ps | 243.3 | ctrl_ss_85_1.14V |
-| ctrl | ss_85 | 1.14 V | clkb_rise_ps | 1141 | ctrl_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_off_ps | 1210 | blocken_ss_85_1.14V |
+| blocken | ss_85 | 1.14 V | pcb_ps | 2499 | blocken_ss_85_1.14V |
+| ctrl | tt_27 | 1.2 V | wake_ps | 1721 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkb_fall_ps | 135.4 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkb_rise_ps | 636.6 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkp_fall_ps | 99.28 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkp_rise_ps | 1906 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | clkp_after_men_ps | 1139 | ctrl_tt_27_1.2V |
+| ctrl | tt_27 | 1.2 V | pcs_fall_ps | 2922 | ctrl_tt_27_1.2V |
+| ctrl | ss_85 | 1.14 V | wake_ps | 2690 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkb_fall_ps | 218.2 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkb_rise_ps | 922.3 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkp_fall_ps | 146.1 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkp_rise_ps | 2898 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | clkp_after_men_ps | 1700 | ctrl_ss_85_1.14V |
+| ctrl | ss_85 | 1.14 V | pcs_fall_ps | 4622 | ctrl_ss_85_1.14V |
+| ctrl | ff_m40 | 1.2 V | wake_ps | 1260 | ctrl_ff_m40_1.2V |
+| ctrl | ff_m40 | 1.2 V | clkb_fall_ps | 97.91 | ctrl_ff_m40_1.2V |
+| ctrl | ff_m40 | 1.2 V | clkb_rise_ps | 485 | ctrl_ff_m40_1.2V |
+| ctrl | ff_m40 | 1.2 V | clkp_fall_ps | 72.8 | ctrl_ff_m40_1.2V |
+| ctrl | ff_m40 | 1.2 V | clkp_rise_ps | 1414 | ctrl_ff_m40_1.2V |
+| ctrl | ff_m40 | 1.2 V | clkp_after_men_ps | 852.3 | ctrl_ff_m40_1.2V |
+| ctrl | ff_m40 | 1.2 V | pcs_fall_ps | 2126 | ctrl_ff_m40_1.2V |

@@ -26,19 +26,19 @@ most the setup time.
 
 ## Best point of each pair (all 32 reads)
 
-The table below is from `python3 -m goarom.opt --finals`, which ran the best point of each pair again on the full macro of the present cells, with 8 ngspice runs at once, in 20 minutes of wall time. The screening trials are the search's.
+The table below is from `python3 -m goarom.opt --finals`, which ran the best point of each pair again on the full macro of the present cells, with 4 ngspice runs at once, in 43 minutes of wall time. The screening trials are the search's.
 
 | M | B | rows | fingers | driver | energy (pJ) | access (ns) | standby tt_27 (uA) | standby ff_85 (uA) | area (um2) | precharge ss_m40 (ns) | precharge ss_85 (ns) | meets | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 128 | 10 | 1 | 1.36 | 17 | 0.553 | 65.56 | 6943 | 1.86 | 2.01 | no | build/opt/full/m2_b1_f10_d1 |
-| 2 | 2 | 64 | 10 | 1 | 1.604 | 9.324 | 11.19 | 64.56 | 7102 | 1.66 | 1.76 | no | build/opt/full/m2_b2_f10_d1 |
-| 2 | 4 | 32 | 10 | 1 | 1.395 | 8.636 | 0.5932 | 74.32 | 7572 | 1.71 | 1.86 | yes | build/opt/full/m2_b4_f10_d1 (chosen) |
-| 2 | 8 | 16 | 10 | 1 | 1.518 | 8.498 | 0.6756 | 84.07 | 8783 | 1.96 | 2.06 | yes | build/opt/full/m2_b8_f10_d1 |
-| 4 | 1 | 64 | 10 | 1 | 1.934 | 17 | 0.3911 | 46.31 | 5274 | 2.01 | 2.16 | no | build/opt/full/m4_b1_f10_d1 |
-| 4 | 2 | 32 | 10 | 1 | 1.725 | 9.301 | 0.4248 | 50.31 | 5838 | 1.81 | 1.96 | yes | build/opt/full/m4_b2_f10_d1 |
-| 4 | 4 | 16 | 10 | 1 | 1.745 | 9.113 | 0.4442 | 56.57 | 6801 | 1.86 | 2.01 | yes | build/opt/full/m4_b4_f10_d1 |
-| 8 | 1 | 32 | 10 | 1 | 2.845 | 17 | 0.3365 | 43.31 | 4970 | 2.26 | 2.46 | no | build/opt/full/m8_b1_f10_d1 |
-| 8 | 2 | 16 | 10 | 1 | 2.245 | 17 | 0.3474 | 43.57 | 5911 | 2.06 | 2.21 | no | build/opt/full/m8_b2_f10_d1 |
+| 2 | 1 | 128 | 10 | 1 | 1.755 | 17 | 0.598 | 68.48 | 7092 | 2.26 | 2.36 | no | build/opt/full/m2_b1_f10_d1 |
+| 2 | 2 | 64 | 10 | 1 | 1.419 | 9.527 | 0.5838 | 67.98 | 7251 | 1.66 | 1.76 | yes | build/opt/full/m2_b2_f10_d1 |
+| 2 | 4 | 32 | 10 | 1 | 1.178 | 8.796 | 0.6383 | 77.23 | 7721 | 1.71 | 1.86 | yes | build/opt/full/m2_b4_f10_d1 (chosen) |
+| 2 | 8 | 16 | 10 | 1 | 1.262 | 8.57 | 0.7327 | 86.99 | 8932 | 1.96 | 2.06 | yes | build/opt/full/m2_b8_f10_d1 |
+| 4 | 1 | 64 | 10 | 1 | 1.661 | 17 | 0.4347 | 49.23 | 5423 | 2.41 | 2.51 | no | build/opt/full/m4_b1_f10_d1 |
+| 4 | 2 | 32 | 10 | 1 | 1.253 | 9.506 | 0.4699 | 57.23 | 5987 | 1.81 | 1.96 | yes | build/opt/full/m4_b2_f10_d1 |
+| 4 | 4 | 16 | 10 | 1 | 1.445 | 9.271 | 0.4893 | 59.48 | 6950 | 1.86 | 2.01 | yes | build/opt/full/m4_b4_f10_d1 |
+| 8 | 1 | 32 | 10 | 1 | 2.202 | 17 | 0.3815 | 42.73 | 5119 | 2.66 | 2.81 | no | build/opt/full/m8_b1_f10_d1 |
+| 8 | 2 | 16 | 10 | 1 | 2.122 | 17 | 17.35 | 46.48 | 6059 | 2.06 | 2.21 | no | build/opt/full/m8_b2_f10_d1 |
 
 ## Screening trials (4 reads, screening figures)
 

@@ -25,33 +25,33 @@ up to 0.1 ns, and a hold that comes out negative is given as 0 ns.
 
 ## Searches
 
-The searches and the runs at the datasheet timing ran on signoff's RC extraction of `rom256x8_path` from the layouts of 16d43d9 (2,785 devices, 45,652 resistors), with `--out` outside the tree.
+The searches and the runs at the datasheet timing ran on signoff's RC extraction of `rom256x8_path` from the layouts of the change that brought the precharge clock (design review, finding 39), 2,818 devices and 46,141 resistors, with `--out` outside the tree. A step in which `MEN` does not fall, because no read took place, counts as failing.
 
 | search | corner | result (ns) | last failing step (ns) | runs | folder |
 |---|---|---|---|---|---|
-| setup | ss_m40 | 4.6250 | 4.5312 | 7 | setup_ss_m40 |
-| setup | ss_85 | 4.2500 | 4.1562 | 7 | setup_ss_85 |
-| enable_setup | ss_m40 | 4.8125 | 4.7188 | 7 | enable_setup_ss_m40 |
-| enable_setup | ss_85 | 4.5312 | 4.4375 | 7 | enable_setup_ss_85 |
-| high | ss_m40 | 8.0625 | 7.9219 | 7 | high_ss_m40 |
-| high | ss_85 | 8.2031 | 8.0625 | 7 | high_ss_85 |
-| low | ss_m40 | 2.6562 | 2.5625 | 7 | low_ss_m40 |
-| low | ss_85 | 2.3750 | 2.2812 | 7 | low_ss_85 |
-| hold | ss_m40 | -4.9062 | none | 7 | hold_ss_m40 |
-| hold | ss_85 | -4.6250 | -4.7188 | 7 | hold_ss_85 |
-| enable_hold | ss_m40 | -1.3594 | -1.4375 | 7 | enable_hold_ss_m40 |
-| enable_hold | ss_85 | -1.2812 | -1.3594 | 7 | enable_hold_ss_85 |
+| setup | ss_m40 | 4.9062 | 4.8125 | 7 | setup_ss_m40 |
+| setup | ss_85 | 4.4375 | 4.3438 | 7 | setup_ss_85 |
+| enable_setup | ss_m40 | 5.0938 | 5.0000 | 7 | enable_setup_ss_m40 |
+| enable_setup | ss_85 | 4.6250 | 4.5312 | 7 | enable_setup_ss_85 |
+| high | ss_m40 | 7.5000 | 7.3594 | 7 | high_ss_m40 |
+| high | ss_85 | 7.3594 | 7.2188 | 7 | high_ss_85 |
+| low | ss_m40 | 5.5625 | 5.4688 | 7 | low_ss_m40 |
+| low | ss_85 | 5.0000 | 4.9062 | 7 | low_ss_85 |
+| hold | ss_m40 | -3.7812 | -3.8750 | 7 | hold_ss_m40 |
+| hold | ss_85 | -3.6875 | -3.7812 | 7 | hold_ss_85 |
+| enable_hold | ss_m40 | -1.2031 | -1.2812 | 7 | enable_hold_ss_m40 |
+| enable_hold | ss_85 | -1.2031 | -1.2812 | 7 | enable_hold_ss_85 |
 
 ## Datasheet
 
 | parameter | value (ns) | from |
 |---|---|---|
-| setup_ns | 5.3 | enable_setup at ss_m40, 4.8125 ns |
-| hold_ns | 0.0 | hold at ss_85, -4.6250 ns |
-| enable_hold_ns | 0.0 | enable_hold at ss_85, -1.2812 ns |
-| high_ns | 9.1 | high at ss_85, 8.2031 ns |
-| low_ns | 3.0 | low at ss_m40, 2.6562 ns |
-| clock_q_ns | 3.11 | the slowest read of the access runs |
+| setup_ns | 5.7 | enable_setup at ss_m40, 5.0938 ns |
+| hold_ns | 0.0 | hold at ss_85, -3.6875 ns |
+| enable_hold_ns | 0.0 | enable_hold at ss_85, -1.2031 ns |
+| high_ns | 8.3 | high at ss_m40, 7.5000 ns |
+| low_ns | 6.2 | low at ss_m40, 5.5625 ns |
+| clock_q_ns | 3.19 | the slowest read of the access runs |
 
 ## At the datasheet timing
 
@@ -61,8 +61,8 @@ of the searches are not kept.
 
 | corner | access (ns) | clock to Q (ns) | least margin (mV) |
 |---|---|---|---|
-| ss_m40 | 17.507 | 3.107 | 490.5 |
-| ss_85 | 17.228 | 2.828 | 468.7 |
+| ss_m40 | 17.188 | 3.188 | 487.8 |
+| ss_85 | 16.927 | 2.927 | 465.9 |
 
 ## Maximum high time
 
@@ -73,6 +73,6 @@ only its length as a bound.
 
 | corner | supply (V) | trip point (mV) | maximum high time | margin at the end (mV) | least margin (mV) | analysis (s) |
 |---|---|---|---|---|---|---|
-| fs_85 | 1.2 | 785.4 | longer than the run of 100 us | 405.2 | 396.5 | 200 |
-| ff_85 | 1.2 | 652.2 | longer than the run of 100 us | 542.6 | 530.8 | 193 |
-| sf_85 | 1.2 | 556.8 | longer than the run of 100 us | 333.2 | 333.2 | 190 |
+| fs_85 | 1.2 | 785.5 | longer than the run of 100 us | 404.8 | 392.9 | 272 |
+| ff_85 | 1.2 | 652.2 | longer than the run of 100 us | 542.6 | 529.1 | 277 |
+| sf_85 | 1.2 | 556.8 | longer than the run of 100 us | 333.2 | 333.2 | 278 |
