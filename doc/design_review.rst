@@ -16,7 +16,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
      - high
      - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
-     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The datasheet setup time is searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V, −40 C and 85 C with every address bit changing into the far block, its columns and mux outputs at 0 V, and a step passes only when the words read right and the bitline margin holds 150 mV: 4.625 ns at −40 C and 4.25 ns at 85 C, and 4.8125 ns for a block woken by ``EN``, so the datasheet gives 5.3 ns (report "Timing parameters"). The searched minimum leans on a hazard: in a run of the 4.25 ns step at 85 C with a 50 ps step, the entered block's precharge clock fell only about 0.3 ns after the rising edge, because ``CLKB`` falls late, and rose again about 1.5 ns after it, so the column was charged in the high phase before the wordline rose. The precharge clock falls about 4.7 ns after the address change, so at the datasheet's 5.3 ns it starts about 0.6 ns before the edge. At the datasheet timing the ``access`` bench reads the entered block at the setup edge, and the ``margin`` bench's entered case starts from 0 V at all 15 corners and in the 40 samples (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 405.9 mV at fs −40 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V).
+     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The datasheet setup time is searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V, −40 C and 85 C with every address bit changing into the far block, its columns and mux outputs at 0 V, and a step passes only when the words read right and the bitline margin holds 150 mV: 4.906 ns at −40 C and 4.4375 ns at 85 C, and 5.094 ns for a block woken by ``EN``, so the datasheet gives 5.7 ns (report "Timing parameters"). Before the precharge clock of finding 39, the searched minimum leaned on a hazard: in a run of the then searched 4.25 ns step at 85 C with a 50 ps step, the entered block's precharge clock fell only about 0.3 ns after the rising edge, because ``CLKB`` falls late, and rose again about 1.5 ns after it, so the column was charged in the high phase before the wordline rose. At the datasheet timing the ``access`` bench reads the entered block at the setup edge, and the ``margin`` bench's entered case starts from 0 V at all 15 corners and in the 40 samples (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 394.2 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V).
    * - 2
      - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
      - high
@@ -108,7 +108,7 @@ A second reading of the plan and the specification raised three more cases, none
    * - 2
      - Every listed margin case is a read of 1, so the margin of a 0, limited by the minimum high time, is never held to the limit.
      - The margin bench must also read a 0 from a fully precharged column at the minimum high time on the fully loaded row, and print the least margin of all cases in the corner and mismatch runs.
-     - The ``margin`` bench reads 255, the full row, from a column that the 1 before it left precharged, at the minimum high time of the datasheet, and prints the least margin of its four cases (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 405.9 mV at fs −40 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V).
+     - The ``margin`` bench reads 255, the full row, from a column that the 1 before it left precharged, at the minimum high time of the datasheet, and prints the least margin of its four cases (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 394.2 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V).
    * - 3
      - A stored 1 decays fastest with fast nfets and slow pfets, at fs 85 C, a corner the maximum high time did not include.
      - The maximum high time is measured on the worst column at fs, ff and sf, 85 C, and the shortest result sets the datasheet value and the keeper decision.
@@ -137,7 +137,7 @@ The plan was reviewed again after the leaf cells were signed off, and four more 
      - The access time was the setup time plus the minimum high time plus clock-to-Q, all stimulus values, so no precharge strength could move it, and a wrong read only voided the run.
      - high
      - The access bench checks every word it reads and prints the end of its window on a missing or wrong ``Q``. The setup and minimum high times are characterised minima with a stated guard band.
-     - The ``access`` bench runs at the searched setup and minimum high times with their guard band, and a wrong or unsettled ``Q`` is timed at the end of its window: 17.23 ns at ss 85 C, 1.14 V with every word right. The access row is not met (finding 38), and ``precharge_tenth_access`` is a listed miss (finding 3).
+     - The ``access`` bench runs at the searched setup and minimum high times with their guard band, and a wrong or unsettled ``Q`` is timed at the end of its window: 16.93 ns at ss 85 C, 1.14 V with every word right. The access row is not met (finding 38), and ``precharge_tenth_access`` is a listed miss (finding 3).
    * - 18
      - The budget counted 3,300 transistors for the macro, while the leaf schematics give about 4,270, and the 55 margin runs alone take 30 to 40 CPU minutes.
      - medium
@@ -287,7 +287,7 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - A block woken from standby waits for ``EN`` to pass the latch and for ``CLKB`` to rise before it precharges, so it can get less precharge than any case of the margin list.
      - medium
      - The margin bench adds a 1 read in a block woken from standby at the setup edge with its column at 0 V, at all 15 corners and in the 40 samples, and the short read form adds the same read.
-     - The ``margin`` bench's woken case starts in standby with the column at 0 V and raises ``EN`` with the address at the setup edge (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 405.9 mV at fs −40 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V). The short read form reads 189 in block 2 woken at the setup edge after 166 left seven columns at 0 V and one period in standby, and prints 0 errors at ss 85 C and tt 27 C on the C-only macro.
+     - The ``margin`` bench's woken case starts in standby with the column at 0 V and raises ``EN`` with the address at the setup edge (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 394.2 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V). The short read form reads 189 in block 2 woken at the setup edge after 166 left seven columns at 0 V and one period in standby, and prints 0 errors at ss 85 C and tt 27 C on the C-only macro.
 
 Timing characterisation
 -----------------------
@@ -304,10 +304,10 @@ The timing parameters were searched on the RC extraction of ``rom256x8_path`` at
      - fix
      - covered by
    * - 38
-     - The access time at ss 85 C, 1.14 V is 17.23 ns against the 15 ns of the specification. The datasheet setup of 5.3 ns is set by a block woken from standby (4.8125 ns searched at −40 C) and a block entered by its address (4.625 ns), which reaches its precharge 4.66 ns after the block bit at 85 C (report "Critical path against the macro"). The minimum high time of 9.1 ns is set by the 0 read of the far word (8.20 ns searched at 85 C). In a run of that read with a 12 ns high phase and a 50 ps step, the block clock crossed half the supply 1.58 ns after ``CLK``, the far wordline 3.08 ns, the far bitline 4.08 ns, the column multiplexer's output 4.93 ns, and the sense node reached the trip point at 6.63 ns and 150 mV under it at 6.93 ns. The sense output rose at 7.53 ns, and the master latch needs the rest before the falling edge. Clock-to-``Q`` adds 2.83 ns. The optimiser's 8.6 ns was taken on the schematic with the wire of the bit tile alone and a 4 ns setup, so it missed the channel and sense lines.
+     - The access time at ss 85 C, 1.14 V is 16.93 ns against the 15 ns of the specification. The datasheet setup of 5.7 ns is set by a block woken from standby (5.094 ns searched at −40 C) and a block entered by its address (4.906 ns), which reached its precharge 4.66 ns after the block bit at 85 C before finding 39 (report "Critical path against the macro"). The minimum high time of 8.3 ns is set by the 0 read of the far word (7.50 ns searched at −40 C). Before finding 39, in a run of that read with a 12 ns high phase and a 50 ps step, the block clock crossed half the supply 1.58 ns after ``CLK``, the far wordline 3.08 ns, the far bitline 4.08 ns, the column multiplexer's output 4.93 ns, and the sense node reached the trip point at 6.63 ns and 150 mV under it at 6.93 ns. The sense output rose at 7.53 ns, and the master latch needs the rest before the falling edge. Clock-to-``Q`` now adds 2.93 ns. The optimiser's 8.6 ns was taken on the schematic with the wire of the bit tile alone and a 4 ns setup, so it missed the channel and sense lines.
      - high
      - Not fixed in this change. The cures, none of them tried yet: a wordline driver of more than one finger (the optimiser chose one for energy, and the energy row has more than 6 pJ of room), a block clock stage in ``rom_blocken`` sized for the driver's pull-up current, a shorter path from the block bits and ``EN`` to the precharge clock, and the supply and ``CLKB`` cures of finding 32 for clock-to-``Q``. Each changes the layout, so the timing must be searched again after it. The driver alone was tried: the geometry with a wordline driver of 2 and of 4 fingers, built, extracted with resistance and searched for the high time at ss 85 C, 1.14 V as above, needed 8.91 ns in both cases, 0.7 ns more than with one finger. In a run of the 4-finger path the block clock crossed half the supply 2.03 ns after ``CLK`` and the far wordline 3.83 ns, against 1.58 ns and 3.08 ns, because the driver's pull-ups take their current from the block clock, whose stage in ``rom_blocken`` has four fingers. So the block clock stage must grow with the driver.
-     - The ``access`` bench at ss 85 C, 1.14 V on the RC path, 17.23 ns with every word right (``signoff sim signoff/rom256x8.toml access``); ``rom256x8:spec:access_time`` stays in ``signoff/pending`` with the figure.
+     - The ``access`` bench at ss 85 C, 1.14 V on the RC path, 16.93 ns with every word right (``signoff sim signoff/rom256x8.toml access``); ``rom256x8:spec:access_time`` stays in ``signoff/pending`` with the figure.
    * - 39
      - Precharge reached the sense node on ``CLK`` falling, before MEN closed the master latches, so a 0 was recharged.
      - high

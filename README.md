@@ -67,7 +67,7 @@ The `read` bench runs on the extracted `rom256x8`. `python3 -m goarom.rom.read d
 | 1 straight after 0 | 254 | a 1 on all eight columns that 255 left at 0 V |
 | block woken from standby | 166, standby, 189 | 166 leaves seven columns of block 2 at 0 V, `EN` falls as the address moves to 230 in block 3, the clock runs for one period with `EN` low, and `EN` rises with the address of 189 at the setup edge, which reads 1 on those columns (design review, finding 37) |
 
-The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the datasheet figures (setup 5.7 ns, hold 0 ns, high 8.3 ns, low 6.2 ns) the period is 14.5 ns, and every read of the short form changes its address 5.7 ns before the rising edge, 0.5 ns after the falling one. In `.ci/run` at c6d6730 it printed 0 errors and 8 words at each of the 15 corners. At the provisional timing that the file held before the search (setup 5.5 ns, high 9 ns, low 6 ns), `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` took 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
+The period with `EN` low is written as `standby` in the deck's order line. The post requires `Q` to hold 166 through it and does not count it as a word, and every strobe that a run does not reach is an error. The full form reads all 256 addresses with `EN` high and runs only with `-D form=full`, with a limit of 120 minutes. With the datasheet figures (setup 5.7 ns, hold 0 ns, high 8.3 ns, low 6.2 ns) the period is 14.5 ns, and every read of the short form changes its address 5.7 ns before the rising edge, 0.5 ns after the falling one. In `.ci/run` at 5df6513 it printed 0 errors and 8 words at each of the 15 corners. At the provisional timing that the file held before the search (setup 5.5 ns, high 9 ns, low 6 ns), `signoff sim signoff/rom256x8.toml read --corner ss_85` and `--corner tt_27` took 113 s and 127 s of user time for the whole command, of which the extraction takes about 19 s.
 
 The `vmin` bench finds the lowest supply at which `rom256x8` reads every word of the read bench. `python3 -m goarom.rom.read deck` also types out `benches/vmin_short.sp` and `benches/vmin_full.sp`, with the stimulus and order of the read deck of the same form, and every stimulus level written as `{vdd}`. In one ngspice run the control script simulates the deck at the corner's own supply and then bisects six times between 0.6 V and that supply, with `alterparam vdd` and `reset` before each transient. After each transient it judges every strobe of the order as the read post does, with a 1 above 80% and a 0 below 20% of the present supply, and a supply that reads every word becomes the upper end of the interval, any other the lower end. It prints `volts`, the upper end after the last step, so the figure is at most 9.375 mV above the lowest passing supply at a 1.2 V corner. The bisection takes 0.6 V as failing without a run and assumes that no supply above a passing one fails. If a word reads wrong at the corner's own supply, the script prints no `volts`, so the row fails, and echoes why. The row `vmin` runs at tt 27 C on the C-only extraction. `signoff sim signoff/rom256x8.toml vmin --corner tt_27` printed 0.95625 V at the provisional timing and again at the datasheet timing, over the stretch limit of 0.9 V. Seven of the 9 strobes read wrong at 0.9 V, and one at 0.9375 V and at 0.946875 V. The command took 541 s of user time for its seven transients and the extraction. The full form simulates 25.6 times as long, about 231 CPU minutes from that run, so the bench has a limit of 360 minutes.
 
@@ -92,9 +92,9 @@ The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make
 | clock-to-`Q`, falling edge to the last `Q` within 10% of its rail | 3.19 ns | measured at −40 C at the datasheet timing |
 | maximum high time | longer than 100 us | no margin under 150 mV within the run at fs, ff or sf 85 C |
 
-At the datasheet timing the period is 14.4 ns, because the address changes at the falling edge and must be stable the setup time before the rising one, so the minimum low time is not reached in a read that changes the address. `signoff sim signoff/rom256x8.toml margin access` on the RC path at this timing printed a least margin of 405.9 mV over the 15 corners at 1.2 V (at fs −40 C), 486.2 mV over the 40 samples at tt 27 C and 468.7 mV at ss 85 C, 1.14 V, and an access time of 17.23 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The margin runs took 138 s to 208 s each with eight to nine runs on eight cores, and the access run, at its 100 ps step, 273 s. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. signoff matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it and the row stays in `signoff/pending`.
+At the datasheet timing the period is 14.5 ns, the minimum high and low times, and a read that changes its address does so at the setup edge, 0.5 ns after the falling edge. In `.ci/run` at 5df6513 signoff's `margin` and `access` benches on the RC path at this timing printed a least margin of 405.9 mV over the 15 corners at 1.2 V (at fs −40 C), 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V, and an access time of 16.93 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The row `bitline_margin_edge` printed 467.1 mV in the same run. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. signoff matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it and the row stays in `signoff/pending`.
 
-`python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it prints 0.804 uA at tt 27 C, with the clock running, and 69.4 uA at ff 85 C, with it stopped low (design review, finding 30).
+`python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it printed 0.820 uA at tt 27 C, with the clock running, in `.ci/run` at 5df6513, and 69.4 uA at ff 85 C, with it stopped low, at an earlier commit (design review, finding 30).
 
 `python3 -m goarom.rom.delays` (`make checks`) holds the critical path to the macro. It runs one deck on `rom256x8` and on `rom256x8_path`, both extracted with resistance (`signoff extract ... -D extraction=rc`), and fails, naming the edge and both figures, when any delay of the path is more than 2% from the macro's. The edges are those that `CLK` launches (to the farthest wordline, to the precharge turning off, and from the falling edge to `Q`) and those that the address launches (a row bit to the farthest row's decode, a mux bit to the far block's mux selects, a block bit to the entered block's precharge turning on), each timed at the gate with the most resistance from the net's driver, so that a trim that drops a load on a clock, predecode, mux-select or block-select net fails it. CI runs it at tt 27 C, about 650 CPU seconds, and `--report` adds ss, 1.14 V, 85 C and writes report "Critical path against the macro".
 
