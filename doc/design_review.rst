@@ -26,7 +26,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A precharge sized by the optimiser could fall under the 0.42 um minimum once cut to a tenth, so the planted fault crashed ngspice instead of being caught, and no bench shortened the precharge.
      - high
      - The precharge is at least ten equal fingers of at least 0.42 um, and the fault keeps one. ``access`` and ``margin`` run at the minimum low time.
-     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The margin and access decks read a 1 straight after a 0 on the same column and a block entered at the setup edge, at the datasheet's minimum high time. The patch ``tests/faults/precharge_tenth.patch`` keeps one finger in ten in the layout and schematic, and neither deck catches it at the datasheet timing: on the path's schematic at ss 85 C, 1.14 V the least margin stays at 467.5 mV and the access run reads every word, as without the fault (``pytest --runxfail tests/test_precharge_tenth.py``). The low phase is never shorter than 6.2 ns, and the entered block's address arrives 5.7 ns before the edge, time enough for one 0.42 um finger on the 32-cell column. ``tests/test_precharge_tenth.py`` lists both catches as misses, and the sign-off holds no such ``[[fault]]``; ``goarom:fault:precharge_tenth`` stays in ``signoff/pending`` with this analysis.
+     - ``rom_precharge`` draws ten or more equal fingers of 0.42 um on every bitline and refuses fewer (``tests/test_logic_cells.py``). The margin and access decks read a 1 straight after a 0 on the same column and a block entered at the setup edge, at the datasheet's minimum high time. The patch ``tests/faults/precharge_tenth.patch`` keeps one finger in ten in the layout and schematic, and neither deck catches it at the datasheet timing: on the path's schematic at ss 85 C, 1.14 V the least margin stays at 467.5 mV and the access run reads every word, as without the fault (``pytest --runxfail tests/test_precharge_tenth.py``). The low phase is never shorter than 6.2 ns, and the entered block's address arrives 5.7 ns before the edge, time enough for one 0.42 um finger on the 32-cell column. ``tests/test_precharge_tenth.py`` lists both catches as misses. The sign-off holds no such ``[[fault]]``, because no bench catches the fault and the entry would only fail; ``goarom:fault:precharge_tenth`` stays in ``signoff/pending`` with this analysis.
    * - 4
      - The CI budget was planned on too small a netlist and came to about 134 CPU minutes, over the hour on 2 cores.
      - high

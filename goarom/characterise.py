@@ -133,7 +133,10 @@ def prepare(folder, corner, vdd, netlists, library=None, hint=""):
     return folder
 
 
-def ngspice(folder, deck_name, trouble=r"\berror\b|failed|could not find|warning|ignored"):
+TROUBLE = r"\berror\b|failed|could not find|warning|ignored"
+
+
+def ngspice(folder, deck_name, trouble=TROUBLE):
     """Runs one deck in its folder on one thread; a non-zero exit or a line of trouble fails."""
     done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))

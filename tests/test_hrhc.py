@@ -103,9 +103,10 @@ def test_no_magic_startup_file_fails(tmp_path):
         hrhc.extract(tmp_path / "x.gds", "x", ["A"], tmp_path / "x.spice", tmp_path / "work", tmp_path)
 
 
-@pytest.mark.skipif(not (ROOT / "build" / "gds" / "rom_sense.gds").is_file() or not shutil.which("magic"),
-                    reason="needs make build and Magic")
 def test_the_extraction_of_a_small_cell(tmp_path):
+    # a missing layout or Magic fails the test, never skips it
+    assert (ROOT / "build" / "gds" / "rom_sense.gds").is_file(), "no build/gds/rom_sense.gds: run make build first"
+    assert shutil.which("magic"), "Magic is not on PATH"
     hrhc.copy_layout(ROOT / "build" / "gds" / "rom_sense.gds", tmp_path / "sense.gds", "rom_sense_hrhc")
     wanted = hrhc.ports((ROOT / "cells" / "rom_sense.spice").read_text(), "rom_sense")
     out = tmp_path / "rom_sense_hrhc.spice"

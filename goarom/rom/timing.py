@@ -24,7 +24,7 @@ STEPS = 6
 # specification, so that the margin bench can hold at the datasheet timing
 MARGIN_MV = 150
 # a step's run may fail only the measures of MEN's fall, which verdict judges
-STEP_TROUBLE = r"^(?!.*\bmen_\w+).*(\berror\b|failed|could not find|warning|ignored)"
+STEP_TROUBLE = rf"^(?!.*\bmen_\w+).*({characterise.TROUBLE})"
 # the datasheet adds to each searched minimum a tenth of it, at least 0.2 ns, rounded up to 0.1 ns
 GUARD = 0.1
 GUARD_MIN_NS = 0.2
