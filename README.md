@@ -180,7 +180,7 @@ All other metal of li1, met1, met2 and met3 is written under OBS as the rectangl
     make          # install the package, build every layout and netlist into build/, write the LEFs and run the cell benches
     make test     # run the unit tests
 
-The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` does both, runs the project's own checks (`make checks`), then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. The patch `tests/faults/precharge_tenth.patch` keeps one bitline precharge finger of ten in the layout and the schematic of `rom256x8`. It is not a `[[fault]]` of the sign-off, because neither the access row nor the margin row catches it at the datasheet timing: `tests/test_precharge_tenth.py` applies it to a copy, runs the margin and access decks on the patched path's schematic at ss 85 C, 1.14 V, and lists both catches as misses (design review, finding 34).
+The cell benches in `benches/cells` run on the netlists that `signoff extract` writes and print delay, slew, precharge time and leakage; `reports/cell_benches.md` holds their last figures. `.ci/run` runs `make`, then the tests and the project's own checks (`make checks`) side by side, each into a log of its own that it prints when both have ended, then runs the sign-off and prints the pending list. The planted faults are patches under `tests/faults/` that signoff applies to a copy of the project. The patch `tests/faults/precharge_tenth.patch` keeps one bitline precharge finger of ten in the layout and the schematic of `rom256x8`. It is not a `[[fault]]` of the sign-off, because neither the access row nor the margin row catches it at the datasheet timing: `tests/test_precharge_tenth.py` applies it to a copy, runs the margin and access decks on the patched path's schematic at ss 85 C, 1.14 V, and lists both catches as misses (design review, finding 34).
 
 | fault | planted bug | must fail |
 |---|---|---|
