@@ -44,9 +44,9 @@ TEST_WORKERS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(
 test:
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist worksteal
 
-# the layout checks run beside the re-simulation, whose access deck ends long before its energy deck
+# the three checks run at once; .ci/run runs them beside the tests
 checks:
-	$(MAKE) -j2 --output-sync=target checks-layout checks-resim checks-delays
+	$(MAKE) -j3 --output-sync=target checks-layout checks-resim checks-delays
 
 checks-layout:
 	$(PYTHON) -m goarom.checks.rings

@@ -99,8 +99,8 @@ def test_unknown_case_is_refused(geometry):
 def test_margin_deck(geometry):
     deck = cycles.deck_text(geometry, bench_timing())
     assert deck.splitlines()[0].startswith("bitline margin of rom256x8_path")
-    assert ".options klu noopiter" in deck
-    assert "set num_threads=1" in deck
+    assert ".options klu\n" in deck and "noopiter" not in deck
+    assert "set num_threads=1\noptran 0 0 0 100p 2n 0\n" in deck
     assert deck.count("\ntran ") == 2
     assert "Btp tp 0 v=v(xdut.xsense7.so)" in deck
     assert "alter @ven[pwl] = [ 0 0 1n 0 1.05n $&supply ]" in deck

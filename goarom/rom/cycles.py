@@ -272,6 +272,12 @@ def read_lines(geometry, p):
     return lines
 
 
+# plain Newton does not reach the operating point of the extracted path, and gmin stepping cost 14% more CPU time
+# than this 2 ns transient at the starting levels in a margin run at ss 85 C, 1.14 V, with margins within 1.2 mV
+OP_LINES = ["* the operating point by a 2 ns transient at the starting levels (optran), without Newton or gmin "
+            "stepping", ".options klu"]
+
+
 def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, drift_mv=DRIFT_MV, waves=None,
               includes=(), margins=True, cell=None):
     """A deck that reads the cases, finds the trip point at the end and prints mv and each case's margin.
@@ -319,11 +325,12 @@ def deck_text(geometry, timing, cases=CASES, title=None, notes=(), step_ns=1.0, 
         "* the far block's columns and mux outputs start at 0 V, as in a block left long ago, every output",
         "* register at Q = 0 and the enable hold of the control cleared",
         *(f".ic {' '.join(ic[n:n + 6])}" for n in range(0, len(ic), 6)),
-        "* gmin stepping from the start, because plain Newton does not reach the operating point of this netlist",
-        ".options klu noopiter",
+        *(OP_LINES if margins else ["* gmin stepping from the start, because plain Newton does not reach the operating "
+                                    "point of this netlist", ".options klu noopiter"]),
         "",
         ".control",
         "set num_threads=1",
+        *(["optran 0 0 0 100p 2n 0"] if margins else []),
         "let supply = @vdd[dc]",
         f"let hi = {HIGH:g} * supply",
         f"let lo = {LOW:g} * supply",
