@@ -33,10 +33,10 @@ views:
 lef: views
 	cp build/lef/rom256x8.lef build/lef/rom16x16.lef lef/
 
-# cell benches run on the netlists that signoff extracts
+# cell benches run on the netlists that signoff extracts, one run per core that the run may use
 cell-benches:
 	signoff extract signoff/rom256x8.toml $(BENCH_CELLS)
-	$(PYTHON) -m goarom.characterise
+	$(PYTHON) -m goarom.characterise --workers $(TEST_WORKERS)
 
 # the tests share the cores that the run may use, one ngspice thread each; nproc would follow OMP_NUM_THREADS
 TEST_WORKERS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")

@@ -92,7 +92,7 @@ The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make
 | clock-to-`Q`, falling edge to the last `Q` within 10% of its rail | 3.19 ns | measured at −40 C at the datasheet timing |
 | maximum high time | longer than 100 us | no margin under 150 mV within the run at fs, ff or sf 85 C |
 
-At the datasheet timing the period is 14.5 ns, the minimum high and low times, and a read that changes its address does so at the setup edge, 0.5 ns after the falling edge. In `.ci/run` at 5df6513 signoff's `margin` and `access` benches on the RC path at this timing printed a least margin of 405.9 mV over the 15 corners at 1.2 V (at fs −40 C), 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V, and an access time of 16.93 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The row `bitline_margin_edge` printed 467.1 mV in the same run. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. signoff matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it and the row stays in `signoff/pending`.
+At the datasheet timing the period is 14.5 ns, the minimum high and low times, and a read that changes its address does so at the setup edge, 0.5 ns after the falling edge. In `.ci/run` at 56d946d signoff's `margin` and `access` benches on the RC path at this timing printed a least margin of 394.3 mV over the 15 corners at 1.2 V (at fs 85 C), 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V, and an access time of 16.93 ns at ss 85 C, 1.14 V, with every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The row `bitline_margin_edge` printed 467.1 mV in the same run. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step, finds each transient's operating point by a 2 ns transient at its starting levels (ngspice's `optran`), and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. signoff matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it and the row stays in `signoff/pending`.
 
 `python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it printed 0.820 uA at tt 27 C, with the clock running, in `.ci/run` at 5df6513, and 69.4 uA at ff 85 C, with it stopped low, at an earlier commit (design review, finding 30).
 
@@ -222,7 +222,9 @@ The levers of the plan tried on the RC macro before the extraction changed moved
 | signoff, spec | 6,689 s | 2,646 s | `margin` 56 runs of 138 s to 208 s each, `access` one run of 273 s at its 100 ps step, `vmin` seven transients, `read` 15 runs of nine periods, `pattern` 15 runs, `energy`, `standby` and `enable` as before |
 | signoff, faults | 314 s | 365 s | |
 
-The margin bench is the new cost: its 55 runs of the locked rows take about 150 CPU minutes on the RC path, near the price that finding 33 measured, and they alone fill more than the two-core budget's room. No corner, sample or case was dropped. The next lever is the one that finding 33 names, an RC extraction of the path with a coarser supply mesh, held to signoff's RC figures and given to signoff through its `extracted` key; a run of the untrimmed path with its supplies joined was 2.4 times faster. The levers in use are the extraction by use, the trimmed path, KLU, the four margin cases in four periods of two transients with `.ic` for the starting states, the 1 ns `tran` step of the read, pattern and margin decks, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the checks two at a time, and the energy deck's tolerance and cap.
+`.ci/run` at 5df6513 did not end within CI's 120 minutes. Since then it runs the tests beside the own checks, `make checks` runs its three targets at once, and the margin decks find their operating points by ngspice's `optran` instead of gmin stepping, which took 14% less CPU time in one margin run at ss 85 C, 1.14 V, with every case's margin within 1.2 mV. `.ci/run` on a clean clone of 56d946d on the machine's eight cores was green in 115 min 24 s: `make` 407 s, the tests 1,085 s beside the checks 1,012 s, and signoff 5,433 s, of which spec took 4,768 s with seven runs at once and faults 663 s. That leaves under 5 minutes of CI's hard limit. The `vmin` bench ran alone for the last 9 minutes of spec, because signoff starts it after the 40 margin samples. The cell benches run one per core since that run; `python3 -m goarom.characterise` alone then took 237 s with six workers against about 360 s with two, with the same 27 figures. No two-core run was made.
+
+The margin bench is the new cost: its 55 runs of the locked rows take about 150 CPU minutes on the RC path, near the price that finding 33 measured, and they alone fill more than the two-core budget's room. No corner, sample or case was dropped. The next lever is the one that finding 33 names, an RC extraction of the path with a coarser supply mesh, held to signoff's RC figures and given to signoff through its `extracted` key; a run of the untrimmed path with its supplies joined was 2.4 times faster. The levers in use are the extraction by use, the trimmed path, KLU, the four margin cases in four periods of two transients with `.ic` for the starting states, the 1 ns `tran` step of the read, pattern and margin decks, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the tests beside the checks, the three checks at once, the cell benches one per core, `optran` in the margin decks, and the energy deck's tolerance and cap.
 
 ## Requirements
 
