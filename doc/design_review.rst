@@ -16,7 +16,7 @@ The architecture was reviewed before any design work, and fifteen faults were fo
      - A block entered during the low phase only precharges from the address change to the rising edge, so a 1 read right after a block switch can start with its column near 0.3 V at ss, 1.14 V and read as 0.
      - high
      - The setup time holds the block-enable delay plus a full precharge from 0 V at ss, 1.14 V, −40 C and 85 C, and the precharge is sized for it.
-     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The datasheet setup time is searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V, −40 C and 85 C with every address bit changing into the far block, its columns and mux outputs at 0 V, and a step passes only when the words read right and the bitline margin holds 150 mV: 4.906 ns at −40 C and 4.4375 ns at 85 C, and 5.094 ns for a block woken by ``EN``, so the datasheet gives 5.7 ns (report "Timing parameters"). Before the precharge clock of finding 39, the searched minimum leaned on a hazard: in a run of the then searched 4.25 ns step at 85 C with a 50 ps step, the entered block's precharge clock fell only about 0.3 ns after the rising edge, because ``CLKB`` falls late, and rose again about 1.5 ns after it, so the column was charged in the high phase before the wordline rose. At the datasheet timing the ``access`` bench reads the entered block at the setup edge, and the ``margin`` bench's entered case starts from 0 V at all 15 corners and in the 40 samples (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 394.3 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V).
+     - The precharge cell bench charges bitlines of 64 bit cells from 0 V at ss, 1.14 V, −40 C and 85 C, and a test holds its figure to a hand calculation. The block-enable cell bench prints the delay from a block address change to the start of precharge and from the clock edges to the wordline and precharge clocks (``reports/cell_benches.md``). The ``read`` bench reads, at every corner on the extracted ``rom256x8``, word 138 on entering block 2 at the setup edge after word 154 of the same block left all eight columns at 0 V and word 218 of block 3 moved away (``benches/read_short.sp``; on the schematic at ss 85 C those columns started between −8 mV and −1 mV at the address change). The datasheet setup time is searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V, −40 C and 85 C with every address bit changing into the far block, its columns and mux outputs at 0 V, and a step passes only when the words read right and the bitline margin holds 150 mV: 4.906 ns at −40 C and 4.4375 ns at 85 C, and 5.094 ns for a block woken by ``EN``, so the datasheet gives 5.7 ns (report "Timing parameters"). Before the precharge clock of finding 39, the searched minimum leaned on a hazard: in a run of the then searched 4.25 ns step at 85 C with a 50 ps step, the entered block's precharge clock fell only about 0.3 ns after the rising edge, because ``CLKB`` falls late, and rose again about 1.5 ns after it, so the column was charged in the high phase before the wordline rose. At the datasheet timing the ``access`` bench reads the entered block at the setup edge, and the ``margin`` bench's entered case starts from 0 V at all 15 corners and in the 40 samples (``signoff sim signoff/rom256x8.toml margin`` on the RC path, ``.ci/run`` at 56d946d: least margin 394.3 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V).
    * - 2
      - With a latch transparent for the whole high phase, ``Q`` glitched on repeated 0 reads, showed FFh with ``EN`` low, and the valid window was overstated.
      - high
@@ -108,7 +108,7 @@ A second reading of the plan and the specification raised three more cases, none
    * - 2
      - Every listed margin case is a read of 1, so the margin of a 0, limited by the minimum high time, is never held to the limit.
      - The margin bench must also read a 0 from a fully precharged column at the minimum high time on the fully loaded row, and print the least margin of all cases in the corner and mismatch runs.
-     - The ``margin`` bench reads 255, the full row, from a column that the 1 before it left precharged, at the minimum high time of the datasheet, and prints the least margin of its four cases (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 394.3 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V).
+     - The ``margin`` bench reads 255, the full row, from a column that the 1 before it left precharged, at the minimum high time of the datasheet, and prints the least margin of its four cases (``signoff sim signoff/rom256x8.toml margin`` on the RC path, ``.ci/run`` at 56d946d: least margin 394.3 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V).
    * - 3
      - A stored 1 decays fastest with fast nfets and slow pfets, at fs 85 C, a corner the maximum high time did not include.
      - The maximum high time is measured on the worst column at fs, ff and sf, 85 C, and the shortest result sets the datasheet value and the keeper decision.
@@ -287,7 +287,7 @@ The fourth review measured the macro at 76d503e, where every block was extracted
      - A block woken from standby waits for ``EN`` to pass the latch and for ``CLKB`` to rise before it precharges, so it can get less precharge than any case of the margin list.
      - medium
      - The margin bench adds a 1 read in a block woken from standby at the setup edge with its column at 0 V, at all 15 corners and in the 40 samples, and the short read form adds the same read.
-     - The ``margin`` bench's woken case starts in standby with the column at 0 V and raises ``EN`` with the address at the setup edge (``signoff sim signoff/rom256x8.toml margin`` on the RC path: least margin 394.3 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V). The short read form reads 189 in block 2 woken at the setup edge after 166 left seven columns at 0 V and one period in standby, and prints 0 errors at ss 85 C and tt 27 C on the C-only macro.
+     - The ``margin`` bench's woken case starts in standby with the column at 0 V and raises ``EN`` with the address at the setup edge (``signoff sim signoff/rom256x8.toml margin`` on the RC path, ``.ci/run`` at 56d946d: least margin 394.3 mV at fs 85 C over the 15 corners at 1.2 V, 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V). The short read form reads 189 in block 2 woken at the setup edge after 166 left seven columns at 0 V and one period in standby, and prints 0 errors at ss 85 C and tt 27 C on the C-only macro.
 
 Timing characterisation
 -----------------------

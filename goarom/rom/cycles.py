@@ -272,8 +272,7 @@ def read_lines(geometry, p):
     return lines
 
 
-# plain Newton does not reach the operating point of the extracted path, and gmin stepping cost 14% more CPU time
-# than this 2 ns transient at the starting levels in a margin run at ss 85 C, 1.14 V, with margins within 1.2 mV
+# plain Newton does not reach the operating point of the extracted path, and gmin stepping is slower than optran
 OP_LINES = ["* the operating point by a 2 ns transient at the starting levels (optran), without Newton or gmin "
             "stepping", ".options klu"]
 
