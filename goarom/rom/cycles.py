@@ -26,7 +26,7 @@ SETTLE_NS = 1.0
 DRIFT_MV = 2.0
 # bitline and sense node are read where MEN, the master enable of every rom_sense, falls through half the
 # supply after the strobe's falling clock edge and before the next rising one; Q is read just before the next
-# falling edge or the end of its transient, which must leave time for clock-to-Q (3.11 ns at ss, 1.14 V, -40 C)
+# falling edge or the end of its transient, which must leave time for clock-to-Q
 MEN = "v(xdut.men)"
 Q_BEFORE_NS = 0.05
 MIN_TAIL_NS = 4.0
