@@ -222,7 +222,7 @@ The levers of the plan tried on the RC macro before the extraction changed moved
 | signoff, spec | 6,689 s | 2,646 s | `margin` 56 runs of 138 s to 208 s each, `access` one run of 273 s at its 100 ps step, `vmin` seven transients, `read` 15 runs of nine periods, `pattern` 15 runs, `energy`, `standby` and `enable` as before |
 | signoff, faults | 314 s | 365 s | |
 
-`.ci/run` at 5df6513 did not end within CI's 120 minutes. Since then it runs the tests beside the own checks, `make checks` runs its three targets at once, and the margin decks find their operating points by ngspice's `optran` instead of gmin stepping, which took 14% less CPU time in a copy of the ss 85 C, 1.14 V margin run folder of the `.ci/run` of 5df6513, run beside the unchanged copy, with every case's margin within 1.2 mV there and at tt 27 C, ff −40 C and sf −40 C. `.ci/run` on a clean clone of 56d946d on the machine's eight cores was green in 115 min 24 s: `make` 407 s, the tests 1,085 s beside the checks 1,012 s, and signoff 5,433 s, of which spec took 4,768 s with seven runs at once and faults 663 s. That leaves under 5 minutes of CI's hard limit. The `vmin` bench ran alone for the last 9 minutes of spec, because signoff starts it after the 40 margin samples. The cell benches run one per core since that run; `python3 -m goarom.characterise` alone then took 237 s with six workers against about 360 s with two, with the same 27 figures. No two-core run was made.
+`.ci/run` on a clean clone of fa9b8d8 on the machine's eight cores, with nothing else running, was green in 97 min 43 s: `make` 202 s, the tests 1,112 s beside the checks 960 s, and signoff 4,549 s, of which spec took 4,054 s with seven runs at once and faults 494 s. The `vmin` bench, seven transients one after another, starts after the 40 margin samples and ran alone for the last 7 minutes of spec in that run. `optran` took 14% less CPU time than gmin stepping in a copy of the ss 85 C, 1.14 V margin run folder of the `.ci/run` of 5df6513, run beside the unchanged copy, with every case's margin within 1.2 mV there and at tt 27 C, ff −40 C and sf −40 C. No two-core run was made of this code.
 
 The margin bench is the new cost: its 55 runs of the locked rows take about 150 CPU minutes on the RC path, near the price that finding 33 measured, and they alone fill more than the two-core budget's room. No corner, sample or case was dropped. The next lever is the one that finding 33 names, an RC extraction of the path with a coarser supply mesh, held to signoff's RC figures and given to signoff through its `extracted` key; a run of the untrimmed path with its supplies joined was 2.4 times faster. The levers in use are the extraction by use, the trimmed path, KLU, the four margin cases in four periods of two transients with `.ic` for the starting states, the 1 ns `tran` step of the read, pattern and margin decks, the tests on every core with work stealing (`make test` runs pytest-xdist with `TEST_WORKERS`, one worker per core by default), the tests beside the checks, the three checks at once, the cell benches one per core, `optran` in the margin decks, and the energy deck's tolerance and cap.
 
