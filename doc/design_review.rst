@@ -292,7 +292,7 @@ The fourth review measured the macro at 76d503e, where every block was extracted
 Timing characterisation
 -----------------------
 
-The timing parameters were searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V (report "Timing parameters"). One fault of the design came out of it, and a later one of the read cycle.
+The timing parameters were searched on the RC extraction of ``rom256x8_path`` at ss, 1.14 V (report "Timing parameters"). One fault of the design came out of it, and later ones of the read cycle and of the passives crossing.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +313,8 @@ The timing parameters were searched on the RC extraction of ``rom256x8_path`` at
      - high
      - CLKP and PCS wait for MEN to fall.
      - ``margin`` reads where MEN falls; row ``bitline_margin_edge``.
+   * - 40
+     - On the hrhc path at ss, 1.14 V, 85 C the far 0 reaches the trip point 0.7 ns after MEN falls: 255 reads ``11111111``.
+     - high
+     - Not fixed yet.
+     - Hand run at df86534; ``bitline_margin_hrhc`` pending, not met.

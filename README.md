@@ -80,19 +80,19 @@ The timing rows run on the RC extraction of `rom256x8_path`, whose far column ca
 | after_zero | 254 after 255 | a 1 straight after a 0 on the same column, at the minimum low time (finding 3) |
 | woken | 254 after standby, columns from 0 V | a block woken from standby by `EN` at the setup edge (findings 31 and 37) |
 
-The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) at ss, 1.14 V, −40 C and 85 C, in a fixed number of bisection steps, with ideal sources making 50 ps edges at every input pin and no load on `Q`. A load on `Q` or a slower edge at `CLK` gives a longer clock-to-`Q` than the table. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C, and `make timing` runs all three and writes their figures into the report.
+The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) on signoff's nominal RC extraction of `rom256x8_path` at ss, 1.14 V, −40 C and 85 C, in a fixed number of bisection steps, with ideal sources making 50 ps edges at every input pin and no load on `Q`. The table holds on that extraction with those 50 ps `CLK` edges. A slower edge at `CLK` needs a longer high time than the table's minimum as well as giving a longer clock-to-`Q`, and a load on `Q` also gives a longer clock-to-`Q`. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C, and `make timing` runs all three and writes their figures into the report.
 
 | parameter | datasheet | searched, worse corner |
 |---|---|---|
 | setup of `A` and `EN` before the rising edge | 5.7 ns | 5.094 ns, a block woken by `EN` at −40 C (4.906 ns for the address alone) |
 | hold of `A` after the falling edge | 0 ns | −3.688 ns at 85 C |
 | hold of `EN` after the rising edge | 0 ns | −1.20 ns at −40 C and 85 C |
-| minimum high time | 8.3 ns | 7.50 ns at −40 C |
+| minimum high time | 8.3 ns | 7.50 ns at −40 C, with a 50 ps edge at `CLK` on the nominal extraction; a slower edge needs longer |
 | minimum low time | 6.2 ns | 5.56 ns at −40 C, because the block precharge waits for the master latches |
 | clock-to-`Q`, falling edge to the last `Q` within 10% of its rail | 3.19 ns | measured at −40 C at the datasheet timing, with a 50 ps edge at `CLK` and no load on `Q` |
 | maximum high time | longer than 100 us | no margin under 150 mV within the run at fs, ff or sf 85 C |
 
-At the datasheet timing the period is 14.5 ns, the minimum high and low times, and a read that changes its address does so at the setup edge, 0.5 ns after the falling edge. In `.ci/run` at 56d946d signoff's `margin` and `access` benches on the RC path at this timing printed a least margin of 394.3 mV over the 15 corners at 1.2 V (at fs 85 C), 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V, and an access time of 16.93 ns at ss 85 C, 1.14 V, with 50 ps edges at every input pin and no load on `Q`, and every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The row `bitline_margin_edge` printed 467.1 mV in the same run. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step, finds each transient's operating point by a 2 ns transient at its starting levels (ngspice's `optran`), and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. signoff matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it and the row stays in `signoff/pending`.
+At the datasheet timing the period is 14.5 ns, the minimum high and low times, and a read that changes its address does so at the setup edge, 0.5 ns after the falling edge. In `.ci/run` at 56d946d signoff's `margin` and `access` benches on the RC path at this timing printed a least margin of 394.3 mV over the 15 corners at 1.2 V (at fs 85 C), 486.2 mV over the 40 samples at tt 27 C and 465.9 mV at ss 85 C, 1.14 V, and an access time of 16.93 ns at ss 85 C, 1.14 V, with 50 ps edges at every input pin and no load on `Q`, and every word right. That is over the 15 ns of the specification, and `access_time` stays in `signoff/pending` (design review, finding 38). The row `bitline_margin_edge` printed 467.1 mV in the same run. The access deck, `benches/access.sp` (`python3 -m goarom.rom.access deck`), runs the four reads at the datasheet timing with every address change exactly at the setup edge and the clock high for the minimum high time, at a 100 ps step. Its post, `python3 -m goarom.rom.access post`, times each read from its address change to the last `Q` bit within 10% of its final rail, and prints `t_aq_ns`, the slowest. A bit that is wrong or outside its band at the end of its window, the next falling edge, times the read at that end, so a wrong read fails the row (design review, finding 17). The margin deck, `benches/margin.sp` (`python3 -m goarom.rom.margin`), runs the same reads at a 1 ns step, finds each transient's operating point by a 2 ns transient at its starting levels (ngspice's `optran`), and takes the levels where the master latches close, as `MEN` falls through half the supply after each strobe's falling clock edge: for a 1 the lower of `BL_TP` and `SENSE_TP`, for a 0 the higher. A case in which `MEN` does not fall before the next rising edge prints no margin, so the row fails. Four nanoseconds after the last strobe, when the last master latch has closed, a switch ties `SENSE_TP` to a copy of the sense inverter's output, so the node settles at that instance's own trip point, the run goes on until 13.5 ns after that strobe, and the trip point must have moved by less than 2 mV in the last nanosecond. The deck prints each case's margin and `mv`, the least of them, and a case whose `Q` reads wrong counts as the negative supply. signoff runs it at all 15 corners, in 40 mismatch samples at tt 27 C (the trip point then carries the sample's own mismatch, design review, finding 6) and at ss 85 C, 1.14 V for the project's row `bitline_margin_ss_85`, which holds the margin at one corner so that a precharge fault costs one run of the rebuilt path (design review, finding 34). `benches/margin_edge.sp` reads the far pair alone (the cases zero and after_zero) behind a clock ramp of 1 ns from 10% to 90% at ss 85 C, 1.14 V for the project's row `bitline_margin_edge`, and `benches/margin_hrhc.sp` does the same on `rom256x8_path_hrhc`, a copy of the path that `python3 -m goarom.rom.hrhc` extracts with resistance in the kit's high-resistance, high-capacitance Magic style, for the row `bitline_margin_hrhc`. On that netlist the far word reads wrong at ss, 1.14 V, 85 C at the datasheet timing. In a hand run at df86534 of the deck that `signoff sim` writes for it, with the `.ic` of inner nets left out and `MEN` and the sense output probed by Magic's names, word 255 read `11111111`: where `MEN` fell, `BL_TP` stood at 98 mV but the sense node behind the multiplexers at 815 mV, 143 mV above the trip point of 672 mV, and the sense node crossed the trip point 0.7 ns later. Word 254 after it read right with a margin of 429.9 mV. The row stays in `signoff/pending` as not met. signoff gives it no value in any case: it matches that netlist against the schematic but does not give it the schematic's net names, so the deck's probes of inner nets do not reach it.
 
 `python3 -m goarom.rom.power deck` types out the `energy` and `standby` decks. `energy` reads the fixed 32-word pattern at 10 MHz at tt 27 C and prints the supply energy of 32 whole periods divided by 32 (report "Energy per read"). `standby` holds `EN` low with the clock stopped low, running at 10 MHz and stopped high, and prints the worst average supply current. Its post, `python3 -m goarom.rom.power standby`, also fails the run when a net that drives a gate is off its rails or held by nothing (report "Standby current"). The deck holds the latched enables low and every master and slave latch in the state of a read of all ones while the operating point is found. On the extracted `rom256x8` it printed 0.820 uA at tt 27 C, with the clock running, in `.ci/run` at 5df6513, and 69.4 uA at ff 85 C, with it stopped low, at an earlier commit (design review, finding 30).
 
