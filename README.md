@@ -80,7 +80,7 @@ The timing rows run on the RC extraction of `rom256x8_path`, whose far column ca
 | after_zero | 254 after 255 | a 1 straight after a 0 on the same column, at the minimum low time (finding 3) |
 | woken | 254 after standby, columns from 0 V | a block woken from standby by `EN` at the setup edge (findings 31 and 37) |
 
-The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) on signoff's nominal RC extraction of `rom256x8_path` at ss, 1.14 V, −40 C and 85 C, in a fixed number of bisection steps, with ideal sources making 50 ps edges at every input pin and no load on `Q`. The table holds on that extraction with those 50 ps `CLK` edges. A slower edge at `CLK` needs a longer high time than the table's minimum as well as giving a longer clock-to-`Q`, and a load on `Q` also gives a longer clock-to-`Q`. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C, and `make timing` runs all three and writes their figures into the report.
+The datasheet timing is searched by `python3 -m goarom.rom.timing search` (`make timing`, not part of CI) on signoff's nominal RC extraction of `rom256x8_path` at ss, 1.14 V, −40 C and 85 C, in a fixed number of bisection steps, with ideal sources making 50 ps edges at every input pin and no load on `Q`. The table holds under those conditions. A slower edge at `CLK` needs a longer high time than the table's minimum as well as giving a longer clock-to-`Q`, and a load on `Q` also gives a longer clock-to-`Q`. A step passes only when every word that it judges reads right and each judged case keeps a bitline margin of 150 mV, the specification's, and `python3 -m goarom.rom.timing datasheet` adds a guard band of a tenth, at least 0.2 ns, and writes `rom/rom256x8_timing.toml` and report "Timing parameters". The read, access, margin and minimum-supply decks read that file. The maximum high time is measured by `python3 -m goarom.rom.leak`, which holds `CLK` high for 100 us after a read of the 1 on the far column, whose other 31 cells are contacted, at fs, ff and sf 85 C, and `make timing` runs all three and writes their figures into the report.
 
 | parameter | datasheet | searched, worse corner |
 |---|---|---|
