@@ -50,6 +50,7 @@ checks:
 
 checks-layout:
 	$(PYTHON) -m goarom.checks.rings
+	$(PYTHON) -m goarom.checks.layers build/gds/*.gds
 	$(PYTHON) -m goarom.checks.colmux $(MUX_CELLS)
 	$(PYTHON) -m goarom.checks.decoder rom/rom256x8.toml --layout build/gds
 	$(PYTHON) -m goarom.rom.dump rom/rom16x16.toml build/gds/rom16x16.gds --check

@@ -22,6 +22,8 @@ DIFF_TOP = max(DRAIN_CONTACT + CONTACT + R["licon.5a"], GATE_TOP + R["poly.7"])
 PITCH_Y = DIFF_TOP + R["difftap.3"] // 2
 BITLINE = (PITCH_X // 2 - STRAP // 2, PITCH_X // 2 + STRAP // 2)
 STRAP_WIDTH = 340
+# lvtn past the last column of an array, which the cell's own leaves short of lvtn.4b
+LVTN_OVER = R["lvtn.4b"] - (PITCH_X - WIDTH) // 2
 
 
 def schematic(value):
@@ -149,6 +151,8 @@ def bit_tile(layout, bits, name="rom_bittile"):
     tile(sketch, [[ground] for _ in range(rows)], origin=(WLCONT_WIDTH, base), flip_rows="even")
     _, area = tile(sketch, [[cells[value] for value in row] for row in bits],
                             origin=(WLCONT_WIDTH + STRAP_WIDTH, base), flip_rows="even")
+
+    sketch.rect("lvtn", area.right - PITCH_X, area.bottom, area.right + LVTN_OVER, area.top)
 
     # ground strap down to the tap rail
     rail = taps.ports["TAP"][0][1]

@@ -73,6 +73,7 @@ def colmux(layout, levels=2, name=None):
         drain = node - DIFF_END - R["difftap.3"] - DIFF_END
 
     lines = []
+    input_bottoms = {}
     for level, (drain_y, even_gate, odd_gate, node_y) in enumerate(bands, start=1):
         for index in range(inputs >> (level - 1)):
             x = _node_x(level - 1, index)
@@ -84,7 +85,9 @@ def colmux(layout, levels=2, name=None):
             _contact(sketch, x, s)
             # incoming wire from the child node above, ending past its drain contact
             above = top if level == 1 else bands[level - 2][3]
-            sketch.rect("met1", x - WIRE // 2, d - CONTACT // 2 - R["m1.5"], x + WIRE // 2, above)
+            wire = sketch.rect("met1", x - WIRE // 2, d - CONTACT // 2 - R["m1.5"], x + WIRE // 2, above)
+            if level == 1:
+                input_bottoms[index] = wire.bottom
             # outgoing wire down to the node level
             sketch.rect("met1", x - WIRE // 2, node_y, x + WIRE // 2, s + CONTACT // 2 + R["m1.5"])
             child = f"IN{index}" if level == 1 else f"N{level - 1}_{index}"
@@ -103,9 +106,11 @@ def colmux(layout, levels=2, name=None):
     n_bottom = min(bottom_node - DIFF_END - R["difftap.3"] + R["m1.2"], bottom_node - VIA_DROP - PAD // 2)
     sketch.rect("nsdm", 0, n_bottom, right, top)
     sketch.rect("lvtn", 0, n_bottom, right, top)
+    # each input pin stays on its drawn wire, centred where the macro lands a via
     for index in range(inputs):
-        x = _node_x(0, index)
-        sketch.port(f"IN{index}", "met1", kdb.Box(x - WIRE // 2, top - 2 * WIRE, x + WIRE // 2, top))
+        x, centre = _node_x(0, index), top - WIRE
+        half = min(WIRE, centre - input_bottoms[index])
+        sketch.port(f"IN{index}", "met1", kdb.Box(x - WIRE // 2, centre - half, x + WIRE // 2, centre + half))
     out_x = _node_x(levels, 0)
     sketch.port("OUT", "met1", kdb.Box(out_x - WIRE // 2, bottom_node - WIRE // 2, out_x + WIRE // 2, bottom_node + WIRE // 2))
 

@@ -196,7 +196,8 @@ def draw_stage(sketch, stage, origin, style):
     sketch.rect("nsdm", origin, GROUND_HALF, right, track_y)
     sketch.rect("psdm", origin, track_y, right, top)
     sketch.rect("nwell", origin, track_y, right, style.well_top)
-    sketch.rect("lvtn", origin, GROUND_HALF, right, top)
+    enclose = R["lvtn.4b"]
+    sketch.rect("lvtn", origin, min(GROUND_HALF, style.n_bottom - enclose), right, max(top, style.p_top + enclose))
 
     # regions: rails run outwards, the output meets the track
     sides = [("p", stage.p, style.p_bottom, style.p_width)]

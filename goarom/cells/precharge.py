@@ -17,6 +17,8 @@ VIA_PAD = 320
 CENTRE = PITCH_X // 2
 # the n-well stops far enough short of the frame for an nfet of the bit array beyond it
 WELL_CLEAR = R["difftap.9"] - R["difftap.3"] // 2
+# lvtn past the outer columns of a row, which the column's own leaves short of lvtn.4b
+LVTN_OVER = R["lvtn.4b"] - (PITCH_X - WIDTH) // 2
 
 
 def column(layout, fingers=10):
@@ -39,7 +41,8 @@ def column(layout, fingers=10):
     sketch.rect("diff", CENTRE - WIDTH // 2, bottom, CENTRE + WIDTH // 2, top)
     sketch.rect("nwell", 0, 0, PITCH_X, top + R["difftap.8"])
     sketch.rect("psdm", 0, 0, PITCH_X, top + R["psd.5a"])
-    sketch.rect("lvtn", 0, 0, PITCH_X, top + R["psd.5a"])
+    lvtn_top = top + R["psd.5a"]
+    sketch.rect("lvtn", 0, 0, PITCH_X, lvtn_top)
     # narrow bitline and straps; each widens over its own contacts
     sketch.rect("met1", CENTRE - NARROW // 2, 0, CENTRE + NARROW // 2, height)
     for x in (0, PITCH_X):
@@ -63,6 +66,7 @@ def column(layout, fingers=10):
             gates.append((gate, gate + LENGTH))
     drawn = sketch.realise(layout, f"rom_precharge_col_f{fingers}", kdb.Box(0, 0, PITCH_X, height), "")
     drawn.gates = gates
+    drawn.lvtn_top = lvtn_top
     return drawn
 
 
@@ -95,6 +99,7 @@ def precharge(layout, columns=4, fingers=10, name="rom_precharge"):
         sketch.centred("via", x, rail_y, R["via.1a"])
     rail = sketch.rect("met2", 0, rail_y - VIA_PAD // 2, width, rail_y + VIA_PAD // 2)
     sketch.rect("nwell", 0, 0, width, base + unit.height - WELL_CLEAR)
+    sketch.rect("lvtn", strap_x - LVTN_OVER, base, strap_x + columns * PITCH_X + LVTN_OVER, base + unit.lvtn_top)
     sketch.port("VDD", "met2", rail)
 
     # gate strap and its contact

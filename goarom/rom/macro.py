@@ -11,7 +11,7 @@ import klayout.db as kdb
 from goarom import tech
 from goarom.cells import bitcell, control, decoder
 from goarom.cells.colmux import colmux
-from goarom.cells.precharge import column as precharge_column
+from goarom.cells.precharge import LVTN_OVER as PRECHARGE_LVTN_OVER, column as precharge_column
 from goarom.primitives.draw import Sketch, new_layout
 from goarom.primitives.mos import CONTACT
 from goarom.primitives.rings import guard_ring, ring_margin, TAP as RING_TAP
@@ -612,6 +612,7 @@ class Block:
             for n in range(2):
                 self.word_pads[2 * pair + n] = contacts.ports[f"WL{n}"][0][1].transformed(trans)
         top = base + rows * PITCH_Y
+        self.sketch.rect("lvtn", right - PITCH_X, base, right + bitcell.LVTN_OVER, top)
 
         # ground: a metal 1 tap rail above the array, straps up into it; the lower strip leaves metal 1 to the bitlines
         upper = tap_strip(layout, "ptap", right - left)
@@ -639,6 +640,8 @@ class Block:
         lefts = [x - PITCH_X // 2 for x in xs]
         for x in lefts:
             self.sketch.place(unit, kdb.Trans(x, y_unit))
+        self.sketch.rect("lvtn", lefts[0] - PRECHARGE_LVTN_OVER, y_unit, lefts[-1] + PITCH_X + PRECHARGE_LVTN_OVER,
+                         y_unit + unit.lvtn_top)
 
         # gates across the gaps and to the strap on the left
         groups = [lefts[j * split:(j + 1) * split] for j in range(geometry.bits)]
@@ -1489,9 +1492,11 @@ class Decoder:
             for port in ("CLK", "CLKP", "ENL"):
                 self.label(port, *placed_box(drawn, trans, port))
         for column in columns:
-            for row, (track, _) in column.wordlines.items():
+            # the pin ends where the track starts, at its drop when that is nearer
+            for row, (track, drop) in column.wordlines.items():
+                left = max(column.right - 600, drop - M2_WIRE // 2)
                 self.label(f"WL{column.block}_{row}", "met2",
-                           box(column.right - 600, track - M2_WIRE // 2, column.right, track + M2_WIRE // 2))
+                           box(left, track - M2_WIRE // 2, column.right, track + M2_WIRE // 2))
         vss, vdd = self.straps
         self.label("VSS", "met2", kdb.Box(vss - M2_STRAP // 2, 300, vss + M2_STRAP // 2, 900))
         self.label("VDD", "met2", kdb.Box(vdd - M2_STRAP // 2, GATE_ROW + 300, vdd + M2_STRAP // 2, GATE_ROW + 900))

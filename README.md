@@ -14,7 +14,7 @@ The primitives are functions that return a `klayout.db` cell together with the S
 | substrate and n-well tap strips at the pitch of a cell row | `goarom/primitives/taps.py` | `prim_taps` |
 | tiler that abuts cells on their pitch with mirrored rows or columns | `goarom/primitives/tiler.py` | `prim_tiled` |
 
-Layer numbers and the design rules are kept in `goarom/tech.py` under the rule names of the SKY130 rule manual. Every shape lies on a 5 nm grid.
+Layer numbers and the design rules are kept in `goarom/tech.py` under the rule names of the SKY130 rule manual. Every shape lies on a 5 nm grid. Every gate lies at least 0.18 um inside `lvtn` (lvtn.4b). A bit cell and a precharge column draw `lvtn` to their frames, 0.135 um from their gates, so the bit tile and each array carry it 45 nm past their last column, where no strap follows, and each precharge row 45 nm past both outer columns. A gate row carries it at least 0.18 um past its n and p diffusions.
 
 | cell | schematic | notes |
 |---|---|---|
@@ -119,6 +119,8 @@ No point of the search comes near the stretch row of standby at ff 85 C: the bes
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry: `prim_ring_p` and `rom_decoder` with a p-tap ring, `prim_ring_n` with an n-tap ring, and `rom16x16` with a p-tap ring and an n-tap ring around the wells of its precharge columns (`rom_precharge_col_f10`). The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
+The layer check, `python3 -m goarom.checks.layers GDS...` (`make checks`, on every layout in `build/gds/`), judges two rules on the flattened cell named as each file. Every gate, where poly crosses diffusion, must lie in `lvtn` at least 0.18 um from its edge (lvtn.4b), which neither the kit's `sky130A_mr.drc`, the deck that signoff's `drc` runs, nor Magic's rules check on transistors. Every pin shape, on datatype 16 of local interconnect and metals 1 to 3, must lie inside the drawn shapes of its own layer, because the kit's other KLayout deck, `sky130A.lydrc`, counts pin shapes as metal in its spacing rules. The check fails, naming the cell, the rule and the corners of each fault (the first five, then a count), and it fails when a layout is missing or unreadable or holds no cell of its file's name. A multiplexer's input pin is centred where the macro lands a via on it and is cut to its drawn wire, and a wordline pin of `rom_decoder` starts no further left than its track.
+
 The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
 
 Besides the locked rows, `signoff/rom256x8.toml` holds the row `enable_change_errors`: the bench `benches/enable.sp` changes `EN` while `CLK` is high and counts the reads, wordline clocks and inverted clocks that go wrong, at every corner. `CLKB` must stay high through the whole low phase after a read in which `EN` fell, so that the slave latches take the word.
@@ -190,6 +192,8 @@ The cell benches in `benches/cells` run on the netlists that `signoff extract` w
 | `missing_contact_lvs`, `missing_contact_read` | the stored 0 of `rom16x16` at row 5, column 0 (word 5, `Q7`) is drawn without its drain contact | `lvs:rom16x16`, and `spec:pattern_errors_tt` |
 | `wordline_short_lvs`, `wordline_short_read` | wordlines 4 and 5 of `rom16x16`, whose words differ, are joined by metal 1 between their contact pads | `lvs:rom16x16`, and `spec:pattern_errors_tt` |
 | `tied_predecoder` | the predecoder outputs G1P0 and G1P1 of `rom_decoder` are routed on one channel track | the decoder check on the layout, naming wordline WL0_0 of address 0 |
+| `short_lvtn` | the `lvtn` of each gate-row stage stops at the rails' implant edges, 0.125 um over the p gates and 0.13 um under the n gates of a four-bit-row gate row | the layer check on `rom_rowdec`, with "under lvtn.4b's 0.18 um" |
+| `pin_past_wire` | each input pin of the column multiplexers is drawn 0.46 um high from the cell's top, 55 nm past the drawn wire of an even input | the layer check on `rom_colmux2`, with "met1 pin reaches past the drawn met1" |
 
 ## Sign-off
 
