@@ -119,7 +119,7 @@ No point of the search comes near the stretch row of standby at ff 85 C: the bes
 
 The guard-ring enclosure check, `python3 -m goarom.checks.rings` (`make checks`), keeps its own list of the ringed cells and the rings that each must carry: `prim_ring_p` and `rom_decoder` with a p-tap ring, `prim_ring_n` with an n-tap ring, and `rom16x16` with a p-tap ring and an n-tap ring around the wells of its precharge columns (`rom_precharge_col_f10`). The check judges the built layout alone and reads nothing that a generator writes about its rings. Every n diffusion of a cell that must carry a p-tap ring must lie inside a closed p-tap ring. For an n-tap ring, every p diffusion of the ringed wells must lie inside a closed n-tap ring in the same well. Where the list names a child cell for an n-tap ring (the precharge of a block), the ringed wells are the ones that hold that cell's p diffusion, so pfets in wells of their own elsewhere in the block need no ring. A tap counts as p-tap when psdm covers it clear of the n-well, and as n-tap when nsdm and the n-well cover it. The check fails, naming the cell and the corners of each diffusion left out, when a ring is missing, open, of the wrong tap kind or does not enclose, and when a listed cell is not built or its layout cannot be read.
 
-The layer check, `python3 -m goarom.checks.layers GDS...` (`make checks`, on every layout in `build/gds/`), judges two rules on the flattened cell named as each file. Every gate, where poly crosses diffusion, must lie in `lvtn` at least 0.18 um from its edge (lvtn.4b). The kit's `sky130A_mr.drc`, the deck that signoff's `drc` runs, has no such rule, and Magic reads `lvtn` only to type the devices. Every pin shape, on datatype 16 of local interconnect and metals 1 to 3, must lie inside the drawn shapes of its own layer, because the kit's other KLayout deck, `sky130A.lydrc`, counts pin shapes as metal in its spacing rules. The check fails, naming the cell, the rule and the corners of each fault (the first five, then a count), and it fails when a layout is missing or unreadable or holds no cell of its file's name. A multiplexer's input pin is centred where the macro lands a via on it and is cut to its drawn wire, and a wordline pin of `rom_decoder` starts no further left than its track. At 62f49e3 the kit's `sky130A.lydrc`, run by hand from a copy with its FEOL rules switched on, gave no marker on any of the 27 layouts in `build/gds/`; `.ci/run` does not run it.
+The layer check, `python3 -m goarom.checks.layers GDS...` (`make checks`, on every layout in `build/gds/`), judges two rules on the flattened cell named as each file. Every gate, where poly crosses diffusion, must lie in `lvtn` at least 0.18 um from its edge (lvtn.4b). The kit's `sky130A_mr.drc`, the deck that signoff's `drc` runs, has no such rule, and Magic reads `lvtn` only to type the devices. Every pin shape, on datatype 16 of local interconnect and metals 1 to 3, must lie inside the drawn shapes of its own layer, because the kit's other KLayout deck, `sky130A.lydrc`, counts pin shapes as metal in its spacing rules. The check fails, naming the cell, the rule and the corners of each fault (the first five, then a count), and it fails when a layout is missing or unreadable or holds no cell of its file's name. A multiplexer's input pin is centred where the macro lands a via on it and is cut to its drawn wire, and a wordline pin of `rom_decoder` starts no further left than its track. At 62f49e3 the kit's `sky130A.lydrc`, run by hand from a copy with its FEOL rules switched on, gave no marker on any of the 27 layouts in `build/gds/`. `.ci/run` does not run it.
 
 The column-mux balance check, `python3 -m goarom.checks.colmux CELL...`, traces the shortest wire path from each input pin to the output pin through local interconnect, metal 1, metal 2 and the pass devices' n diffusion, and fails when the farthest input's path is longer than the nearest one's.
 
