@@ -22,7 +22,7 @@ DIFF_TOP = max(DRAIN_CONTACT + CONTACT + R["licon.5a"], GATE_TOP + R["poly.7"])
 PITCH_Y = DIFF_TOP + R["difftap.3"] // 2
 BITLINE = (PITCH_X // 2 - STRAP // 2, PITCH_X // 2 + STRAP // 2)
 STRAP_WIDTH = 340
-# lvtn past the last column of an array, which the cell's own leaves short of lvtn.4b
+# lvtn past the outer column of a row at the bit pitch, which the column's own leaves short of lvtn.4b
 LVTN_OVER = R["lvtn.4b"] - (PITCH_X - WIDTH) // 2
 
 

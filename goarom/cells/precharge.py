@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from goarom import tech
-from goarom.cells.bitcell import PITCH_X
+from goarom.cells.bitcell import LVTN_OVER, PITCH_X
 from goarom.primitives.draw import Sketch, subckt
 from goarom.primitives.mos import CONTACT, check
 from goarom.primitives.taps import tap_strip
@@ -17,8 +17,6 @@ VIA_PAD = 320
 CENTRE = PITCH_X // 2
 # the n-well stops far enough short of the frame for an nfet of the bit array beyond it
 WELL_CLEAR = R["difftap.9"] - R["difftap.3"] // 2
-# lvtn past the outer columns of a row, which the column's own leaves short of lvtn.4b
-LVTN_OVER = R["lvtn.4b"] - (PITCH_X - WIDTH) // 2
 
 
 def column(layout, fingers=10):

@@ -18,6 +18,15 @@ def read_layout(gds, error):
     return layout
 
 
+def flat(top, spec):
+    """The merged shapes of one (layer, datatype) pair in a cell and all below it."""
+    return kdb.Region(top.begin_shapes_rec(top.layout().layer(*spec))).merged()
+
+
+def um(box):
+    return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
+
+
 def open_layout(gds, cell, error):
     """The named cell of a layout file, or error raised with what is wrong."""
     path = Path(gds)

@@ -4,10 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
-
 from goarom import tech
-from goarom.checks import open_layout
+from goarom.checks import flat, open_layout, um
 
 SHOWN = 5
 
@@ -16,23 +14,15 @@ class LayerError(Exception):
     pass
 
 
-def flat(top, spec):
-    return kdb.Region(top.begin_shapes_rec(top.layout().layer(*spec))).merged()
-
-
-def at(box):
-    return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
-
-
 def lvtn_faults(top):
     """lvtn.4b: every gate lies in lvtn, at least the rule's distance from its edge."""
     gates = flat(top, tech.LAYERS["poly"]) & flat(top, tech.LAYERS["diff"])
     lvtn = flat(top, tech.LAYERS["lvtn"])
     limit = tech.RULES["lvtn.4b"]
-    faults = [(piece.bbox(), f"gate at {at(piece.bbox())} is not under lvtn") for piece in (gates - lvtn).each()]
+    faults = [(piece.bbox(), f"gate at {um(piece.bbox())} is not under lvtn") for piece in (gates - lvtn).each()]
     for pair in lvtn.enclosing_check(gates, limit).each():
         box = pair.second.bbox()
-        faults.append((box, f"lvtn encloses the gate edge at {at(box)} by {pair.distance() / 1000:g} um, "
+        faults.append((box, f"lvtn encloses the gate edge at {um(box)} by {pair.distance() / 1000:g} um, "
                             f"under lvtn.4b's {limit / 1000:g} um"))
     return faults
 
@@ -42,7 +32,7 @@ def pin_faults(top):
     faults = []
     for metal, spec in tech.PINS.items():
         past = flat(top, spec) - flat(top, tech.LAYERS[metal])
-        faults += [(piece.bbox(), f"{metal} pin reaches past the drawn {metal} at {at(piece.bbox())}")
+        faults += [(piece.bbox(), f"{metal} pin reaches past the drawn {metal} at {um(piece.bbox())}")
                    for piece in past.each()]
     return faults
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from goarom import tech
-from goarom.checks import open_layout
+from goarom.checks import flat, open_layout, um
 
 SHOWN = 5
 
@@ -42,10 +42,6 @@ class RingError(Exception):
     pass
 
 
-def flat(top, name):
-    return kdb.Region(top.begin_shapes_rec(top.layout().layer(*tech.LAYERS[name]))).merged()
-
-
 def holes(polygon):
     inside = kdb.Region()
     for n in range(polygon.holes()):
@@ -61,20 +57,16 @@ def covered(rings):
     return inside.merged()
 
 
-def um(box):
-    return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
-
-
 class Layers:
     """The merged layers of one cell that the rings are judged on."""
 
     def __init__(self, top):
         self.top = top
-        diff = flat(top, "diff")
-        self.well = flat(top, "nwell")
+        diff = flat(top, tech.LAYERS["diff"])
+        self.well = flat(top, tech.LAYERS["nwell"])
         self.taps = []
-        implants = {"ptap": flat(top, "psdm"), "ntap": flat(top, "nsdm")}
-        for polygon in flat(top, "tap").each():
+        implants = {"ptap": flat(top, tech.LAYERS["psdm"]), "ntap": flat(top, tech.LAYERS["nsdm"])}
+        for polygon in flat(top, tech.LAYERS["tap"]).each():
             shape = kdb.Region(polygon)
             kind = None
             if (shape - implants["ptap"]).is_empty() and (shape & self.well).is_empty():
@@ -92,7 +84,7 @@ class Layers:
         if child is None or child.cell_index() == self.top.cell_index():
             raise RingError(f"{name}, which its n ring must surround, is not a child cell")
         found = kdb.Region()
-        own = flat(child, "diff") & flat(child, "psdm")
+        own = flat(child, tech.LAYERS["diff"]) & flat(child, tech.LAYERS["psdm"])
         iterator = self.top.begin_instances_rec()
         iterator.targets = [child.cell_index()]
         while not iterator.at_end():

@@ -11,7 +11,7 @@ import klayout.db as kdb
 from goarom import tech
 from goarom.cells import bitcell, control, decoder
 from goarom.cells.colmux import colmux
-from goarom.cells.precharge import LVTN_OVER as PRECHARGE_LVTN_OVER, column as precharge_column
+from goarom.cells.precharge import column as precharge_column
 from goarom.primitives.draw import Sketch, new_layout
 from goarom.primitives.mos import CONTACT
 from goarom.primitives.rings import guard_ring, ring_margin, TAP as RING_TAP
@@ -640,7 +640,7 @@ class Block:
         lefts = [x - PITCH_X // 2 for x in xs]
         for x in lefts:
             self.sketch.place(unit, kdb.Trans(x, y_unit))
-        self.sketch.rect("lvtn", lefts[0] - PRECHARGE_LVTN_OVER, y_unit, lefts[-1] + PITCH_X + PRECHARGE_LVTN_OVER,
+        self.sketch.rect("lvtn", lefts[0] - bitcell.LVTN_OVER, y_unit, lefts[-1] + PITCH_X + bitcell.LVTN_OVER,
                          y_unit + unit.lvtn_top)
 
         # gates across the gaps and to the strap on the left
